@@ -1,0 +1,42 @@
+# The machine sets PDK_ROOT. PDK is set there too (sky130A), but nothing here reads it.
+export PDK_ROOT
+
+PYTHON3 ?= python3
+VENV := .venv
+INSTALLED := $(VENV)/.installed
+CONFIG := signoff/wikeep.toml
+
+# Put the venv first on PATH so that the bench commands signoff starts find our package.
+IN_VENV := env PATH="$(CURDIR)/$(VENV)/bin:$$PATH" VIRTUAL_ENV="$(CURDIR)/$(VENV)"
+
+.PHONY: all venv cells views extract signoff test clean
+
+# signoff runs only after the cells are built, also under make -j
+all: cells
+	$(MAKE) signoff
+
+venv: $(INSTALLED)
+
+$(INSTALLED): pyproject.toml
+	test -x $(VENV)/bin/python || $(PYTHON3) -m venv $(VENV)
+	$(VENV)/bin/pip install --no-cache-dir -e .
+	touch $@
+
+cells: $(INSTALLED)
+	$(IN_VENV) python -m wikeep.build
+
+# refresh the committed views after a change to a cell
+views: $(INSTALLED)
+	$(IN_VENV) python -m wikeep.build --commit
+
+extract: $(INSTALLED)
+	$(IN_VENV) signoff extract $(CONFIG)
+
+signoff: $(INSTALLED)
+	$(IN_VENV) signoff run $(CONFIG)
+
+test: $(INSTALLED)
+	$(IN_VENV) python -m pytest -q tests
+
+clean:
+	rm -rf build .pytest_cache

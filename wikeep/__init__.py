@@ -1,0 +1,1 @@
+"""Domino cells for IHP SG13G2."""

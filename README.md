@@ -1,0 +1,52 @@
+# wikeep
+
+wikeep is a library of footed domino cells for IHP SG13G2. Its main cells are 16-input multiplexers (Z = RS0&D0 | ... | RS15&D15 while CLK is high, Z = 0 in precharge) built in the keeper styles of "A Survey on Leakage Control Techniques in Wide-OR Domino Circuits": conventional keeper, conditional keeper, split domino and variable-threshold keeper. Every cell sits in the kit's 3.78 um row, abuts sg13g2_stdcell, and comes with a schematic, layout, LEF, Liberty, Verilog model and datasheet.
+
+The first cell is wikeep_dmux16_conv_1, the conventional keeper. The other eight cells of the library are listed in signoff/pending until they are built.
+
+## Tools
+
+| Tool | Used for |
+|------|----------|
+| Python 3.11 | the wikeep package, which describes the circuits and writes layout scripts, benches and views |
+| Magic 8.3 | drawing the cells in batch mode, GDS and LEF |
+| ngspice 45 | benches and characterisation |
+| KLayout | the kit's DRC deck, and the klayout Python module with which the tests read GDS |
+| OpenROAD flow scripts | the routed test block, once it is added |
+| signoff | the machine's sign-off command, which is not part of this repository |
+
+The kit is found under $PDK_ROOT (ihp-sg13g2).
+
+## Getting started
+
+On a fresh machine exactly two commands are needed:
+
+```
+make
+make test
+```
+
+`make` is the main job. It creates the virtual environment in .venv if it is missing, builds every cell and runs signoff on the whole library. `make test` runs the project's own tests.
+
+| Target | Action |
+|--------|--------|
+| all | cells, then signoff (the default) |
+| cells | `python -m wikeep.build`, which writes views/spice, views/lef, views/verilog and build/ |
+| extract | `signoff extract signoff/wikeep.toml`, which writes build/extracted/CELL.spice |
+| signoff | `signoff run signoff/wikeep.toml`, which fails when signoff fails |
+| test | `pytest -q tests` |
+| clean | removes build/ |
+
+## Sign-off
+
+A library state is signed off only when `signoff run signoff/wikeep.toml` ends with the line SIGNOFF PASS. SIGNOFF OPEN means that every failure is listed, with its reason, in signoff/pending.
+
+## Repository layout
+
+| Path | Contents |
+|------|----------|
+| wikeep/ | the Python package (row template, circuits, layout, benches, characterisation, view writers) |
+| views/ | committed generated views (spice/, lef/, lib/, verilog/) |
+| signoff/ | wikeep.toml, the locked wikeep.limits.toml and pending |
+| tests/ | pytest tests, with cases/ (inputs we write), fixtures/ (files taken from elsewhere) and faults/ (deliberate-bug patches) |
+| doc/ | design review, keeper study, budget and cell datasheets |
