@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 from wikeep.cells import cell
-from wikeep.circuit import MODELS, read_spice, spice
+from wikeep.circuit import MODELS, read_spice, spice, um
 
 CASES = Path(__file__).resolve().parent / "cases"
 NAME = "wikeep_dmux16_conv_1"
@@ -44,8 +44,8 @@ def test_read_back(dmux):
         assert read["name"] == device.name
         assert read["pins"] == [device.drain, device.gate, device.source, device.bulk]
         assert read["model"] == MODELS[device.kind]
-        assert float(read["w"].removesuffix("u")) == pytest.approx(device.width)
-        assert float(read["l"].removesuffix("u")) == pytest.approx(device.length)
+        assert read["w"] == pytest.approx(device.width)
+        assert read["l"] == pytest.approx(device.length)
 
 
 def test_function_names_each_input_once(dmux):
@@ -87,3 +87,13 @@ def test_check_output_without_function(dmux):
 def test_read_spice_garbled(name, message):
     with pytest.raises(ValueError, match=message):
         read_spice((CASES / f"{name}.spice").read_text())
+
+
+def test_bad_size_and_model():
+    good = spice(cell(NAME))
+    with pytest.raises(ValueError, match="cannot read size"):
+        read_spice(good.replace("w=0.640u", "w=abc", 1))
+    with pytest.raises(ValueError, match="unknown model"):
+        read_spice(good.replace("sg13_lv_nmos", "nokit_nmos", 1))
+    with pytest.raises(ValueError, match="nanometres"):
+        um(0.1234)

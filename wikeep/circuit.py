@@ -78,7 +78,21 @@ class Cell:
 
 
 def um(value):
+    if abs(value * 1000 - round(value * 1000)) > 1e-6 or value <= 0:
+        raise ValueError(f"size {value} um is not a positive whole number of nanometres")
     return f"{value:.3f}u".replace(".000u", "u")
+
+
+SIZE = re.compile(r"^([0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?)(u|n)?$")
+
+
+def size_um(text):
+    match = SIZE.match(text)
+    if not match:
+        raise ValueError(f"cannot read size {text!r}")
+    value = float(match.group(1))
+    scale = {"u": 1.0, "n": 1e-3, None: 1e6}[match.group(2)]
+    return value * scale
 
 
 def spice(cell, header=None):
@@ -127,6 +141,12 @@ def read_spice(text):
                 params[name.lower()] = value
             if "w" not in params or "l" not in params:
                 raise ValueError(f"line {number}: device has no w or l")
+            if words[5] not in MODELS.values():
+                raise ValueError(f"line {number}: unknown model {words[5]!r}")
+            try:
+                params["w"], params["l"] = size_um(params["w"]), size_um(params["l"])
+            except ValueError as error:
+                raise ValueError(f"line {number}: {error}") from None
             current["devices"].append({"name": words[0][1:], "pins": words[1:5], "model": words[5], **params})
         else:
             raise ValueError(f"line {number}: cannot read {line!r}")
