@@ -59,12 +59,12 @@ No bench, Liberty, characteriser, conditional or variable-threshold cell or rout
      - Two variable-threshold cells mirrored across a shared VSS rail put their islands 0.78 um apart against the 1.8 um of NW.b1, and no island position in the 0.39 to 1.59 um band clears the mirrored copy.
      - high
      - The cell is declared SYMMETRY Y only, so it is placed only in unflipped rows, and its island keeps 2.04 um from each side edge. The fallback is a double-height cell.
-     - No test yet, because the cell is not built. The DRC stacking case and the block's placement are open as wikeep:spec:dmux16_vt_* and wikeep:routed.
+     - No test yet, because the cell is not built. The DRC stacking case and the block's placement are open as library:cell:wikeep_dmux16_vt_1 and wikeep:routed.
    * - 9
      - Energy counted VDD only. The clock charge of the footer and precharge gates (about 26 fJ a cycle at 1.2 V) was left out, which flattered every domino cell.
      - medium
      - Energy counts every source in the bench and adds one eighth of the delay cell for cells with CLKD_N. A hand check compares the result with the CLK pin's charge times VDD.
-     - No test yet, because no bench is built. Open as wikeep:spec:dmux16_conv_energy_goal.
+     - No test yet, because no bench is built. Open as library:bench:dmux16_conv (the energy rows are stretch goals, printed once the bench exists).
    * - 10
      - A 100 um core (10,000 um2) cannot hold the latches alone, which take about 16,300 um2.
      - medium
@@ -92,19 +92,19 @@ The rule in the last column goes into the description of that part, and the case
      - tkeeper_margin_ps is defined with the delay vector, while the rows dmux16_cond_tkeeper and dmux16_vt_tkeeper ask for the slowest side state. The bench can print a positive margin while the keeper switches on during a slower evaluation.
      - yes
      - tkeeper_margin_ps is the least margin over the characteriser's fixed list of side states (all other inputs 0, all unselected D at 1, the selected leg at each end of the cell), for both cells that use CLKD_N.
-     - Not built yet, open as wikeep:review:tkeeper_side_states.
+     - Not built yet, open as library:review:tkeeper_side_states.
    * - 2
      - The only input constraint is setup of a falling RS or D to CLK rising. A rising-edge flip-flop that drops D0 while CLK is high leaves Z wrong for that cycle, yet timing analysis checks the fall against the next rising edge and reports positive slack.
      - yes
      - Liberty and the Verilog model get a constraint that forbids a falling RS or D while CLK is high (a non-sequential hold-like check from CLK rising through CLK falling, or an equivalent). A test shows that OpenROAD's timing analysis reports a rising-edge flip-flop driving D0.
-     - Not built yet, open as wikeep:review:falling_input_check.
+     - Not built yet, open as library:review:falling_input_check.
    * - 3
      - Full tables on all 32 RS and D pins take 953 runs per 16-input cell and corner against the 400 budgeted. Over nine cells and two corners this can push CI past its 60-minute limit.
      - yes
      - RS and D are characterised fully on the two end legs only, and the worst value serves every leg. Each other pin is confirmed with one delay run and one setup run, and the run budget is recomputed.
-     - Not built yet, open as wikeep:review:end_leg_tables.
+     - Not built yet, open as library:review:end_leg_tables.
    * - 4
      - No check reads the routed block's setup or hold slack. When CLK falls, Z precharges to 0 while the output latch may still be open, so clock skew can make the latch store 0 and the block would still pass.
      - yes
      - CI fails on any setup or hold violation or unconstrained endpoint in the routed block's timing report with extracted wires, including the path from CLK falling through Z to the output latch.
-     - Not built yet, open as wikeep:review:block_timing.
+     - Not built yet, open as library:review:block_timing.

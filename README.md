@@ -9,7 +9,7 @@ The first cell is wikeep_dmux16_conv_1, the conventional keeper. The other eight
 | Tool | Used for |
 |------|----------|
 | Python 3.11 | the wikeep package, which describes the circuits and writes layout scripts, benches and views |
-| Magic 8.3 | drawing the cells in batch mode, GDS and LEF |
+| Magic 8.3 | drawing the cells in batch mode and writing their GDS (the LEF is written from the same rectangles in Python) |
 | ngspice 45 | benches and characterisation |
 | KLayout | the kit's DRC deck, and the klayout Python module with which the tests read GDS |
 | OpenROAD flow scripts | the routed test block, once it is added |
@@ -31,7 +31,8 @@ make test
 | Target | Action |
 |--------|--------|
 | all | cells, then signoff (the default) |
-| cells | `python -m wikeep.build`, which writes views/spice, views/lef, views/verilog and build/ |
+| cells | `python -m wikeep.build`, which draws every cell and writes its views into build/ |
+| views | the same, then copies the schematic, LEF and Verilog over the committed ones in views/ (signoff's rebuilt check compares the two) |
 | extract | `signoff extract signoff/wikeep.toml`, which writes build/extracted/CELL.spice |
 | signoff | `signoff run signoff/wikeep.toml`, which fails when signoff fails |
 | test | `pytest -q tests` |
@@ -39,7 +40,7 @@ make test
 
 ## Sign-off
 
-A library state is signed off only when `signoff run signoff/wikeep.toml` ends with the line SIGNOFF PASS. SIGNOFF OPEN means that every failure is listed, with its reason, in signoff/pending.
+A library state is signed off only when `signoff run signoff/wikeep.toml` ends with the line SIGNOFF PASS. SIGNOFF OPEN means that every failure is listed, with its reason, in signoff/pending. Rows keyed `library:...` are our own. They name the cells, benches and planted faults of the specification that are not built yet, and the review rules adopted for parts still to come, so that the one list holds everything that is unmet.
 
 ## Repository layout
 
