@@ -5,11 +5,13 @@ PYTHON3 ?= python3
 VENV := .venv
 INSTALLED := $(VENV)/.installed
 CONFIG := signoff/wikeep.toml
+REFERENCE := sg13g2_mux4_1
+BENCH_CORNERS := tt ss fs
 
 # Put the venv first on PATH so that the bench commands signoff starts find our package.
 IN_VENV := env PATH="$(CURDIR)/$(VENV)/bin:$$PATH" VIRTUAL_ENV="$(CURDIR)/$(VENV)"
 
-.PHONY: all venv cells views extract signoff test clean
+.PHONY: all venv cells views extract bench signoff test clean
 
 # signoff runs only after the cells are built, also under make -j
 all: cells
@@ -29,13 +31,19 @@ cells: $(INSTALLED)
 views: $(INSTALLED)
 	$(IN_VENV) python -m wikeep.build --commit
 
-extract: $(INSTALLED)
+extract: cells
 	$(IN_VENV) signoff extract $(CONFIG)
+	$(IN_VENV) signoff extract $(CONFIG) $(REFERENCE)
+
+# the benches outside signoff, on the netlists of make extract
+bench: extract
+	for corner in $(BENCH_CORNERS); do $(IN_VENV) python -m wikeep.bench dmux16_conv --corner $$corner || exit 1; done
 
 signoff: $(INSTALLED)
 	$(IN_VENV) signoff run $(CONFIG)
 
-test: $(INSTALLED)
+# the bench tests simulate the extracted netlists
+test: extract
 	$(IN_VENV) python -m pytest -q tests
 
 clean:

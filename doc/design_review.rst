@@ -4,12 +4,12 @@ Design review
 This table follows each finding of the "Design review of the wikeep architecture" and each case of issue 5 to the fix we took and to the test or run that covers it.
 A finding that nothing covers yet names the row of signoff/pending that keeps it open.
 
+At this landing we have the row template and wikeep_dmux16_conv_1 (schematic, layout, LEF and a Verilog model without delays), signoff's drawn checks on that cell, and the bench dmux16_conv with its static reference of five sg13g2_mux4_1.
+No Liberty, characteriser, conditional or variable-threshold cell or routed block is built yet, so the findings about those parts are still open.
+The bench figures quoted below are described in doc/bench.rst, which names the run that made them.
+
 Findings of the design review
 -----------------------------
-
-At this landing we have the row template and wikeep_dmux16_conv_1 (schematic, layout, LEF and a Verilog model without delays).
-signoff's drawn checks (drc, abutment, lvs, pex, lef and original) run on that cell, and lvs catches two planted layout faults.
-No bench, Liberty, characteriser, conditional or variable-threshold cell or routed block is built yet, so most findings below are still open.
 
 .. list-table::
    :header-rows: 1
@@ -23,88 +23,139 @@ No bench, Liberty, characteriser, conditional or variable-threshold cell or rout
    * - 1
      - A 16-leg stand-in with no keeper at all still gave about 280 mV of UGNM within one 500 MHz evaluation at fs. A 500 MHz bench alone would pick the smallest keeper and let the keeper-gate fault pass.
      - high
-     - The held UGNM (CLK high for 1 us) is the binding noise figure, and the keeper study sizes on it. The survey's 500 MHz UGNM stays as a second binding row.
-     - No test yet, because no bench is built. Open as wikeep:spec:dmux16_conv_ugnm and wikeep:spec:dmux16_conv_ugnm_500mhz.
+     - The held UGNM (CLK high for 1 us) is the binding noise figure. The survey's 500 MHz UGNM stays as a second binding row.
+     - Spec rows dmux16_conv_ugnm and dmux16_conv_ugnm_500mhz, met at tt, ss and fs. tests/test_bench_sim.py checks the held UGNM against a fine sweep at fs. The keeper-gate fault is still missed by the held UGNM (listed as wikeep:faults:keeper_gate_to_dyn, see below) and is caught by our own row dmux16_conv_dyn_hold.
    * - 2
      - With PK2's enable cut, PK1 still holds DYN. At 125 C the held UGNM drops by only 30 to 50 mV, so the fault can pass the 200 mV row.
      - high
      - The conditional cell's bench also simulates the conventional cell and prints ugnm_loss_mv, bound at 10 mV because W(PK1) + W(PK2) = W(PK0).
-     - No test yet, because the conditional cell is not built. Open as wikeep:spec:dmux16_cond_ugnm_loss.
+     - Not built yet. Open as wikeep:spec:dmux16_cond_ugnm_loss and library:fault:pk2_enable_cut.
    * - 3
      - The stage budgets added up to 41 minutes against a stated 30. With ngspice pools on 2 cores this came to about 100 minutes against the 60-minute CI limit.
      - high
      - The budget is kept in CPU minutes, 90 at most, so 2 cores finish in about 45 minutes. CI prints the CPU time of every stage.
-     - In part by .ci/run, which prints the CPU time of each stage. No budget report from a measured run exists yet, and the Liberty and block stages that hold most of the budget are open as wikeep:liberty and wikeep:routed.
+     - .ci/run prints the CPU time of each stage, and doc/budget.rst keeps the last measured run. The Liberty and block stages are open as wikeep:liberty and wikeep:routed.
    * - 4
      - Per-pin 2 by 2 setup tables with an 8-step bisection came to about 8,000 ngspice runs per corner for the nine cells.
      - high
-     - Each setup search starts from its neighbour's result in a five-step window, and every sweep runs in one ngspice process. The budget is 400 runs per 16-input cell and corner, with Liberty at tt and ss only in the first release.
-     - No test yet, because the characteriser is not built. Open as wikeep:liberty. Issue 5 case 3 shows that the planned tables still exceed this budget.
+     - Warm-started setup searches in a five-step window, one ngspice process per sweep, and Liberty at tt, ss and ff with end-leg tables (row 13).
+     - Not built yet. Open as wikeep:liberty and library:review:end_leg_tables.
    * - 5
      - With D1 to D15 at 1, precharge through the selected leg charges the foot and fifteen inner nodes, so evaluation is slower than in the survey's delay vector. Liberty and the T_keeper margin taken at that vector are optimistic.
      - high
      - Liberty delays and the T_keeper margin use the slowest of a fixed list of side states. The spec rows keep the survey's vectors.
-     - No test yet, because neither Liberty nor a cell with CLKD_N is built. Open as wikeep:arcs and wikeep:spec:dmux16_cond_tkeeper.
+     - The bench runs the list of side states and prints slowest_delay_ps and slowest_z90_ps. At tt the slowest state (leg 15, every other D at 1) reaches Z at 90 % 21 ps later than the delay vector, and test_slowest_side_state_is_slower_than_the_delay_vector keeps that. Liberty and T_keeper are open as wikeep:arcs and wikeep:spec:dmux16_cond_tkeeper.
    * - 6
      - Metal2 tracks lie at a 0.42 um pitch while cells sit on 0.48 um sites, so a pin on a 0.48 um grid would be on a track in only one placement of seven.
      - medium
      - Pins are Metal1 bars at least 0.65 um long in x, staggered in y.
-     - tests/test_lef.py reads each LEF and checks that a whole Via1 lands on a Metal2 track at all seven placement phases. The routed block will show it in a real route and is open as wikeep:routed.
+     - tests/test_lef.py checks a whole Via1 landing on a Metal2 track at all seven placement phases. The route of a real block is open as wikeep:routed.
    * - 7
      - delay_ratio binds from the first bench on, but the static reference tree was planned for a later step, so the first bench would print no ratio.
      - medium
      - The reference tree is part of the first bench and is simulated once per corner, apart from the searches.
-     - No test yet, because no bench is built. Open as wikeep:spec:dmux16_conv_delay_ratio.
+     - Spec row dmux16_conv_delay_ratio, met at tt, ss and fs. test_reference_tree_delays and test_reference_leakage_against_whole_tree run the tree on its own.
    * - 8
      - Two variable-threshold cells mirrored across a shared VSS rail put their islands 0.78 um apart against the 1.8 um of NW.b1, and no island position in the 0.39 to 1.59 um band clears the mirrored copy.
      - high
-     - The cell is declared SYMMETRY Y only, so it is placed only in unflipped rows, and its island keeps 2.04 um from each side edge. The fallback is a double-height cell.
-     - No test yet, because the cell is not built. The DRC stacking case and the block's placement are open as library:cell:wikeep_dmux16_vt_1 and wikeep:routed.
+     - The cell is declared SYMMETRY Y only and keeps its island 2.04 um from each side edge. The fallback is a double-height cell.
+     - Not built yet. Open as library:cell:wikeep_dmux16_vt_1 and wikeep:routed.
    * - 9
      - Energy counted VDD only. The clock charge of the footer and precharge gates (about 26 fJ a cycle at 1.2 V) was left out, which flattered every domino cell.
      - medium
-     - Energy counts every source in the bench and adds one eighth of the delay cell for cells with CLKD_N. A hand check compares the result with the CLK pin's charge times VDD.
-     - No test yet, because no bench is built. Open as library:bench:dmux16_conv (the energy rows are stretch goals, printed once the bench exists).
+     - Energy counts every source in the bench. One eighth of the delay cell is added for cells with CLKD_N once they exist.
+     - test_capacitor_switched_from_vdd and test_capacitor_on_the_clock compare the energy code with C VDD^2, and test_clock_energy_against_pin_charge compares the clock's share with ngspice's own integral of the CLK pin current.
    * - 10
      - A 100 um core (10,000 um2) cannot hold the latches alone, which take about 16,300 um2.
      - medium
      - The core is about 180 um square in a die of about 220 um, and the latch resets are tied with sg13g2_tiehi.
-     - No test yet, because the routed block is not built. Open as wikeep:routed.
+     - Not built yet. Open as wikeep:routed.
+   * - 11
+     - tkeeper_margin_ps was defined on the delay vector, while the rows ask for the slowest side state, so the bench could print a positive margin while the delayed keeper switches on during a slower evaluation.
+     - high
+     - tkeeper_margin_ps is the least margin over the characteriser's side states, all unselected D at 1 included, for every cell with CLKD_N.
+     - The side-state list and slowest_z90_ps exist in the bench (row 5). The margin itself needs wikeep_kdly_1 and is open as library:review:tkeeper_side_states.
+   * - 12
+     - The only input constraint was setup of a falling RS or D to CLK rising, so a rising-edge flip-flop that drops D0 while CLK is high passes timing analysis.
+     - high
+     - Liberty states the monotonic-input rule as hold_falling on every RS and D, designs launched at CLK rising add the hold multicycle line, and the Verilog model raises $error on such a fall.
+     - The hazard is simulated at tt (see issue 5, case 2). Liberty, the OpenSTA test and the model's $error are open as library:review:falling_input_check and library:constraint_tests.
+   * - 13
+     - Full tables on all 32 RS and D pins come to about 950 runs per 16-input cell and corner against 400 budgeted.
+     - high
+     - Full RS and D tables on the two end legs only, and one delay run and one setup run confirming each other pin.
+     - Not built yet. Open as library:review:end_leg_tables.
+   * - 14
+     - No check read the routed block's setup or hold slack, so the block could pass while its output latches capture a precharging Z.
+     - high
+     - The block is signed off as a design of its own (signoff/busmux.toml), whose timing checks fail on negative slack, unconstrained endpoints and missing parasitics.
+     - Not built yet. Open as library:review:block_timing and library:block_signoff.
+   * - 15
+     - An ideal source takes back on the falling edge the charge that it gave a gate on the rising edge, so counting each source's net energy hid the clock's cost.
+     - medium
+     - energy_fj counts the energy from VDD plus VDD times the charge that each input and clock source gives out while it drives high.
+     - clock_energy_fj is 15.9 fJ at tt, against 16.1 fJ in the review's independent measurement. The tests of row 9 cover it.
+   * - 16
+     - Every RS and D of the block is launched at CLK fall, so the hold multicycle line would match no path and fail signoff's timing audit.
+     - high
+     - The block's SDC leaves the line out, and a test shows that no CLK rising launch reaches a domino input.
+     - Not built yet. Open as library:review:block_sdc.
+   * - 17
+     - One-hot RS was declared nowhere, so signoff's arcs check would draw states with several RS high, which evaluate 18 % slower than the slowest one-hot state.
+     - high
+     - One-hot RS is declared with a generated legal expression, stated in the datasheet and enforced by $error in the Verilog model.
+     - Not built yet. Open as library:review:one_hot_legal.
+   * - 18
+     - A Verilog model that drives Z to x on a falling input passes a Verilator bench, which reads x as 0.
+     - medium
+     - The model raises $error and keeps Z at its evaluated value.
+     - The model already keeps Z at its evaluated value. The $error and its Verilator case are open as library:constraint_tests.
+   * - 19
+     - Tied pins and CLKD_N leave about three of thirty block mutants uncatchable.
+     - medium
+     - Tie-offs are constants in the RTL, the CLKD_N models check the delay line's protocol, and the bench changes inputs in both clock phases.
+     - Not built yet. Open as library:review:block_mutants.
+   * - 20
+     - A middle pin that is slower than its end-leg table kept an optimistic table.
+     - medium
+     - A pin gets its own tables when it differs by more than 2 % or 1 ps in either direction, and split cells take end legs per dynamic node.
+     - Not built yet. Open as library:review:middle_pin_confirmation.
+
+The keeper-gate fault
+---------------------
+
+With its gate on DYN, PK0 becomes a diode-connected PMOS. It no longer holds DYN at VDD, but it still clamps DYN near VDD - abs(Vtp), which is above the output inverter's switching point.
+Under the fault the held UGNM is 240 mV at fs, 337 mV at tt and 271 mV at ss, so the 200 mV row does not fail, and signoff's faults check reports the entry keeper_gate_to_dyn as missed.
+We keep that entry and list the miss in signoff/pending.
+The same patch is also planted as keeper_gate_to_dyn_hold against our own row dmux16_conv_dyn_hold, which asks DYN to settle above 0.9 VDD with CLK high, every D at 1 and no leg on.
+Under the fault DYN settles at 1.047 V at fs (0.79 VDD), and the row fails at every corner.
 
 Issue 5
 -------
 
-Issue 5 lists four cases found by reading the plan and the specification.
-Each of them holds for the plan as written, and each concerns a part that is not built at this landing.
-We therefore ran no simulation for them.
-The rule in the last column goes into the description of that part, and the case stays on the pending list until the part is built and the case is run.
+Issue 5 lists four cases found by reading the plan and the specification. Each held for the plan as written, and each is row 11 to 14 of the table above.
 
 .. list-table::
    :header-rows: 1
-   :widths: 4 30 8 36 22
+   :widths: 4 8 40 30
 
-   * - No.
-     - Case
-     - Holds for the plan
-     - Adopted
+   * - Case
+     - Row
+     - What was run
      - Status
    * - 1
-     - tkeeper_margin_ps is defined with the delay vector, while the rows dmux16_cond_tkeeper and dmux16_vt_tkeeper ask for the slowest side state. The bench can print a positive margin while the keeper switches on during a slower evaluation.
-     - yes
-     - tkeeper_margin_ps is the least margin over the characteriser's fixed list of side states (all other inputs 0, all unselected D at 1, the selected leg at each end of the cell), for both cells that use CLKD_N.
-     - Not built yet, open as library:review:tkeeper_side_states.
+     - 11
+     - The bench measures CLK rising to Z at 90 % in every side state of the list at tt, ss and fs. At tt the delay vector gives 425.7 ps and the slowest state 446.7 ps, so a margin taken on the delay vector reads 21 ps high.
+     - Not built yet: no cell with CLKD_N exists. Open as library:review:tkeeper_side_states.
    * - 2
-     - The only input constraint is setup of a falling RS or D to CLK rising. A rising-edge flip-flop that drops D0 while CLK is high leaves Z wrong for that cycle, yet timing analysis checks the fall against the next rising edge and reports positive slack.
-     - yes
-     - Liberty and the Verilog model get a constraint that forbids a falling RS or D while CLK is high (a non-sequential hold-like check from CLK rising through CLK falling, or an equivalent). A test shows that OpenROAD's timing analysis reports a rising-edge flip-flop driving D0.
-     - Not built yet, open as library:review:falling_input_check.
+     - 12
+     - D0 falling during the first evaluation at tt. Falling 200 ps after CLK rises, DYN recovers and Z glitches to 68 mV. Falling 250 ps after, Z is left at 0.85 V. Falling 400 ps after, Z stays at 1.2 V until precharge although D0 is 0. The last two are kept as tests in tests/test_bench_sim.py.
+     - Not built yet: there is no Liberty. Open as library:review:falling_input_check.
    * - 3
-     - Full tables on all 32 RS and D pins take 953 runs per 16-input cell and corner against the 400 budgeted. Over nine cells and two corners this can push CI past its 60-minute limit.
-     - yes
-     - RS and D are characterised fully on the two end legs only, and the worst value serves every leg. Each other pin is confirmed with one delay run and one setup run, and the run budget is recomputed.
-     - Not built yet, open as library:review:end_leg_tables.
+     - 13
+     - Nothing to run: there is no characteriser.
+     - Not built yet. Open as library:review:end_leg_tables.
    * - 4
-     - No check reads the routed block's setup or hold slack. When CLK falls, Z precharges to 0 while the output latch may still be open, so clock skew can make the latch store 0 and the block would still pass.
-     - yes
-     - CI fails on any setup or hold violation or unconstrained endpoint in the routed block's timing report with extracted wires, including the path from CLK falling through Z to the output latch.
-     - Not built yet, open as library:review:block_timing.
+     - 14
+     - Nothing to run: there is no routed block.
+     - Not built yet. Open as library:review:block_timing.

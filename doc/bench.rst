@@ -1,0 +1,219 @@
+Benches
+=======
+
+Each domino cell has one bench, a Python command that signoff runs once per corner as a [[bench]] (``python3 -m wikeep.bench dmux16_conv``).
+signoff extracts the cell and its reference (``cell = ["wikeep_dmux16_conv_1", "sg13g2_mux4_1"]``), writes the corner's model header, and hands both over in $SIGNOFF_HEADER and $SIGNOFF_NETLIST.
+The bench builds its own ngspice decks around them, runs each deck in a folder of its own under $SIGNOFF_DIR, and prints its figures as ``name = value``.
+The same command runs outside signoff on the netlists of ``make extract`` with ``--corner tt`` (``make bench`` runs tt, ss and fs).
+
+Every ngspice run is single-threaded (``set num_threads=1``), and at most one run per core is active at a time.
+The searches run side by side, each one run after another, so the wall time is set by the longest search.
+The searches are limited by step counts, never by time.
+
+Conditions
+----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Condition
+     - Value
+   * - Clock
+     - 500 MHz, 50 % duty, starting low. Rising edge k has its 50 % point at (k - 1/2) T and falling edge k at k T, so cycle k is a precharge followed by an evaluation.
+   * - Edges
+     - 50 ps linear ramps, rail to rail, on every input
+   * - Load on Z
+     - the gate of one sg13_lv_nmos, W = 20 um, L = 0.13 um, with source, drain and bulk on VSS
+   * - Delay vector
+     - RS0 = D0 = 1, every other input 0
+   * - Noise vector
+     - every RS at the DC level Vn, every D at 1
+   * - Side states
+     - the selected leg at 0 and at 15, with every other input 0 or every unselected D at 1
+   * - Integration
+     - Gear, 10 ps maximum step at 500 MHz and 5 ns in the 1 us held evaluation
+
+We use Gear integration because the trapezoidal rule rings in the source currents (a step-to-step swing of about 280 nA in the held supply current at tt), and the energy count below adds the positive part of each source's current, where ringing would count as charge.
+At tt the bench's 10 ps step reads the evaluation delay 1.1 ps shorter than a 1 ps step.
+
+Figures
+-------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Figure
+     - How it is taken
+   * - ugnm_mv
+     - Held evaluation (one precharge, then CLK high for 1 us) with the noise vector. Vn is scanned upwards from 50 mV in 100 mV steps until the peak of Z reaches Vn, then the bracket is halved seven times. The lower end of the last bracket is printed, and 0 when the peak reaches Vn already at 50 mV.
+   * - ugnm_500mhz_mv
+     - The same search with the peak of Z taken in the third evaluation at 500 MHz, from the third rising edge to the fourth.
+   * - evaluates_500mhz
+     - 1 when, in four cycles at 500 MHz, the delay vector takes Z above 0.9 VDD before each falling edge starts, Z is below 0.1 VDD and DYN above 0.9 VDD when the next rising edge starts, and a second copy of the cell with the noise vector at Vn = 0 keeps Z below 0.1 VDD throughout.
+   * - fmax_mhz
+     - The same test, by bisection on the period between 0.2 ns and 4 ns in ten steps. The shortest period that passed is printed as a rate.
+   * - delay_ps, precharge_ps, z90_ps
+     - CLK rising to Z at 50 % and at 90 %, and CLK falling to Z at 50 %, delay vector, cycle 3.
+   * - slowest_delay_ps, slowest_z90_ps
+     - The same for the slowest of the side states.
+   * - energy_fj
+     - Energy per cycle over cycles 3 to 6, delay vector, load included: the energy drawn from VDD plus VDD times the charge that each clock and input source gives out while it drives high.
+   * - energy_idle_fj
+     - The same with every RS at 0.
+   * - clock_energy_fj
+     - The clock's share of energy_fj.
+   * - leakage_nw
+     - VDD power at the operating point with CLK high, every D at 1, every RS at 0 and DYN held high by the cell.
+   * - dyn_hold_ratio
+     - DYN over VDD in that state.
+   * - ref_delay_rise_ps, ref_delay_fall_ps, ref_energy_fj, ref_leakage_nw
+     - The reference, a 16:1 tree of five sg13g2_mux4_1 with binary selects, from A0 of the first level to X. D0 toggles once per cycle, so X makes one edge per cycle.
+   * - delay_ratio, energy_ratio, leakage_ratio
+     - The cell's delay, energy and leakage over the reference's. The reference's delay is the slower of its rising and falling delays.
+
+A source's outgoing charge counts only while it drives high (its voltage rising, or flat above VDD/2).
+A real driver that holds an input at 0 supplies any charge the cell draws from that pin from VSS, not VDD.
+At tt the fifteen unselected RS sources, held at 0, give out about 0.73 fC each per cycle through their gate-to-DYN overlap as DYN falls, which would add about 13 fJ to energy_fj if every outgoing charge were counted.
+
+The leakage of the reference is its worst state.
+One sg13g2_mux4_1 is solved in all 64 input states at once.
+The tree's worst state then follows from those, because the four first-level cells share their selects, and each of them can take its leakiest data for the output bit that the second level sees.
+A cell that cannot keep DYN above 0.9 VDD in the leakage state has no leakage_nw, and the bench prints the reason instead.
+
+Results
+-------
+
+The figures below were printed by the bench in ``signoff run signoff/wikeep.toml`` on the commit that added the benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14
+
+   * - Figure
+     - tt
+     - ss
+     - fs
+   * - ugnm_mv
+     - 535.2
+     - 495.3
+     - 446.9
+   * - ugnm_500mhz_mv
+     - 546.1
+     - 521.1
+     - 457.0
+   * - evaluates_500mhz
+     - 1
+     - 1
+     - 1
+   * - fmax_mhz
+     - 1105
+     - 686
+     - 1242
+   * - delay_ps
+     - 331.9
+     - 559.7
+     - 279.2
+   * - precharge_ps
+     - 306.1
+     - 484.1
+     - 279.1
+   * - slowest_delay_ps
+     - 352.6
+     - 588.4
+     - 299.6
+   * - z90_ps
+     - 425.7
+     - 698.9
+     - 374.9
+   * - slowest_z90_ps
+     - 446.7
+     - 728.2
+     - 395.7
+   * - delay_ratio
+     - 0.704
+     - 0.749
+     - 0.670
+   * - energy_fj
+     - 123.1
+     - 97.9
+     - 152.4
+   * - energy_idle_fj
+     - 11.8
+     - 9.4
+     - 15.4
+   * - clock_energy_fj
+     - 15.9
+     - 12.6
+     - 19.9
+   * - energy_ratio
+     - 2.31
+     - 2.34
+     - 2.27
+   * - leakage_nw
+     - 0.40
+     - 2.70
+     - 47.3
+   * - leakage_ratio
+     - 0.189
+     - 0.164
+     - 0.445
+   * - ref_delay_rise_ps
+     - 395.1
+     - 636.8
+     - 357.8
+   * - ref_delay_fall_ps
+     - 471.6
+     - 747.6
+     - 416.6
+   * - ref_energy_fj
+     - 53.2
+     - 41.9
+     - 67.1
+   * - ref_leakage_nw
+     - 2.12
+     - 16.4
+     - 106.2
+   * - runs
+     - 45
+     - 45
+     - 44
+   * - CPU seconds
+     - 32.0
+     - 35.2
+     - 30.6
+
+Every binding row passes.
+The delay goal (0.3), the energy goal (1.5) and the area goal (20.64 um against 21.6 um drawn) are missed, and are listed in signoff/pending until the sizing study of the whole stage.
+Against the reference's rising delay alone, the delay ratio at tt would be 0.84.
+
+Checks of the bench
+-------------------
+
+Each kind of figure is compared once with a hand calculation or a second simulation in tests/test_bench_sim.py.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 65
+
+   * - Test
+     - Comparison
+   * - test_capacitor_switched_from_vdd
+     - 34 fF charged from VDD and emptied into VSS every cycle, against C VDD^2 within 1 %
+   * - test_capacitor_on_the_clock
+     - 20 fF on the CLK pin, the clock's share against C VDD^2 within 1 %
+   * - test_clock_energy_against_pin_charge
+     - the clock's share on the cell at tt, against ngspice's own integral of the CLK current over each high phase, within 3 %
+   * - test_delay_against_dense_run
+     - delay and precharge at tt against ngspice's own measurement with a 1 ps step, within 2 ps
+   * - test_ugnm_against_fine_sweep
+     - held UGNM at fs against a sweep in 25 mV steps from 50 mV, with the peak of Z reaching Vn 1 mV above the result
+   * - test_fmax_against_period_sweep
+     - fmax at tt against periods 0.9, 0.97, 1.0, 1.03, 1.2 and 2 times its own
+   * - test_leakage_against_held_transient
+     - leakage at tt against the supply current averaged over the last 100 ns of a held evaluation, within 5 %
+   * - test_reference_leakage_against_whole_tree
+     - the tree's worst leakage from the 64 mux4 states, against the whole tree solved in that state, within 1 %
+
+tests/test_bench.py tests the searches, thresholds and parsers on made-up waveforms, including a case just past each limit and a missing or garbled ngspice output.

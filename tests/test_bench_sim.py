@@ -1,0 +1,180 @@
+import re
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import pytest
+
+from wikeep import bench
+from wikeep.spice import run as spice
+from wikeep.spice import wave
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).resolve().parent / "cases"
+EXTRACTED = ROOT / "build" / "extracted"
+DMUX = bench.BENCHES["dmux16_conv"]
+
+
+def context(tmp_path_factory, corner):
+    for cell in (DMUX.cell, bench.MUX4):
+        assert (EXTRACTED / f"{cell}.spice").is_file(), f"{cell} is not extracted; make test runs signoff extract first"
+    return bench.standalone_context(DMUX, corner, tmp_path_factory.mktemp(corner), EXTRACTED)
+
+
+@pytest.fixture(scope="module")
+def tt(tmp_path_factory):
+    return context(tmp_path_factory, "tt")
+
+
+@pytest.fixture(scope="module")
+def fs(tmp_path_factory):
+    return context(tmp_path_factory, "fs")
+
+
+def rerun(ctx, label, new_label, analysis, measures):
+    """The deck of an earlier run with another analysis line and ngspice's own measurements."""
+    deck = (ctx.folder / label / "deck.sp").read_text()
+    deck, count = re.subn(r"^tran .*$", analysis, deck, flags=re.MULTILINE)
+    assert count == 1
+    lines = []
+    for name, text in measures.items():
+        lines += [f"meas tran {name} {text}", f"echo wikeep {name} = $&{name}"]
+    deck = deck.replace(f"echo {spice.MARK}", "\n".join(lines + [f"echo {spice.MARK}"]))
+    return spice.simulate(deck, ctx.folder / new_label).values
+
+
+def capacitor_context(tmp_path, cell):
+    netlist = CASES / "capacitor_cells.spice"
+    header = tmp_path / "header.spice"
+    header.write_text(spice.kit_header("tt", 1.2, 25))
+    ctx = bench.Context(header, netlist, tmp_path / "runs", 1.2)
+    clock = bench.Clock(bench.PERIOD)
+    body = [f"vclk clk 0 {clock.pulse()}", ctx.instance("a", cell, {"CLK": "clk", "Z": "z_a"})]
+    table = ctx.transient("capacitor", cell, body, f"tran 10p {clock.fall(bench.CYCLES):.6g}",
+                          ["v(z_a)", "i(vvdd)", "v(clk)", "i(vclk)"])
+    first = bench.FIRST_ENERGY_CYCLE
+    cycles = bench.CYCLES - first + 1
+    return bench.energy_per_cycle(table, "vvdd", {"vclk": "clk"}, 1.2, clock.fall(first - 1), clock.fall(bench.CYCLES), cycles)
+
+
+# energy
+
+def test_capacitor_switched_from_vdd(tmp_path):
+    energy, given = capacitor_context(tmp_path, "wikeep_capswitch")
+    expected = 34e-15 * 1.2**2 * 1e15
+    assert energy == pytest.approx(expected, rel=0.01)
+    assert given["vclk"] == pytest.approx(0, abs=0.01)
+
+
+def test_capacitor_on_the_clock(tmp_path):
+    energy, given = capacitor_context(tmp_path, "wikeep_clockcap")
+    expected = 20e-15 * 1.2**2 * 1e15
+    assert given["vclk"] == pytest.approx(expected, rel=0.01)
+    assert energy == pytest.approx(expected, rel=0.02)
+
+
+def test_clock_energy_against_pin_charge(tt):
+    figures = bench.cycles(tt, DMUX, DMUX.delay_vector(), "clock_energy")
+    clock = bench.Clock(bench.PERIOD)
+    half = clock.edge / 2
+    first = bench.FIRST_ENERGY_CYCLE
+    measures = {f"q{k}": f"integ i(vclk) from={clock.rise(k) - half:.6g} to={clock.fall(k) - half:.6g}"
+                for k in range(first, bench.CYCLES + 1)}
+    values = rerun(tt, "clock_energy", "clock_charge", f"tran 10p {clock.fall(bench.CYCLES):.6g}", measures)
+    charge = -sum(values[name] for name in measures) / len(measures)
+    assert figures["clock_fj"] == pytest.approx(charge * tt.vdd * 1e15, rel=0.03)
+
+
+# delay
+
+def test_delay_against_dense_run(tt):
+    figures = bench.cycles(tt, DMUX, DMUX.delay_vector(), "delay_sparse")
+    half = tt.vdd / 2
+    k = bench.FIRST_ENERGY_CYCLE
+    measures = {
+        "delay": f"trig v(clk) val={half} rise={k} targ v(z_a) val={half} rise={k}",
+        "precharge": f"trig v(clk) val={half} fall={k} targ v(z_a) val={half} fall={k}",
+    }
+    stop = bench.Clock(bench.PERIOD).fall(bench.CYCLES)
+    values = rerun(tt, "delay_sparse", "delay_dense", f"tran 1p {stop:.6g} 0 1p", measures)
+    assert figures["delay"] == pytest.approx(values["delay"], abs=2e-12)
+    assert figures["precharge"] == pytest.approx(values["precharge"], abs=2e-12)
+    assert figures["z90"] > figures["delay"]
+
+
+def test_slowest_side_state_is_slower_than_the_delay_vector(tt):
+    delay = bench.cycles(tt, DMUX, DMUX.delay_vector(), "side_leg0")
+    slow = bench.cycles(tt, DMUX, DMUX.vector(selected=0, unselected_d=True), "leg0_d1")
+    assert slow["delay"] > delay["delay"] + 5e-12
+    assert slow["z90"] > delay["z90"] + 5e-12
+
+
+def test_reference_tree_delays(tt):
+    ref = bench.reference(tt)
+    assert 100e-12 < ref["rise"] < 1e-9
+    assert 100e-12 < ref["fall"] < 1e-9
+    assert ref["energy_fj"] > 0
+
+
+# noise margin, clock rate and leakage
+
+def test_ugnm_against_fine_sweep(fs):
+    ugnm = bench.ugnm_search(lambda vn: bench.held_peak(fs, DMUX, vn), fs.vdd)
+    assert ugnm > 0.2
+    below = [round(0.05 + 0.025 * k, 4) for k in range(int((ugnm - 0.05) / 0.025) + 1)] + [ugnm]
+    above = ugnm + 0.001
+    with ThreadPoolExecutor(max_workers=8) as pool:
+        peaks = dict(zip(below + [above], pool.map(lambda vn: bench.held_peak(fs, DMUX, vn), below + [above])))
+    for vn in below:
+        assert peaks[vn] < vn, f"the peak of Z reaches {vn * 1000:.0f} mV, below the UGNM of {ugnm * 1000:.1f} mV"
+    assert peaks[above] >= above
+
+
+def test_fmax_against_period_sweep(tt):
+    fmax = bench.fmax_search(lambda period: bench.operation(tt, DMUX, period)[0])
+    shortest = 1 / fmax
+    factors = [0.9, 0.97, 1.0, 1.03, 1.2, 2.0]
+    with ThreadPoolExecutor(max_workers=8) as pool:
+        works = dict(zip(factors, pool.map(lambda factor: bench.operation(tt, DMUX, shortest * factor)[0], factors)))
+    assert works == {0.9: False, 0.97: False, 1.0: True, 1.03: True, 1.2: True, 2.0: True}
+
+
+def test_leakage_against_held_transient(tt):
+    power, hold, why_not = bench.leakage(tt, DMUX)
+    assert why_not == "" and hold > 0.99
+    table, _, stop = bench.held(tt, DMUX, 0.0, "held_leakage")
+    settled = tt.vdd * wave.integral(table["time"], -table["i(vvdd)"], stop - bench.SETTLED, stop) / bench.SETTLED
+    assert power == pytest.approx(settled, rel=0.05)
+
+
+def test_reference_leakage_against_whole_tree(tt):
+    power, output = bench.mux4_states(tt)
+    worst, inputs = bench.tree_worst_state(power, output)
+    drives = {pin: "{vdd}" if bit else 0 for pin, bit in inputs.items()}
+    lines, _ = bench.tree(tt, drives)
+    run = tt.run("tree_worst", "five sg13g2_mux4_1 in the worst leakage state", lines,
+                 ["op", "let power = -v(vdd) * i(vvdd)", "echo wikeep power = $&power"])
+    assert run.value("power") == pytest.approx(worst, rel=0.01)
+
+
+# a falling input during evaluation
+
+def falling_d0(ctx, after):
+    """Z and DYN at the end of the first evaluation when D0 falls this long after CLK rises."""
+    clock = bench.Clock(bench.PERIOD)
+    lines, _ = bench.dut(ctx, DMUX, "a", DMUX.delay_vector())
+    fall = clock.rise(1) + after
+    drop = f"pwl(0 {{vdd}} {fall - 25e-12:.6g} {{vdd}} {fall + 25e-12:.6g} 0)"
+    lines = [re.sub(r"^(va_d0 a_d0 0) .*$", rf"\1 {drop}", line) for line in lines]
+    stop = clock.fall(1) - clock.edge / 2
+    table = ctx.transient(f"falling_d0_{after * 1e12:.0f}ps", "D0 falls during evaluation",
+                          [f"vclk clk 0 {clock.pulse()}", *lines], f"tran 10p {stop:.6g}", ["v(z_a)", "v(a_d0)"])
+    assert table["v(a_d0)"][-1] < 0.01
+    return table["v(z_a)"][-1] / ctx.vdd
+
+
+def test_late_falling_data_leaves_z_stale(tt):
+    assert falling_d0(tt, 400e-12) > 0.9
+
+
+def test_falling_data_leaves_z_between_levels(tt):
+    assert 0.1 < falling_d0(tt, 250e-12) < 0.9

@@ -1,0 +1,229 @@
+import copy
+import math
+import re
+from itertools import combinations
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from test_template import full_width_boxes, nm, template
+from wikeep import build, cells, tech
+from wikeep.layout import dmux, lef, magic
+from wikeep.layout.sticks import Diffusion, Gate, Layout, Rect, Strip
+
+ROOT = Path(__file__).resolve().parent.parent
+NAME = "wikeep_dmux16_conv_1"
+
+# GDS layer numbers of Via1 up to TopMetal2
+ABOVE_METAL1 = {19, 10, 29, 30, 49, 50, 66, 67, 125, 126, 133, 134}
+
+
+def snapshot(folder):
+    return {path: (path.stat().st_mtime_ns, path.stat().st_size) for path in folder.rglob("*") if path.is_file()}
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    root = tmp_path_factory.mktemp("layout")
+    before = snapshot(ROOT / "views")
+    result = build.build_cell(NAME, root=root, build=root / "build")
+    result["root"] = root
+    result["views_untouched"] = snapshot(ROOT / "views") == before
+    return result
+
+
+@pytest.fixture(scope="module")
+def gds(built):
+    layout = db.Layout()
+    layout.read(str(built["gds"]))
+    return layout
+
+
+@pytest.fixture
+def drawn():
+    return dmux.draw(cells.cell(NAME))
+
+
+def region(layout, layer):
+    index = layout.find_layer(*tech.GDS_LAYERS[layer])
+    assert index is not None, f"the GDS of {NAME} has no layer {layer}"
+    return db.Region(layout.top_cell().begin_shapes_rec(index)).merged()
+
+
+# build into a scratch folder
+
+def test_build_folders(built):
+    root = built["root"]
+    expected = [
+        f"build/views/spice/{NAME}.spice", f"build/views/lef/{NAME}.lef", f"build/views/verilog/{NAME}.v",
+        f"build/gds/{NAME}.gds", f"build/mag/{NAME}.mag",
+    ]
+    for name in expected:
+        assert (root / name).is_file(), f"{name} was not written"
+    for key in ("schematic", "verilog", "lef", "gds", "mag"):
+        assert built[key].is_relative_to(root), f"{key} went to {built[key]}"
+    assert [path.name for path in root.iterdir()] == ["build"]
+    assert built["views_untouched"], "build_cell into a scratch folder changed the repository's views/"
+
+
+def test_magic_drc(built):
+    log = built["mag"].parent / f"{NAME}.magic.log"
+    assert built["magic_drc"] == 0, f"Magic reports {built['magic_drc']} DRC errors, see {log}"
+
+
+# row template edges in the GDS
+
+def test_width_on_site_grid(built):
+    assert nm(built["width"]) > 0 and nm(built["width"]) % nm(tech.SITE_WIDTH) == 0
+
+
+@pytest.mark.parametrize("layer", ["Metal1", "Activ", "NWell", "pSD"])
+def test_full_width_boxes(built, gds, layer):
+    assert full_width_boxes(region(gds, layer)) == template(built["width"], layer)
+
+
+@pytest.mark.parametrize("layer", ["NWell", "pSD"])
+def test_well_and_implant_exact(built, gds, layer):
+    ours = db.Region([db.Box(*box) for box in template(built["width"], layer)])
+    assert (region(gds, layer) ^ ours).is_empty()
+
+
+def test_boundary(built, gds):
+    assert gds.top_cell().name == NAME
+    assert region(gds, "prBoundary").bbox() == db.Box(0, 0, nm(built["width"]), nm(tech.ROW_HEIGHT))
+
+
+def test_metal1_only(gds):
+    found = sorted(str(gds.get_info(index)) for index in gds.layer_indexes() if gds.get_info(index).layer in ABOVE_METAL1)
+    assert not found, f"layers above Metal1 in the GDS: {found}"
+
+
+def test_labels_on_metal1(gds):
+    index = gds.find_layer(*tech.GDS_LAYERS["Metal1.text"])
+    assert index is not None, "the GDS has no Metal1 labels"
+    labels = db.Texts(gds.top_cell().begin_shapes_rec(index))
+    assert {text.string for text in labels.each()} == set(cells.cell(NAME).ports)
+    off = [text.string for text in labels.not_interacting(region(gds, "Metal1")).each()]
+    assert not off, f"labels off Metal1: {off}"
+
+
+# committed views
+
+@pytest.mark.parametrize("key, folder", [("lef", "lef"), ("schematic", "spice"), ("verilog", "verilog")])
+def test_committed_view_current(built, key, folder):
+    committed = ROOT / "views" / folder / built[key].name
+    assert committed.is_file(), f"views/{folder}/{built[key].name} is missing, run `make views`"
+    assert built[key].read_text() == committed.read_text(), f"views/{folder}/{built[key].name} is out of date, run `make views`"
+
+
+# refused input
+
+@pytest.mark.parametrize("items, message", [
+    ([Diffusion(0, "A"), Gate(0.3, 0.64, "G", "M0"), Gate(0.6, 0.64, "H", "M1"), Diffusion(0.9, "B")],
+     "gates at 0.3 and 0.6 break Gat.b"),
+    ([Diffusion(0, "A"), Gate(0.25, 0.64, "G", "M0"), Diffusion(0.6, "B")],
+     "contact and gate at 0 and 0.25 break Cnt.f"),
+    ([Gate(0, 0.64, "G", "M0"), Diffusion(0.3, "A")], "starts and ends with a source or drain column"),
+])
+def test_bad_strip(items, message):
+    with pytest.raises(ValueError, match=re.escape(message)):
+        Strip("n", 0.48, items)
+
+
+def test_empty_rect():
+    with pytest.raises(ValueError, match="empty m1 rectangle"):
+        Rect("m1", 1.0, 0.0, 1.0, 0.5)
+
+
+def test_metal_without_net():
+    with pytest.raises(ValueError, match="has no net"):
+        Layout("cell", 1.44).metal(0, 0, 0.5, 0.16, "")
+
+
+@pytest.mark.parametrize("change", ["delete", "renet"])
+def test_contact_without_metal(drawn, change):
+    build.covered(drawn)
+    cut = next(rect for rect in drawn.rects if rect.layer == "ndc" and rect.net == "FOOT")
+    over = [rect for rect in drawn.of("m1") if rect.net == "FOOT"
+            and rect.x1 <= cut.x1 and rect.y1 <= cut.y1 and rect.x2 >= cut.x2 and rect.y2 >= cut.y2]
+    assert len(over) == 1
+    if change == "delete":
+        drawn.rects.remove(over[0])
+    else:
+        over[0].net = "DYN"
+    with pytest.raises(ValueError, match=re.escape(f"ndc of FOOT at {cut.x1} {cut.y1} has no Metal1 of its net")):
+        build.covered(drawn)
+
+
+def test_lef_port_without_pin(drawn):
+    drawn.pins = [pin for pin in drawn.pins if pin.name != "D7"]
+    with pytest.raises(ValueError, match=re.escape("ports ['D7'] have no pin")):
+        lef.lef(drawn)
+
+
+def test_tcl_unknown_layer(drawn, tmp_path):
+    drawn.add("metal2", 0, 0, 1, 1, "Z")
+    with pytest.raises(ValueError, match=re.escape("no Magic type for ['metal2']")):
+        magic.tcl(drawn, tmp_path, tmp_path / "cell.gds")
+
+
+def test_magic_not_on_path(drawn, tmp_path, monkeypatch):
+    empty = tmp_path / "bin"
+    empty.mkdir()
+    monkeypatch.setenv("PATH", str(empty))
+    with pytest.raises(RuntimeError, match="magic is not on PATH"):
+        magic.run(drawn, tmp_path / "build")
+
+
+def test_odd_legs():
+    with pytest.raises(ValueError, match="15 is odd"):
+        dmux.draw(cells.dmux.dmux_conv(15))
+
+
+def test_long_device():
+    cell = copy.deepcopy(cells.cell(NAME))
+    cell.device("PK0").length = 0.26
+    with pytest.raises(ValueError, match=re.escape("PK0: the generator draws L = 0.13 only")):
+        dmux.draw(cell)
+
+
+def test_leg_width_off_plan():
+    cell = copy.deepcopy(cells.cell(NAME))
+    for device in cell.devices:
+        if device.name.startswith(("NRS", "ND")):
+            device.width = 0.80
+    with pytest.raises(ValueError, match="legs and footer must be 0.64 um wide"):
+        dmux.draw(cell)
+
+
+# spacing of different nets in the drawn layout
+
+def spacing(first, second):
+    """Euclidean distance between two boxes, in nm."""
+    a, b = [nm(v) for v in first], [nm(v) for v in second]
+    dx = max(0, b[0] - a[2], a[0] - b[2])
+    dy = max(0, b[1] - a[3], a[1] - b[3])
+    return math.hypot(dx, dy)
+
+
+@pytest.mark.parametrize("gap, legal", [(0.179, False), (0.18, True)])
+def test_spacing_at_limit(gap, legal):
+    box = (0.0, 0.0, 1.0, 0.5)
+    for other in ((1.0 + gap, 0.0, 2.0, 0.5), (0.0, 0.5 + gap, 1.0, 1.0)):
+        assert (spacing(box, other) >= 180) == legal
+        assert (spacing(other, box) >= 180) == legal
+
+
+def test_spacing_diagonal():
+    assert spacing((0, 0, 1, 1), (1.128, 1.128, 2, 2)) >= 180
+    assert spacing((1.127, 1.127, 2, 2), (0, 0, 1, 1)) < 180
+
+
+# M1.b and Gat.b, a quick own check ahead of the kit's deck in signoff
+@pytest.mark.parametrize("layer, rule", [("m1", "M1.b"), ("poly", "Gat.b")])
+def test_spacing_of_nets(drawn, layer, rule):
+    limit = nm(tech.rule(rule))
+    close = [f"{a.net} {a.box} and {b.net} {b.box}" for a, b in combinations(drawn.of(layer), 2)
+             if a.net != b.net and spacing(a.box, b.box) < limit]
+    assert not close, f"{rule} broken between " + "; ".join(close)

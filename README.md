@@ -2,7 +2,7 @@
 
 wikeep is a library of footed domino cells for IHP SG13G2. Its main cells are 16-input multiplexers (Z = RS0&D0 | ... | RS15&D15 while CLK is high, Z = 0 in precharge) built in the keeper styles of "A Survey on Leakage Control Techniques in Wide-OR Domino Circuits": conventional keeper, conditional keeper, split domino and variable-threshold keeper. Every cell sits in the kit's 3.78 um row, abuts sg13g2_stdcell, and comes with a schematic, layout, LEF, Liberty, Verilog model and datasheet.
 
-The first cell is wikeep_dmux16_conv_1, the conventional keeper. The other eight cells of the library are listed in signoff/pending until they are built.
+The first cell is wikeep_dmux16_conv_1, the conventional keeper. Its bench measures noise margin, clock rate, delay, energy and leakage after extraction against a tree of five sg13g2_mux4_1 (doc/bench.rst). The other eight cells of the library are listed in signoff/pending until they are built.
 
 ## Tools
 
@@ -33,9 +33,10 @@ make test
 | all | cells, then signoff (the default) |
 | cells | `python -m wikeep.build`, which draws every cell and writes its views into build/ |
 | views | the same, then copies the schematic, LEF and Verilog over the committed ones in views/ (signoff's rebuilt check compares the two) |
-| extract | `signoff extract signoff/wikeep.toml`, which writes build/extracted/CELL.spice |
+| extract | cells, then `signoff extract`, which writes build/extracted/CELL.spice for every cell and for the reference sg13g2_mux4_1 |
+| bench | extract, then `python -m wikeep.bench dmux16_conv --corner C` at tt, ss and fs, outside signoff |
 | signoff | `signoff run signoff/wikeep.toml`, which fails when signoff fails |
-| test | `pytest -q tests` |
+| test | extract, then `pytest -q tests` (the bench tests simulate the extracted netlists) |
 | clean | removes build/ |
 
 ## Sign-off
@@ -46,8 +47,8 @@ A library state is signed off only when `signoff run signoff/wikeep.toml` ends w
 
 | Path | Contents |
 |------|----------|
-| wikeep/ | the Python package (row template, circuits, layout, benches, characterisation, view writers) |
+| wikeep/ | the Python package: row template, circuits (cells/), layout, ngspice runs and waveforms (spice/), benches (bench.py) and view writers |
 | views/ | committed generated views (spice/, lef/, lib/, verilog/) |
 | signoff/ | wikeep.toml, the locked wikeep.limits.toml and pending |
 | tests/ | pytest tests, with cases/ (inputs we write), fixtures/ (files taken from elsewhere) and faults/ (deliberate-bug patches) |
-| doc/ | design review, keeper study, budget and cell datasheets |
+| doc/ | design review, benches and CI budget |
