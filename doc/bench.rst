@@ -206,7 +206,9 @@ Each kind of figure is compared once with a hand calculation or a second simulat
    * - test_clock_energy_against_pin_charge
      - the clock's share on the cell at tt, against ngspice's own integral of the CLK current over each high phase, within 3 %
    * - test_delay_against_dense_run
-     - delay and precharge at tt against ngspice's own measurement with a 1 ps step, within 2 ps
+     - delay, Z at 90 % and precharge at tt against ngspice's own measurement with a 1 ps step, within 2 ps
+   * - test_reference_delay_against_dense_run
+     - the reference's rising and falling delays at tt, the same way
    * - test_ugnm_against_fine_sweep
      - held UGNM at fs against a sweep in 25 mV steps from 50 mV, with the peak of Z reaching Vn 1 mV above the result
    * - test_fmax_against_period_sweep

@@ -6,7 +6,8 @@ We budget CPU time, because it does not depend on how many cores the CI machine 
 Last measured run
 -----------------
 
-The figures below come from ``bash .ci/run`` on a fresh clone of main with HOME empty, on the 8-core development machine, at the commit that added the pending list and the two planted layout faults. Only wikeep_dmux16_conv_1 is built, and no bench, Liberty or block exists yet.
+The figures below come from ``bash .ci/run`` on a fresh clone of main with HOME empty, on the 8-core development machine, at the commit that added the bench dmux16_conv.
+Only wikeep_dmux16_conv_1 is built, with its bench at tt, ss and fs. No Liberty or block exists yet.
 
 .. list-table::
    :header-rows: 1
@@ -17,19 +18,23 @@ The figures below come from ``bash .ci/run`` on a fresh clone of main with HOME 
      - Wall (s)
    * - install and ``make test``
      - 5
-     - 29.6
-     - 30.2
-   * - layout of every cell (``make cells``)
-     - 2 (with extraction)
-     - 0.7
-     - 0.7
-   * - ``signoff run`` (drawn checks, logic, two faults)
-     - 45
-     - 65.9
-     - 16.5
+     - 70.2
+     - 57.9
+   * - layout and extraction (``make extract``)
+     - 2
+     - 3.7
+     - 2.5
+   * - ``signoff run`` (drawn checks, logic, the bench at three corners, four faults)
+     - 42
+     - 367.7
+     - 57.7
    * - total
      - 90
-     - 96.2
-     - 47.4
+     - 441.6
+     - 118.1
 
-The apt step is not timed. Liberty (20 CPU minutes) and the routed block (12) have no stage yet.
+The apt step is not timed. Liberty (22 CPU minutes), the routed block (8) and the block's own sign-off (10) have no stage yet.
+
+The bench takes 32.0, 35.2 and 30.6 CPU seconds at tt, ss and fs in 45, 45 and 44 ngspice runs, against about 30 seconds per cell and corner in the plan.
+Inside ``signoff run`` it runs nine times: once for the spec check and once for each corner of the two keeper-gate fault entries, which simulate their rows with the whole bench.
+Of the test stage, tests/test_bench_sim.py takes about 45 CPU seconds.

@@ -54,7 +54,7 @@ Findings of the design review
      - delay_ratio binds from the first bench on, but the static reference tree was planned for a later step, so the first bench would print no ratio.
      - medium
      - The reference tree is part of the first bench and is simulated once per corner, apart from the searches.
-     - Spec row dmux16_conv_delay_ratio, met at tt, ss and fs. test_reference_tree_delays and test_reference_leakage_against_whole_tree run the tree on its own.
+     - Spec row dmux16_conv_delay_ratio, met at tt, ss and fs. test_reference_delay_against_dense_run and test_reference_leakage_against_whole_tree check the tree's figures with second simulations.
    * - 8
      - Two variable-threshold cells mirrored across a shared VSS rail put their islands 0.78 um apart against the 1.8 um of NW.b1, and no island position in the 0.39 to 1.59 um band clears the mirrored copy.
      - high

@@ -186,6 +186,16 @@ def margin_probe(margin, high=VDD):
     return peak_at, calls
 
 
+@pytest.mark.parametrize("dyn, z, expected", [
+    (0.9001 * VDD, 0.0, True),
+    (0.8999 * VDD, 0.0, False),
+    (VDD, 0.0999 * VDD, True),
+    (VDD, 0.1001 * VDD, False),
+])
+def test_holds_high(dyn, z, expected):
+    assert bench.holds_high(dyn, z, VDD) is expected
+
+
 def test_ugnm_search_brackets_margin():
     peak_at, calls = margin_probe(0.35)
     result = ugnm_search(peak_at, VDD)

@@ -93,12 +93,26 @@ def test_delay_against_dense_run(tt):
     measures = {
         "delay": f"trig v(clk) val={half} rise={k} targ v(z_a) val={half} rise={k}",
         "precharge": f"trig v(clk) val={half} fall={k} targ v(z_a) val={half} fall={k}",
+        "z90": f"trig v(clk) val={half} rise={k} targ v(z_a) val={0.9 * tt.vdd} rise={k}",
     }
     stop = bench.Clock(bench.PERIOD).fall(bench.CYCLES)
     values = rerun(tt, "delay_sparse", "delay_dense", f"tran 1p {stop:.6g} 0 1p", measures)
-    assert figures["delay"] == pytest.approx(values["delay"], abs=2e-12)
-    assert figures["precharge"] == pytest.approx(values["precharge"], abs=2e-12)
-    assert figures["z90"] > figures["delay"]
+    for name in measures:
+        assert figures[name] == pytest.approx(values[name], abs=2e-12), name
+
+
+def test_reference_delay_against_dense_run(tt):
+    ref = bench.reference(tt)
+    half = tt.vdd / 2
+
+    # D0 rises at 1, 5 and 9 ns and falls at 3, 7 and 11 ns; the bench takes the edges at 5 and 7 ns
+    measures = {
+        "rise": f"trig v(d0) val={half} rise=2 targ v(x) val={half} rise=2",
+        "fall": f"trig v(d0) val={half} fall=2 targ v(x) val={half} fall=2",
+    }
+    values = rerun(tt, "reference", "reference_dense", "tran 1p 8n 0 1p", measures)
+    for name in measures:
+        assert ref[name] == pytest.approx(values[name], abs=2e-12), name
 
 
 def test_slowest_side_state_is_slower_than_the_delay_vector(tt):
@@ -106,13 +120,6 @@ def test_slowest_side_state_is_slower_than_the_delay_vector(tt):
     slow = bench.cycles(tt, DMUX, DMUX.vector(selected=0, unselected_d=True), "leg0_d1")
     assert slow["delay"] > delay["delay"] + 5e-12
     assert slow["z90"] > delay["z90"] + 5e-12
-
-
-def test_reference_tree_delays(tt):
-    ref = bench.reference(tt)
-    assert 100e-12 < ref["rise"] < 1e-9
-    assert 100e-12 < ref["fall"] < 1e-9
-    assert ref["energy_fj"] > 0
 
 
 # noise margin, clock rate and leakage

@@ -227,6 +227,11 @@ def operates(table, clock, cycles, vdd):
     return True, "operates"
 
 
+def holds_high(dyn, z, vdd):
+    """DYN above 0.9 VDD and Z below 0.1 VDD: the leakage state that the figure asks for."""
+    return dyn > 0.9 * vdd and z < 0.1 * vdd
+
+
 def ugnm_search(peak_at, vdd):
     """Lowest noise level at which the peak of Z reaches it, as the lower end of the last bracket (V)."""
     low, vn = None, SCAN_START
@@ -382,7 +387,7 @@ def leakage(ctx, bench):
                "echo wikeep power = $&power", "echo wikeep dyn = $&dyn", "echo wikeep z = $&z"]
     run = ctx.run("leakage", f"{bench.cell} leakage, DYN held high", body, control)
     hold = run.value("dyn") / ctx.vdd
-    if hold <= 0.9 or run.value("z") >= 0.1 * ctx.vdd:
+    if not holds_high(run.value("dyn"), run.value("z"), ctx.vdd):
         return None, hold, f"leakage not measured: DYN settles at {run.value('dyn'):.3f} V and Z at {run.value('z'):.3f} V"
     return run.value("power"), hold, ""
 
@@ -504,6 +509,8 @@ def measure(ctx, bench):
     notes = [f"slowest side state: {slow_name}"] + ([why_not] if why_not else [])
     if not ok:
         notes.append(f"fails at 500 MHz: {why}")
+    if not result["fmax"]:
+        notes.append(f"no period from {FMAX_PERIODS[0] * 1e9:g} to {FMAX_PERIODS[1] * 1e9:g} ns passed")
     return figures, notes
 
 
