@@ -6,6 +6,7 @@ from pathlib import Path
 import pytest
 
 from wikeep.cells import cell
+from wikeep.cells.dmux import CONV16
 from wikeep.circuit import MODELS, read_spice, spice, um
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -27,8 +28,8 @@ def test_ports(dmux):
 def test_device_lines(dmux):
     lines = [line for line in spice(dmux).splitlines() if line.startswith("X")]
 
-    # 32 leg devices, 2 footer fingers, precharge, keeper, keeper inverter, 4 output fingers
-    assert len(lines) == 2 * LEGS + 2 + 1 + 1 + 2 + 4
+    # 32 leg devices, the footer fingers, precharge, keeper, keeper inverter, 4 output fingers
+    assert len(lines) == 2 * LEGS + CONV16.footer_fingers + 1 + 1 + 2 + 4
     for line in lines:
         words = line.split()
         assert words[5] in ("sg13_lv_nmos", "sg13_lv_pmos"), line

@@ -1,4 +1,5 @@
 import copy
+import dataclasses
 import math
 import re
 from itertools import combinations
@@ -10,6 +11,7 @@ import pytest
 from test_template import full_width_boxes, nm, template
 from wikeep import build, cells, tech
 from wikeep.layout import dmux, lef, magic
+from wikeep.cells.dmux import dmux_conv
 from wikeep.layout.sticks import Diffusion, Gate, Layout, Rect, Strip
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -181,19 +183,45 @@ def test_odd_legs():
         dmux.draw(cells.dmux.dmux_conv(15))
 
 
-def test_long_device():
+def test_long_output_device():
     cell = copy.deepcopy(cells.cell(NAME))
-    cell.device("PK0").length = 0.26
-    with pytest.raises(ValueError, match=re.escape("PK0: the generator draws L = 0.13 only")):
+    cell.device("NOUT0").length = 0.26
+    with pytest.raises(ValueError, match=re.escape("NOUT0: the generator draws L = 0.13 only, except for the keeper")):
         dmux.draw(cell)
 
 
-def test_leg_width_off_plan():
+def test_long_keeper_drawn():
+    cell = dmux_conv(16, dataclasses.replace(cells.dmux.CONV16, keeper_length=0.50))
+    drawn = dmux.draw(cell)
+    keeper = [rect for rect in drawn.of("poly") if rect.net == "KB" and rect.y1 < dmux.P_BOTTOM < rect.y2]
+    assert [round(rect.x2 - rect.x1, 3) for rect in keeper] == [0.5]
+
+
+@pytest.mark.parametrize("name, width, message", [
+    ("NRS0", 0.965, "0.965 um is over the 0.96 um a finger can take"),
+    ("PPRE", 1.245, "1.245 um is over the 1.24 um a finger can take"),
+    ("PK0", 0.295, "needs 0.30 um for a contact"),
+])
+def test_width_past_plan(name, width, message):
+    cell = copy.deepcopy(cells.cell(NAME))
+    cell.device(name).width = width
+    with pytest.raises(ValueError, match=re.escape(message)):
+        dmux.draw(cell)
+
+
+@pytest.mark.parametrize("name, width", [("NRS0", 0.96), ("PPRE", 1.24), ("PK0", 0.30)])
+def test_width_at_plan_limit(name, width):
     cell = copy.deepcopy(cells.cell(NAME))
     for device in cell.devices:
-        if device.name.startswith(("NRS", "ND")):
-            device.width = 0.80
-    with pytest.raises(ValueError, match="legs and footer must be 0.64 um wide"):
+        if device.name == name or (name == "NRS0" and device.name.startswith(("NRS", "ND"))):
+            device.width = width
+    dmux.draw(cell)
+
+
+def test_unequal_legs():
+    cell = copy.deepcopy(cells.cell(NAME))
+    cell.device("ND5").width = 0.80
+    with pytest.raises(ValueError, match="every leg device must have the same width"):
         dmux.draw(cell)
 
 

@@ -67,6 +67,7 @@ RULES = {
     "pSD.c": 0.18,
     "pSD.d": 0.18,
     "pSD.i": 0.30,
+    "pSD.d1": 0.03,   # added to pSD.i between a pFET and an NWell tie
     "Cnt.a": 0.16,
     "Cnt.b": 0.18,
     "Cnt.c": 0.07,    # Activ enclosure of Cont

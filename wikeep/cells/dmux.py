@@ -1,47 +1,57 @@
 """Footed domino RS/D multiplexers."""
 
+from dataclasses import dataclass
+
 from ..circuit import Cell
 
-# Provisional sizes (um). The keeper, keeper inverter and output stage are
-# placeholders until the keeper sizing study sets them.
-LEG_WIDTH = 0.64
-FOOTER_FINGER = 0.64
-PRECHARGE_WIDTH = 0.80
-KEEPER_WIDTH = 0.30
-KEEPER_LENGTH = 0.13
-KEEPER_INV_N = 0.30
-KEEPER_INV_P = 0.30
-OUTPUT_N_FINGER = 0.30
-OUTPUT_P_FINGER = 1.10
+
+@dataclass(frozen=True)
+class Sizes:
+    """Device sizes of the domino stage (um); a footer or output width is one finger's."""
+
+    leg: float = 0.64
+    footer_finger: float = 0.64
+    footer_fingers: int = 2
+    precharge: float = 0.80
+    keeper_width: float = 0.30
+    keeper_length: float = 0.13
+    keeper_inv_n: float = 0.30
+    keeper_inv_p: float = 0.30
+    output_n_finger: float = 0.30
+    output_p_finger: float = 1.10
+
+
+# the point picked by the sizing study of wikeep_dmux16_conv_1 (doc/study.rst)
+CONV16 = Sizes()
 
 
 def function(legs):
     return " | ".join(f"RS{leg}&D{leg}" for leg in range(legs))
 
 
-def dmux_conv(legs=16):
-    name = f"wikeep_dmux{legs}_conv_1"
+def dmux_conv(legs=16, sizes=CONV16, name=None):
+    name = name or f"wikeep_dmux{legs}_conv_1"
     inputs = ["CLK"] + [f"RS{leg}" for leg in range(legs)] + [f"D{leg}" for leg in range(legs)]
     cell = Cell(name, inputs, ["Z"], {"Z": function(legs)}, precharge="!CLK")
 
     # legs, RS next to DYN
     for leg in range(legs):
-        cell.add(f"NRS{leg}", "nmos", "DYN", f"RS{leg}", f"X{leg}", LEG_WIDTH)
-        cell.add(f"ND{leg}", "nmos", f"X{leg}", f"D{leg}", "FOOT", LEG_WIDTH)
+        cell.add(f"NRS{leg}", "nmos", "DYN", f"RS{leg}", f"X{leg}", sizes.leg)
+        cell.add(f"ND{leg}", "nmos", f"X{leg}", f"D{leg}", "FOOT", sizes.leg)
 
     # clocked devices
-    cell.add("NFOOT0", "nmos", "FOOT", "CLK", "VSS", FOOTER_FINGER)
-    cell.add("NFOOT1", "nmos", "FOOT", "CLK", "VSS", FOOTER_FINGER)
-    cell.add("PPRE", "pmos", "DYN", "CLK", "VDD", PRECHARGE_WIDTH)
+    for finger in range(sizes.footer_fingers):
+        cell.add(f"NFOOT{finger}", "nmos", "FOOT", "CLK", "VSS", sizes.footer_finger)
+    cell.add("PPRE", "pmos", "DYN", "CLK", "VDD", sizes.precharge)
 
     # keeper loop
-    cell.add("PK0", "pmos", "DYN", "KB", "VDD", KEEPER_WIDTH, KEEPER_LENGTH)
-    cell.add("NKI", "nmos", "KB", "DYN", "VSS", KEEPER_INV_N)
-    cell.add("PKI", "pmos", "KB", "DYN", "VDD", KEEPER_INV_P)
+    cell.add("PK0", "pmos", "DYN", "KB", "VDD", sizes.keeper_width, sizes.keeper_length)
+    cell.add("NKI", "nmos", "KB", "DYN", "VSS", sizes.keeper_inv_n)
+    cell.add("PKI", "pmos", "KB", "DYN", "VDD", sizes.keeper_inv_p)
 
     # skewed output inverter
-    cell.add("NOUT0", "nmos", "Z", "DYN", "VSS", OUTPUT_N_FINGER)
-    cell.add("NOUT1", "nmos", "Z", "DYN", "VSS", OUTPUT_N_FINGER)
-    cell.add("POUT0", "pmos", "Z", "DYN", "VDD", OUTPUT_P_FINGER)
-    cell.add("POUT1", "pmos", "Z", "DYN", "VDD", OUTPUT_P_FINGER)
+    for finger in range(2):
+        cell.add(f"NOUT{finger}", "nmos", "Z", "DYN", "VSS", sizes.output_n_finger)
+    for finger in range(2):
+        cell.add(f"POUT{finger}", "pmos", "Z", "DYN", "VDD", sizes.output_p_finger)
     return cell.check()

@@ -70,8 +70,8 @@ class Layout:
         self.add("poly", x - PAD / 2, y - PAD / 2, x + PAD / 2, y + PAD / 2, net)
         return self.contact("pc", x, y, net)
 
-    def gate(self, x, y1, y2, net):
-        return self.add("poly", x - HALF_GATE, y1, x + HALF_GATE, y2, net)
+    def gate(self, x, y1, y2, net, length=rule("Gat.a")):
+        return self.add("poly", x - length / 2, y1, x + length / 2, y2, net)
 
     def pin(self, name, x1, y1, x2, y2, direction):
         rect = self.metal(x1, y1, x2, y2, name)
@@ -85,6 +85,11 @@ class Gate:
     width: float
     net: str
     device: str
+    length: float = rule("Gat.a")
+
+    @property
+    def half(self):
+        return self.length / 2
 
 
 @dataclass
@@ -111,10 +116,11 @@ class Strip:
             if right.x <= left.x:
                 raise ValueError("strip items must run left to right")
             if isinstance(left, Gate) and isinstance(right, Gate):
-                if right.x - left.x < rule("Gat.a") + rule("Gat.b"):
+                if right.x - left.x < left.half + right.half + rule("Gat.b") - 1e-9:
                     raise ValueError(f"gates at {left.x} and {right.x} break Gat.b")
             elif isinstance(left, Gate) or isinstance(right, Gate):
-                if right.x - left.x < CONT_TO_GATE - 1e-9:
+                gate = left if isinstance(left, Gate) else right
+                if right.x - left.x < rule("Cnt.f") + HALF_CONT + gate.half - 1e-9:
                     raise ValueError(f"contact and gate at {left.x} and {right.x} break Cnt.f")
 
     def neighbours(self, index):
@@ -132,17 +138,17 @@ class Strip:
         edge = rule("Cnt.c") + HALF_CONT
         for index, item in enumerate(self.items):
             if isinstance(item, Gate):
-                layout.add(diff, item.x - HALF_GATE, y0, item.x + HALF_GATE, y0 + item.width)
+                layout.add(diff, item.x - item.half, y0, item.x + item.half, y0 + item.width)
                 after = self.items[index + 1]
                 if isinstance(after, Gate):
                     # uncontacted node between two gates in series
-                    layout.add(diff, item.x + HALF_GATE, y0, after.x - HALF_GATE, y0 + min(item.width, after.width))
+                    layout.add(diff, item.x + item.half, y0, after.x - after.half, y0 + min(item.width, after.width))
                 continue
             gates = self.neighbours(index)
             left = self.items[index - 1] if index > 0 else None
             right = self.items[index + 1] if index + 1 < len(self.items) else None
-            x1 = left.x + HALF_GATE if isinstance(left, Gate) else item.x - edge
-            x2 = right.x - HALF_GATE if isinstance(right, Gate) else item.x + edge
+            x1 = left.x + left.half if isinstance(left, Gate) else item.x - edge
+            x2 = right.x - right.half if isinstance(right, Gate) else item.x + edge
             low = min(g.width for g in gates)
             layout.add(diff, x1, y0, x2, y0 + low)
 
