@@ -133,8 +133,9 @@ class Context:
             f"* {title}",
             f".include {self.header}",
             f".include {self.netlist}",
-            # gear, because trapezoidal ringing in a source's current would count as outgoing charge
-            ".options method=gear",
+            # gear, because trapezoidal ringing in a source's current would count as outgoing charge;
+            # gmin 1 fS, because at 1 pS a held leg's inner node stalled the step control at fs
+            ".options method=gear gmin=1e-15",
             "vvdd vdd 0 {vdd}",
             *body,
             ".control",
