@@ -11,7 +11,7 @@ BENCH_CORNERS := tt ss fs
 # Put the venv first on PATH so that the bench commands signoff starts find our package.
 IN_VENV := env PATH="$(CURDIR)/$(VENV)/bin:$$PATH" VIRTUAL_ENV="$(CURDIR)/$(VENV)"
 
-.PHONY: all venv cells views extract bench signoff test clean
+.PHONY: all venv cells views extract bench study signoff test clean
 
 # signoff runs only after the cells are built, also under make -j
 all: cells
@@ -38,6 +38,10 @@ extract: cells
 # the benches outside signoff, on the netlists of make extract
 bench: extract
 	for corner in $(BENCH_CORNERS); do $(IN_VENV) python -m wikeep.bench dmux16_conv --corner $$corner || exit 1; done
+
+# the sizing study of wikeep_dmux16_conv_1; it rewrites doc/study_conv16.rst
+study: $(INSTALLED)
+	$(IN_VENV) python -m wikeep.study
 
 signoff: $(INSTALLED)
 	$(IN_VENV) signoff run $(CONFIG)

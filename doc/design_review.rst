@@ -24,7 +24,7 @@ Findings of the design review
      - A 16-leg stand-in with no keeper at all still gave about 280 mV of UGNM within one 500 MHz evaluation at fs. A 500 MHz bench alone would pick the smallest keeper and let the keeper-gate fault pass.
      - high
      - The held UGNM (CLK high for 1 us) is the binding noise figure. The survey's 500 MHz UGNM stays as a second binding row.
-     - Spec rows dmux16_conv_ugnm and dmux16_conv_ugnm_500mhz, met at tt, ss and fs. tests/test_bench_sim.py checks the held UGNM against a fine sweep at fs. The keeper-gate fault is still missed by the held UGNM (listed as wikeep:faults:keeper_gate_to_dyn, see below) and is caught by our own row dmux16_conv_dyn_hold.
+     - Spec rows dmux16_conv_ugnm and dmux16_conv_ugnm_500mhz, met at tt, ss and fs. tests/test_bench_sim.py checks the held UGNM against a fine sweep at fs. The keeper-gate fault is caught by the held UGNM on the sized cell, and also by our own row dmux16_conv_dyn_hold (see below).
    * - 2
      - With PK2's enable cut, PK1 still holds DYN. At 125 C the held UGNM drops by only 30 to 50 mV, so the fault can pass the 200 mV row.
      - high
@@ -125,10 +125,10 @@ The keeper-gate fault
 ---------------------
 
 With its gate on DYN, PK0 becomes a diode-connected PMOS. It no longer holds DYN at VDD, but it still clamps DYN near VDD - abs(Vtp), which is above the output inverter's switching point.
-Under the fault the held UGNM is 240 mV at fs, 337 mV at tt and 271 mV at ss, so the 200 mV row does not fail, and signoff's faults check reports the entry keeper_gate_to_dyn as missed.
-We keep that entry and list the miss in signoff/pending.
+On the first drawing (keeper 0.30/0.13 um) the held UGNM under the fault was still 240 mV at fs, so the 200 mV row did not fail and the entry keeper_gate_to_dyn was listed as missed.
+The sizing study lengthened the keeper to 1.00 um. In the signoff run of the sized cell the held UGNM under the fault falls to 135.2 mV at fs, and signoff's faults check reports keeper_gate_to_dyn as caught by spec:dmux16_conv_ugnm, so its pending row was removed.
 The same patch is also planted as keeper_gate_to_dyn_hold against our own row dmux16_conv_dyn_hold, which asks DYN to settle above 0.9 VDD with CLK high, every D at 1 and no leg on.
-Under the fault DYN settles at 1.047 V at fs (0.79 VDD), and the row fails at every corner.
+Under the fault DYN settles at 0.76 VDD at fs on the sized cell, and the row fails at every corner.
 
 Issue 5
 -------
@@ -145,11 +145,11 @@ Issue 5 lists four cases found by reading the plan and the specification. Each h
      - Status
    * - 1
      - 11
-     - The bench measures CLK rising to Z at 90 % in every side state of the list at tt, ss and fs. At tt the delay vector gives 425.7 ps and the slowest state 446.7 ps, so a margin taken on the delay vector reads 21 ps high.
+     - The bench measures CLK rising to Z at 90 % in every side state of the list at tt, ss and fs. On the cell as sized by the study, the delay vector gives 258.9 ps at tt and the slowest state 264.4 ps (make bench, tt), so a margin taken on the delay vector reads 5.5 ps high.
      - Not built yet: no cell with CLKD_N exists. Open as library:review:tkeeper_side_states.
    * - 2
      - 12
-     - D0 falling during the first evaluation at tt. Falling 200 ps after CLK rises, DYN recovers and Z glitches to 68 mV. Falling 250 ps after, Z is left at 0.85 V. Falling 400 ps after, Z stays at 1.2 V until precharge although D0 is 0. The last two are kept as tests in tests/test_bench_sim.py.
+     - D0 falling during the first evaluation at tt, on the cell as sized by the study. Falling 100 ps after CLK rises, Z glitches to 10 mV. Falling 110 ps after, Z is left at 0.48 V. Falling 400 ps after, Z stays at 1.2 V until precharge although D0 is 0. The window that leaves Z between levels is now about 15 ps wide. The last two are kept as tests in tests/test_bench_sim.py.
      - Not built yet: there is no Liberty. Open as library:review:falling_input_check.
    * - 3
      - 13

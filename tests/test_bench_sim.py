@@ -184,4 +184,4 @@ def test_late_falling_data_leaves_z_stale(tt):
 
 
 def test_falling_data_leaves_z_between_levels(tt):
-    assert 0.1 < falling_d0(tt, 250e-12) < 0.9
+    assert 0.1 < falling_d0(tt, 110e-12) < 0.9

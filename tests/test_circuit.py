@@ -93,7 +93,7 @@ def test_read_spice_garbled(name, message):
 def test_bad_size_and_model():
     good = spice(cell(NAME))
     with pytest.raises(ValueError, match="cannot read size"):
-        read_spice(good.replace("w=0.640u", "w=abc", 1))
+        read_spice(re.sub(r" w=[0-9.]+u", " w=abc", good, count=1))
     with pytest.raises(ValueError, match="unknown model"):
         read_spice(good.replace("sg13_lv_nmos", "nokit_nmos", 1))
     with pytest.raises(ValueError, match="nanometres"):

@@ -131,6 +131,8 @@ def shifted(netlist_text, shifts):
     for line in netlist_text.splitlines():
         match = DEVICE.match(line)
         if not match:
+            if line[:1].upper() == "X":
+                raise StudyError(f"cannot read the device line {line!r}")
             lines.append(line)
             continue
         name, drain, gate, source, body, model, rest = match.groups()
@@ -144,12 +146,10 @@ def shifted(netlist_text, shifts):
     missing = {role for role, value in shifts.items() if value} - found
     if missing:
         raise StudyError(f"the netlist has no device of {', '.join(sorted(missing))}")
-    out = []
-    for line in lines:
-        if line.lower().startswith(".ends"):
-            out.extend(sources)
-        out.append(line)
-    return "\n".join(out) + "\n"
+    ends = [index for index, line in enumerate(lines) if line.lower().startswith(".ends")]
+    if len(ends) != 1:
+        raise StudyError(f"the netlist holds {len(ends)} .ends lines where one subcircuit was expected")
+    return "\n".join(lines[:ends[0]] + sources + lines[ends[0]:]) + "\n"
 
 
 def device_role(model, drain, gate, source):
@@ -163,9 +163,9 @@ def device_role(model, drain, gate, source):
         return "footer" if kind == "nmos" else "precharge"
     if gate.lower() == "kb":
         return "keeper"
-    if "kb" in nets:
+    if gate.lower() == "dyn" and "kb" in nets:
         return f"keeper_inverter_{kind[0]}"
-    if "z" in nets:
+    if gate.lower() == "dyn" and "z" in nets:
         return f"output_{kind[0]}"
     raise StudyError(f"no role for {model} {drain} {gate} {source}")
 
@@ -346,12 +346,65 @@ def point_job(sizes, folder, reference, pool):
     return width, measure_point(folder / "sim", netlist, reference, sizes, pool)
 
 
+# bounds: the picked cell's extracted netlist with devices taken out or repeated
+def edited(netlist_text, changes):
+    out = []
+    for line in netlist_text.splitlines():
+        match = DEVICE.match(line)
+        if match:
+            name, drain, gate, source, body, model, rest = match.groups()
+            role = device_role(model, drain, gate, source)
+            if "no keeper" in changes and role == "keeper":
+                continue
+            if "output twice" in changes and role in ("output_n", "output_p"):
+                out.append(f"{name}_twin {drain} {gate} {source} {body} {model} {rest}")
+            if "footer four times" in changes and role == "footer":
+                out += [f"{name}_copy{copy} {drain} {gate} {source} {body} {model} {rest}" for copy in range(3)]
+        out.append(line)
+    return "\n".join(out) + "\n"
+
+
+CHANGES = ["no keeper", "footer four times", "output twice"]
+BOUNDS = {"as drawn": [], **{change: [change] for change in CHANGES}, "all three": CHANGES}
+
+
+def bounds(netlist, reference, out):
+    """Delay at tt of the picked cell without its keeper, with four times the footer, or with the output inverter doubled."""
+    text = Path(netlist).read_text()
+    pool = ThreadPoolExecutor(max_workers=16)
+    jobs = {}
+    for change, changes in BOUNDS.items():
+        ctx = context(Path(out) / change.replace(" ", "_"), "tt", edited(text, changes), reference)
+        for name, levels in (("leg0", BENCH.delay_vector()), ("leg0_d1", BENCH.vector(selected=0, unselected_d=True))):
+            jobs[(change, name)] = pool.submit(bench.cycles, ctx, BENCH, levels, f"bound_{name}")
+    result = {key: job.result()["delay"] * 1e12 for key, job in jobs.items()}
+    pool.shutdown()
+    return result
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m wikeep.study")
     parser.add_argument("--out", default=str(ROOT / "build" / "study"))
     parser.add_argument("--table", default=str(ROOT / "doc" / "study_conv16.rst"))
+    parser.add_argument("--bounds", action="store_true",
+                        help="only time the cell of make extract at tt without its keeper, or with more footer or output devices")
     args = parser.parse_args(argv)
     command = "python -m wikeep.study"
+    if args.bounds:
+        try:
+            reference = ROOT / "build" / "extracted" / f"{bench.MUX4}.spice"
+            netlist = ROOT / "build" / "extracted" / f"{CELL}.spice"
+            for path in (reference, netlist):
+                if not path.is_file():
+                    raise StudyError(f"{path} is missing; run make extract first")
+            result = bounds(netlist, reference, Path(args.out) / "bounds")
+        except (StudyError, bench.MeasurementError, spice.SimulationError, ValueError) as error:
+            print(f"study: {error}", file=sys.stderr)
+            return 1
+        print(f"# {command} --bounds at commit {commit()}, tt")
+        for change in BOUNDS:
+            print(f"{change}: delay vector {result[(change, 'leg0')]:.1f} ps, leg0_d1 {result[(change, 'leg0_d1')]:.1f} ps")
+        return 0
     try:
         rows, reference, best, revision = run(args.out, command)
     except (StudyError, bench.MeasurementError, spice.SimulationError, ValueError) as error:

@@ -21,8 +21,10 @@ class Sizes:
     output_p_finger: float = 1.10
 
 
-# the point picked by the sizing study of wikeep_dmux16_conv_1 (doc/study.rst)
-CONV16 = Sizes()
+# picked by the sizing study (python -m wikeep.study, doc/study.rst)
+CONV16 = Sizes(leg=0.96, footer_finger=0.96, footer_fingers=6, precharge=0.80, keeper_width=0.30,
+               keeper_length=1.00, keeper_inv_n=0.30, keeper_inv_p=0.30, output_n_finger=0.30,
+               output_p_finger=1.24)
 
 
 def function(legs):

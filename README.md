@@ -35,6 +35,7 @@ make test
 | views | the same, then copies the schematic, LEF and Verilog over the committed ones in views/ (signoff's rebuilt check compares the two) |
 | extract | cells, then `signoff extract`, which writes build/extracted/CELL.spice for every cell and for the reference sg13g2_mux4_1 |
 | bench | extract, then `python -m wikeep.bench dmux16_conv --corner C` at tt, ss and fs, outside signoff |
+| study | `python -m wikeep.study`, the sizing study of wikeep_dmux16_conv_1 on extracted netlists, which rewrites doc/study_conv16.rst (doc/study.rst) |
 | signoff | `signoff run signoff/wikeep.toml`, which fails when signoff fails |
 | test | extract, then `pytest -q tests` (the bench tests simulate the extracted netlists) |
 | clean | removes build/ |
@@ -47,8 +48,8 @@ A library state is signed off only when `signoff run signoff/wikeep.toml` ends w
 
 | Path | Contents |
 |------|----------|
-| wikeep/ | the Python package: row template, circuits (cells/), layout, ngspice runs and waveforms (spice/), benches (bench.py) and view writers |
+| wikeep/ | the Python package: row template, circuits (cells/), layout, ngspice runs and waveforms (spice/), benches (bench.py), the sizing study (study.py) and view writers |
 | views/ | committed generated views (spice/, lef/, lib/, verilog/) |
 | signoff/ | wikeep.toml, the locked wikeep.limits.toml and pending |
 | tests/ | pytest tests, with cases/ (inputs we write), fixtures/ (files taken from elsewhere) and faults/ (deliberate-bug patches) |
-| doc/ | design review, benches and CI budget |
+| doc/ | design review, benches, sizing study and CI budget |
