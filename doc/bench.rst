@@ -32,10 +32,11 @@ Conditions
    * - Side states
      - the selected leg at 0 and at 15, with every other input 0 or every unselected D at 1
    * - Integration
-     - Gear, 10 ps maximum step at 500 MHz and 5 ns in the 1 us held evaluation
+     - Gear, gmin 1 fS, 10 ps maximum step at 500 MHz and 5 ns in the 1 us held evaluation
 
 We use Gear integration because the trapezoidal rule rings in the source currents (a step-to-step swing of about 280 nA in the held supply current at tt), and the energy count below adds the positive part of each source's current, where ringing would count as charge.
-At tt the bench's 10 ps step reads the evaluation delay 1.1 ps shorter than a 1 ps step.
+On the first drawing the bench's 10 ps step read the evaluation delay at tt 1.1 ps shorter than a 1 ps step.
+We use gmin 1 fS instead of ngspice's 1 pS because, at fs, a held leg's inner node stalled the step control (timestep too small) in one point of the sizing study.
 
 Figures
 -------
@@ -85,7 +86,7 @@ A cell that cannot keep DYN above 0.9 VDD in the leakage state has no leakage_nw
 Results
 -------
 
-The figures below were printed by the bench in ``signoff run signoff/wikeep.toml`` on the commit that added the benches.
+The figures below were printed by the bench in ``signoff run signoff/wikeep.toml`` at commit 694c2bf, on the cell as sized by the study (doc/study.rst).
 
 .. list-table::
    :header-rows: 1
@@ -96,69 +97,69 @@ The figures below were printed by the bench in ``signoff run signoff/wikeep.toml
      - ss
      - fs
    * - ugnm_mv
-     - 535.2
-     - 495.3
-     - 446.9
+     - 387.5
+     - 346.1
+     - 262.5
    * - ugnm_500mhz_mv
-     - 546.1
-     - 521.1
-     - 457.0
+     - 422.7
+     - 409.4
+     - 303.9
    * - evaluates_500mhz
      - 1
      - 1
      - 1
    * - fmax_mhz
-     - 1105
-     - 686
-     - 1242
+     - 1010
+     - 654
+     - 1066
    * - delay_ps
-     - 331.9
-     - 559.7
-     - 279.2
+     - 180.7
+     - 288.0
+     - 161.9
    * - precharge_ps
-     - 306.1
-     - 484.1
-     - 279.1
+     - 362.0
+     - 571.5
+     - 335.0
    * - slowest_delay_ps
-     - 352.6
-     - 588.4
-     - 299.6
+     - 186.1
+     - 292.2
+     - 167.5
    * - z90_ps
-     - 425.7
-     - 698.9
-     - 374.9
+     - 258.9
+     - 402.1
+     - 242.3
    * - slowest_z90_ps
-     - 446.7
-     - 728.2
-     - 395.7
+     - 264.4
+     - 406.5
+     - 247.9
    * - delay_ratio
-     - 0.704
-     - 0.749
-     - 0.670
+     - 0.383
+     - 0.385
+     - 0.389
    * - energy_fj
-     - 123.1
-     - 97.9
-     - 152.4
+     - 127.7
+     - 99.5
+     - 161.2
    * - energy_idle_fj
-     - 11.8
-     - 9.4
-     - 15.4
+     - 13.0
+     - 10.0
+     - 16.3
    * - clock_energy_fj
      - 15.9
-     - 12.6
-     - 19.9
+     - 12.1
+     - 20.3
    * - energy_ratio
-     - 2.31
-     - 2.34
-     - 2.27
+     - 2.40
+     - 2.38
+     - 2.40
    * - leakage_nw
-     - 0.40
-     - 2.70
-     - 47.3
+     - 0.61
+     - 4.04
+     - 74.5
    * - leakage_ratio
-     - 0.189
-     - 0.164
-     - 0.445
+     - 0.287
+     - 0.246
+     - 0.702
    * - ref_delay_rise_ps
      - 395.1
      - 636.8
@@ -176,17 +177,17 @@ The figures below were printed by the bench in ``signoff run signoff/wikeep.toml
      - 16.4
      - 106.2
    * - runs
-     - 45
-     - 45
-     - 44
+     - 43
+     - 42
+     - 41
    * - CPU seconds
-     - 32.0
-     - 35.2
-     - 30.6
+     - 33.0
+     - 35.7
+     - 33.0
 
 Every binding row passes.
-The delay goal (0.3), the energy goal (1.5) and the area goal (20.64 um against 21.6 um drawn) are missed, and are listed in signoff/pending until the sizing study of the whole stage.
-Against the reference's rising delay alone, the delay ratio at tt would be 0.84.
+The delay goal (0.3), the energy goal (1.5) and the area goal (20.64 um against 22.08 um drawn) are missed, and are listed in signoff/pending.
+Against the reference's rising delay alone, the delay ratio at tt would be 0.457.
 
 Checks of the bench
 -------------------
