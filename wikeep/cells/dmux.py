@@ -31,8 +31,8 @@ def function(legs):
     return " | ".join(f"RS{leg}&D{leg}" for leg in range(legs))
 
 
-def dmux_conv(legs=16, sizes=CONV16, name=None):
-    name = name or f"wikeep_dmux{legs}_conv_1"
+def dmux_conv(legs=16, sizes=CONV16):
+    name = f"wikeep_dmux{legs}_conv_1"
     inputs = ["CLK"] + [f"RS{leg}" for leg in range(legs)] + [f"D{leg}" for leg in range(legs)]
     cell = Cell(name, inputs, ["Z"], {"Z": function(legs)}, precharge="!CLK")
 

@@ -32,6 +32,7 @@ HALF_WIRE = rule("M1.a") / 2
 HALF_PIN = tech.PIN_HEIGHT / 2
 HALF_PAD = PAD / 2
 COVER = HALF_CONT + END_CAP
+HALF_KB_WIRE = 0.075
 
 # clock poly under the first pin track, clear of both diffusions
 CLK_BAR = (N_TOP + rule("Gat.d"), P_BOTTOM - rule("Gat.c") - rule("Gat.b"))
@@ -150,14 +151,11 @@ def draw(cell):
             raise ValueError(f"{cell.name}: no room for the CLK landing between the legs and the precharge")
         pads = [snap(limit)]
 
-    n_items = footer_items
+    keeper_inverter = [Gate(kinv, size["NKI"].width, "DYN", "NKI"), Diffusion(kb, "KB")]
     if n_keep is None:
-        n_items = footer_items + [Gate(kinv, size["NKI"].width, "DYN", "NKI"), Diffusion(kb, "KB")]
-        footer_strip = Strip("n", N_BOTTOM, n_items)
-        strips_n = [footer_strip]
+        strips_n = [Strip("n", N_BOTTOM, footer_items + keeper_inverter)]
     else:
-        footer_strip = Strip("n", N_BOTTOM, footer_items)
-        strips_n = [footer_strip, Strip("n", N_BOTTOM, n_keep + [Gate(kinv, size["NKI"].width, "DYN", "NKI"), Diffusion(kb, "KB")])]
+        strips_n = [Strip("n", N_BOTTOM, footer_items), Strip("n", N_BOTTOM, n_keep + keeper_inverter)]
 
     p_keep = Strip("p", P_BOTTOM, [
         Diffusion(vdd_a, "VDD", rows=2, anchor="high"), Gate(pre, size["PPRE"].width, "CLK", "PPRE"),
@@ -172,10 +170,9 @@ def draw(cell):
     z = out_a + CONT_TO_GATE
     out_b = z + CONT_TO_GATE
     vdd_g = out_b + CONT_TO_GATE
-    p_rows = min(3, int((size["POUT0"].width - 2 * (rule("Cnt.c") + HALF_CONT)) / CONT_ROW + 1e-9) + 1)
     p_out = Strip("p", P_BOTTOM, [
         Diffusion(vdd_e, "VDD", rows=2, anchor="high"), Gate(out_a, size["POUT0"].width, "DYN", "POUT0"),
-        Diffusion(z, "Z", rows=p_rows), Gate(out_b, size["POUT1"].width, "DYN", "POUT1"),
+        Diffusion(z, "Z", rows=3), Gate(out_b, size["POUT1"].width, "DYN", "POUT1"),
         Diffusion(vdd_g, "VDD", rows=2, anchor="high"),
     ])
     n_out = Strip("n", N_BOTTOM, [
@@ -244,12 +241,11 @@ def draw(cell):
     shapes.metal(dyn_b - HALF_WIRE, dyn_track - HALF_WIRE, kinv + COVER, dyn_track + HALF_WIRE, "DYN")
 
     # keeper gate: up over the keeper inverter to a landing on the KB column
-    kb_wire = max(p_top["PKI"] + cap + rule("Gat.b"), max(p_top["PK0"], p_top["PKI"]) + rule("Gat.d")) + 0.075
-    kb_landing = max(kb_wire, p_top["PKI"] + rule("Cnt.e") + HALF_CONT)
-    shapes.gate(keeper, P_BOTTOM - cap, kb_wire + 0.075, "KB", keeper_length)
-    shapes.add("poly", keeper - keeper_length / 2, kb_wire - 0.075, kb, kb_wire + 0.075, "KB")
-    shapes.pad(kb, kb_landing, "KB")
-    stub(shapes, kb, LOW - COVER, kb_landing + COVER, "KB")
+    kb_wire = max(p_top["PKI"] + cap + rule("Gat.b"), max(p_top["PK0"], p_top["PKI"]) + rule("Gat.d")) + HALF_KB_WIRE
+    shapes.gate(keeper, P_BOTTOM - cap, kb_wire + HALF_KB_WIRE, "KB", keeper_length)
+    shapes.add("poly", keeper - keeper_length / 2, kb_wire - HALF_KB_WIRE, kb, kb_wire + HALF_KB_WIRE, "KB")
+    shapes.pad(kb, kb_wire, "KB")
+    stub(shapes, kb, LOW - COVER, kb_wire + COVER, "KB")
 
     # inverter gates, joined under the straps
     for gate, n_name, p_name in ((kinv, "NKI", "PKI"), (out_a, "NOUT0", "POUT0"), (out_b, "NOUT1", "POUT1")):
