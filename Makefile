@@ -11,10 +11,10 @@ BENCH_CORNERS := tt ss fs
 # Put the venv first on PATH so that the bench commands signoff starts find our package.
 IN_VENV := env PATH="$(CURDIR)/$(VENV)/bin:$$PATH" VIRTUAL_ENV="$(CURDIR)/$(VENV)"
 
-.PHONY: all venv cells views extract bench study signoff test clean
+.PHONY: all venv cells views extract char lib bench study signoff test clean
 
 # signoff runs only after the cells are built, also under make -j
-all: cells
+all: char
 	$(MAKE) signoff
 
 venv: $(INSTALLED)
@@ -34,6 +34,15 @@ views: $(INSTALLED)
 extract: cells
 	$(IN_VENV) signoff extract $(CONFIG)
 	$(IN_VENV) signoff extract $(CONFIG) $(REFERENCE)
+
+# Liberty at tt, ss and ff into build/views/lib (signoff's rebuilt check compares it with views/lib)
+char: extract
+	$(IN_VENV) python -m wikeep.characterize
+
+# refresh the committed Liberty, then the Verilog models whose delays come from it
+lib: extract
+	$(IN_VENV) python -m wikeep.characterize --commit
+	$(IN_VENV) python -m wikeep.build --commit
 
 # the benches outside signoff, on the netlists of make extract
 bench: extract

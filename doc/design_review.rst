@@ -4,8 +4,9 @@ Design review
 This table follows each finding of the "Design review of the wikeep architecture" and each case of issue 5 to the fix we took and to the test or run that covers it.
 A finding that nothing covers yet names the row of signoff/pending that keeps it open.
 
-At this landing we have the row template and wikeep_dmux16_conv_1 (schematic, layout, LEF and a Verilog model without delays), signoff's drawn checks on that cell, and the bench dmux16_conv with its static reference of five sg13g2_mux4_1.
-No Liberty, characteriser, conditional or variable-threshold cell or routed block is built yet, so the findings about those parts are still open.
+At this landing we have the row template and wikeep_dmux16_conv_1 (schematic, layout, LEF, Liberty at tt, ss and ff, and a Verilog model with path delays from the typ Liberty), signoff's drawn and model checks on that cell, and the bench dmux16_conv with its static reference of five sg13g2_mux4_1.
+No conditional or variable-threshold cell or routed block is built yet, so the findings about those parts are still open.
+The characteriser and its figures are described in doc/liberty.rst.
 The bench figures quoted below are described in doc/bench.rst, which names the run that made them.
 
 Findings of the design review
@@ -34,17 +35,17 @@ Findings of the design review
      - The stage budgets added up to 41 minutes against a stated 30. With ngspice pools on 2 cores this came to about 100 minutes against the 60-minute CI limit.
      - high
      - The budget is kept in CPU minutes, 90 at most, so 2 cores finish in about 45 minutes. CI prints the CPU time of every stage.
-     - .ci/run prints the CPU time of each stage, and doc/budget.rst keeps the last measured run. The Liberty and block stages are open as wikeep:liberty and wikeep:routed.
+     - .ci/run prints the CPU time of each stage, the Liberty stage included, and doc/budget.rst keeps the last measured run. The block stage is open as wikeep:routed.
    * - 4
      - Per-pin 2 by 2 setup tables with an 8-step bisection came to about 8,000 ngspice runs per corner for the nine cells.
      - high
      - Warm-started setup searches in a five-step window, one ngspice process per sweep, and Liberty at tt, ss and ff with end-leg tables (row 13).
-     - Not built yet. Open as wikeep:liberty and library:review:end_leg_tables.
+     - The characteriser's setup searches are bisections inside one ngspice process, warm-started from a neighbour in windows of 80, 20 or 10 ps, with 99 runs for the four end pins of a corner. test_run_count_within_budget reads the run count of every corner of ``make char`` (252 to 259).
    * - 5
      - With D1 to D15 at 1, precharge through the selected leg charges the foot and fifteen inner nodes, so evaluation is slower than in the survey's delay vector. Liberty and the T_keeper margin taken at that vector are optimistic.
      - high
      - Liberty delays and the T_keeper margin use the slowest of a fixed list of side states. The spec rows keep the survey's vectors.
-     - The bench runs the list of side states and prints slowest_delay_ps and slowest_z90_ps. At tt the slowest state (leg 15, every other D at 1) reaches Z at 90 % 21 ps later than the delay vector, and test_slowest_side_state_is_slower_than_the_delay_vector keeps that. Liberty and T_keeper are open as wikeep:arcs and wikeep:spec:dmux16_cond_tkeeper.
+     - The characteriser takes CLK to Z in the slowest state of the list (leg0_d1 at every corner), and test_picked_state_is_the_slowest_of_the_list checks the pick on the extracted cell. signoff's arcs check draws too few unselected D at 1 to find that state, so its precharge items stand as 'tool:' rows, for which test_precharge_side_state_is_slowest stands in. The bench runs the list of side states and prints slowest_delay_ps and slowest_z90_ps. At tt the slowest state (leg 15, every other D at 1) reaches Z at 90 % 21 ps later than the delay vector, and test_slowest_side_state_is_slower_than_the_delay_vector keeps that. Liberty and T_keeper are open as wikeep:arcs and wikeep:spec:dmux16_cond_tkeeper.
    * - 6
      - Metal2 tracks lie at a 0.42 um pitch while cells sit on 0.48 um sites, so a pin on a 0.48 um grid would be on a track in only one placement of seven.
      - medium
@@ -79,12 +80,12 @@ Findings of the design review
      - The only input constraint was setup of a falling RS or D to CLK rising, so a rising-edge flip-flop that drops D0 while CLK is high passes timing analysis.
      - high
      - Liberty states the monotonic-input rule as hold_falling on every RS and D, designs launched at CLK rising add the hold multicycle line, and the Verilog model raises $error on such a fall.
-     - The hazard is simulated at tt (see issue 5, case 2). Liberty, the OpenSTA test and the model's $error are open as library:review:falling_input_check and library:constraint_tests.
+     - The hazard is simulated at tt (see issue 5, case 2). The Liberty states hold_falling of 0 on every RS and D. The OpenSTA test and the model's $error are open as library:review:falling_input_check and library:constraint_tests.
    * - 13
      - Full tables on all 32 RS and D pins come to about 950 runs per 16-input cell and corner against 400 budgeted.
      - high
      - Full RS and D tables on the two end legs only, and one delay run and one setup run confirming each other pin.
-     - Not built yet. Open as library:review:end_leg_tables.
+     - Full tables on RS0, D0, RS15 and D15, and one delay run and one setup run on every other pin, in 252 to 259 runs per corner. A middle pin takes the end leg of its own parity, because neighbouring legs are mirrored (doc/liberty.rst).
    * - 14
      - No check read the routed block's setup or hold slack, so the block could pass while its output latches capture a precharging Z.
      - high
@@ -104,7 +105,7 @@ Findings of the design review
      - One-hot RS was declared nowhere, so signoff's arcs check would draw states with several RS high, which evaluate 18 % slower than the slowest one-hot state.
      - high
      - One-hot RS is declared with a generated legal expression, stated in the datasheet and enforced by $error in the Verilog model.
-     - Not built yet. Open as library:review:one_hot_legal.
+     - The [[cell]] entry of signoff/wikeep.toml carries the legal expression that python -m wikeep.build --commit generates, built by halves (478 characters). signoff's logic check ran in 96.5 s of wall time with it, and test_at_most_one checks the expression against every input combination for up to eight names. The Verilog $error and the datasheet are open as library:review:one_hot_legal.
    * - 18
      - A Verilog model that drives Z to x on a falling input passes a Verilator bench, which reads x as 0.
      - medium
@@ -119,7 +120,7 @@ Findings of the design review
      - A middle pin that is slower than its end-leg table kept an optimistic table.
      - medium
      - A pin gets its own tables when it differs by more than 2 % or 1 ps in either direction, and split cells take end legs per dynamic node.
-     - Not built yet. Open as library:review:middle_pin_confirmation.
+     - test_planted_middle_pins_get_their_own_tables narrows RS7's device and widens D9's in a copy of the extracted netlist, and the characteriser gives RS7, D7, RS9 and D9 their own tables. Split cells are not built yet.
 
 The keeper-gate fault
 ---------------------
@@ -150,11 +151,11 @@ Issue 5 lists four cases found by reading the plan and the specification. Each h
    * - 2
      - 12
      - D0 falling during the first evaluation at tt, on the cell as sized by the study. Falling 100 ps after CLK rises, Z glitches to 10 mV. Falling 110 ps after, Z is left at 0.48 V. Falling 400 ps after, Z stays at 1.2 V until precharge although D0 is 0. The window that leaves Z between levels is now about 15 ps wide. The last two are kept as tests in tests/test_bench_sim.py.
-     - Not built yet: there is no Liberty. Open as library:review:falling_input_check.
+     - Not built yet: the Liberty states the rule, but the OpenSTA test comes with the constraints issue. Open as library:review:falling_input_check.
    * - 3
      - 13
-     - Nothing to run: there is no characteriser.
-     - Not built yet. Open as library:review:end_leg_tables.
+     - ``make char`` at tt, ss and ff, and the planted-pin test at tt.
+     - Built. The counts and the confirmation rule are in doc/liberty.rst.
    * - 4
      - 14
      - Nothing to run: there is no routed block.

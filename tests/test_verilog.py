@@ -138,8 +138,13 @@ def test_write(tmp_path):
 
 
 def test_function_follows_declared_string():
+    text = verilog(conv(function={"Z": "!(RS0 | D1) & RS2"}))
+    assert "else if (~(RS0 | D1) & RS2)" in text
+
+
+def test_clock_factor_dropped_in_evaluation():
     text = verilog(conv(function={"Z": "!(RS0 | D1) & CLK"}))
-    assert "else if (~(RS0 | D1) & CLK)" in text
+    assert "else if (~(RS0 | D1))" in text
 
 
 @pytest.mark.parametrize("function", [

@@ -29,6 +29,7 @@ class Cell:
     outputs: list
     function: dict
     precharge: str = ""
+    legal: str = ""               # allowed inputs, for signoff; one-hot RS in the multiplexers
     devices: list = field(default_factory=list)
 
     @property

@@ -1,5 +1,6 @@
 """Behavioural Verilog models of the domino cells."""
 
+import math
 import re
 import textwrap
 from pathlib import Path
@@ -144,7 +145,16 @@ def wrap(prefix, words, joint, suffix, indent):
     return textwrap.wrap(text, WIDTH, subsequent_indent=indent, break_long_words=False, break_on_hyphens=False)
 
 
+def without_clock(tree, pin):
+    """The function with the clock's own factor dropped: in the evaluation branch the clock is 1."""
+    if tree[0] == "and" and ("name", pin) in tree[1]:
+        factors = [factor for factor in tree[1] if factor != ("name", pin)]
+        return factors[0] if len(factors) == 1 else ("and", factors)
+    return tree
+
+
 def evaluation(output, tree, pin):
+    tree = without_clock(tree, pin)
     terms = tree[1] if tree[0] == "or" else [tree]
     parts = [expression(term, "or" if len(terms) > 1 else None) for term in terms]
     lines = [
@@ -162,8 +172,33 @@ def evaluation(output, tree, pin):
     return lines
 
 
-def verilog(cell):
-    """Behavioural model of one footed domino cell."""
+def specify(cell, timing):
+    """Path delays (ns) from the Liberty: timing = {"source": words, "delays": {pin: {kind: ns}}}."""
+    lines = ["", f"  // Path delays from {timing['source']}"]
+    lines.append("  specify")
+    output = cell.outputs[0]
+    for pin in cell.inputs:
+        tables = timing["delays"].get(pin)
+        if tables is None:
+            raise ValueError(f"{cell.name}: the Liberty has no delay from {pin} to {output}")
+        rise = tables.get("cell_rise")
+        if rise is None:
+            raise ValueError(f"{cell.name}: the Liberty has no rising delay from {pin} to {output}")
+        fall = tables.get("cell_fall")
+        for value in (rise, fall):
+            if value is not None and not (isinstance(value, (int, float)) and math.isfinite(value) and value >= 0):
+                raise ValueError(f"{cell.name}: delay {value!r} from {pin} to {output} is no time")
+        if fall is None:
+            # Z only rises on a late RS or D; its fall always comes from CLK
+            lines.append(f"    ({pin} => {output}) = {rise:.3f};")
+        else:
+            lines.append(f"    ({pin} => {output}) = ({rise:.3f}, {fall:.3f});")
+    lines.append("  endspecify")
+    return lines
+
+
+def verilog(cell, timing=None):
+    """Behavioural model of one footed domino cell, with path delays when timing is given."""
     check_ports(cell)
     pin = clock(cell)
     trees = {
@@ -188,14 +223,18 @@ def verilog(cell):
     ]
     for output in cell.outputs:
         lines += evaluation(output, trees[output], pin)
+    if timing is not None:
+        if len(cell.outputs) != 1:
+            raise ValueError(f"{cell.name}: path delays are written for cells with one output")
+        lines += specify(cell, timing)
     lines += ["endmodule", "`endcelldefine"]
     return "\n".join(lines) + "\n"
 
 
-def write(cell, folder):
+def write(cell, folder, timing=None):
     """Write folder/CELL.v and return its path."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{cell.name}.v"
-    path.write_text(verilog(cell))
+    path.write_text(verilog(cell, timing))
     return path

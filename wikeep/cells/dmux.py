@@ -28,13 +28,38 @@ CONV16 = Sizes(leg=0.96, footer_finger=0.96, footer_fingers=6, precharge=0.80, k
 
 
 def function(legs):
-    return " | ".join(f"RS{leg}&D{leg}" for leg in range(legs))
+    """Z while CLK is high is the OR of every leg; CLK low precharges Z to 0."""
+    return "CLK & (" + " | ".join(f"RS{leg}&D{leg}" for leg in range(legs)) + ")"
+
+
+def any_of(names):
+    return names[0] if len(names) == 1 else "(" + " | ".join(names) + ")"
+
+
+def at_most_one(names):
+    """At most one of names is 1, built by halves: each half at most one, and not one in both halves.
+
+    This grows as n log n, where the form with every pair grows as n squared, and signoff evaluates
+    it at every step it explores.
+    """
+    names = list(names)
+    if len(set(names)) != len(names):
+        raise ValueError(f"a name appears twice in {names}")
+    if len(names) < 2:
+        return ""
+    if len(names) == 2:
+        return f"!({names[0]} & {names[1]})"
+    half = len(names) // 2
+    left, right = names[:half], names[half:]
+    parts = [at_most_one(left), at_most_one(right), f"!({any_of(left)} & {any_of(right)})"]
+    return " & ".join(part for part in parts if part)
 
 
 def dmux_conv(legs=16, sizes=CONV16):
     name = f"wikeep_dmux{legs}_conv_1"
     inputs = ["CLK"] + [f"RS{leg}" for leg in range(legs)] + [f"D{leg}" for leg in range(legs)]
-    cell = Cell(name, inputs, ["Z"], {"Z": function(legs)}, precharge="!CLK")
+    cell = Cell(name, inputs, ["Z"], {"Z": function(legs)}, precharge="!CLK",
+                legal=at_most_one([f"RS{leg}" for leg in range(legs)]))
 
     # legs, RS next to DYN
     for leg in range(legs):

@@ -1,0 +1,220 @@
+Liberty
+=======
+
+The Liberty views in views/lib are written by ``python -m wikeep.characterize`` from ngspice runs on the netlist that ``signoff extract`` writes, so they describe the cell with its wiring.
+There is one file per corner, named as the kit names its own files.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 15 50
+
+   * - File
+     - Corner
+     - Use
+   * - wikeep_typ_1p20V_25C.lib
+     - tt
+     - typical timing, and the path delays of the Verilog models
+   * - wikeep_slow_1p08V_125C.lib
+     - ss
+     - setup analysis of a block
+   * - wikeep_fast_1p32V_m40C.lib
+     - ff
+     - hold analysis of a block
+
+Thresholds and units are the kit's: delays from 50 % to 50 %, slews from 20 % to 80 %, ns, pF and pW.
+Every input is driven by a straight ramp from rail to rail, whose length is the slew divided by 0.6, which is also signoff's default driver.
+``make char`` writes the three files into build/views/lib, where signoff's rebuilt check compares them with the committed ones (1 % or 0.5 ps).
+``make lib`` refreshes the committed files and then the Verilog models, whose specify block takes its path delays from the typ file at an input slew of 0.174 ns and a load of 0.039 pF.
+
+How the cell is used
+--------------------
+
+A domino multiplexer evaluates while CLK is high and precharges Z to 0 while CLK is low.
+Two rules hold for every multiplexer, and the Liberty and signoff's configuration state both.
+
+* RS is one-hot: at most one RS is high at any time. The configuration declares this to signoff with a ``legal`` expression that ``python -m wikeep.build --commit`` generates from the circuit description (built by halves, 478 characters for 16 legs).
+* RS and D may rise while CLK is high but must not fall until CLK has fallen, because DYN cannot recover during evaluation. The Liberty states this rule as a hold_falling constraint of 0 on the falling edge of every RS and D. It is a rule, not a measurement. The SDC line that a block needs for OpenSTA to read it correctly comes with the constraints work.
+
+Arcs and tables
+---------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - Arc
+     - Liberty form
+     - Table
+   * - CLK to Z, evaluation
+     - rising_edge, cell_rise and rise_transition
+     - CLK slew 0.0186 to 0.6408 ns by load 0.001 to 0.108 pF, 5 by 5
+   * - CLK to Z, precharge
+     - falling_edge, cell_fall and fall_transition
+     - the same 5 by 5 grid
+   * - RS or D to Z, late arrival while CLK is high
+     - combinational, positive_unate, rise only
+     - input slew 0.0186, 0.174 and 0.6408 ns by load 0.001, 0.039 and 0.108 pF
+   * - a falling RS or D before CLK rises
+     - setup_rising, fall_constraint
+     - input slew by CLK slew, 0.0186 and 0.3294 ns each
+   * - no falling RS or D while CLK is high
+     - hold_falling, fall_constraint
+     - 0 everywhere (the rule above)
+   * - energy of a clock cycle
+     - internal_power of Z from CLK, rise_power and fall_power
+     - 3 by 3, on the late-arrival grid
+   * - leakage
+     - leakage_power with when, and cell_leakage_power
+     - three states
+
+The grids use the first five points of the kit's own index values, so a delay can be read against a kit cell at the same slew and load.
+max_capacitance is 0.108 pF and max_transition 0.6408 ns, the ends of the grid.
+
+Side states
+-----------
+
+Liberty has no place for the state of the other inputs, so each table is taken in the slowest state that the one-hot rule allows.
+With RS next to DYN, the slowest evaluation is not the survey's delay vector.
+When every unselected D is 1, the precharge through the selected leg charges the foot and all fifteen inner nodes, and the footer has to discharge them again.
+The characteriser measures a fixed list of states at the centre of the grid (0.174 ns, 0.039 pF), namely the selected leg at each end of the cell with every other input low (leg0, leg15) or with every unselected D high (leg0_d1, leg15_d1).
+It then runs the whole grid in the slowest state, picked separately for evaluation and for precharge.
+
+At tt the centre point gives these delays.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25
+
+   * - State
+     - Evaluation (ps)
+     - Precharge (ps)
+   * - leg0
+     - 225.5
+     - 423.4
+   * - leg0_d1
+     - 242.9
+     - 484.3
+   * - leg15
+     - 225.5
+     - 423.4
+   * - leg15_d1
+     - 242.9
+     - 484.3
+
+leg0_d1 is picked for both arcs at all three corners.
+The late-arrival arcs take, for each end pin, the slower of its leg's unselected D all low or all high.
+The difference there is under 1 ps, because the foot is already discharged when the late input rises.
+
+signoff's arcs check compares each delay with the slowest side state that it draws, and in our runs its draws held at most five unselected D at 1.
+For precharge, the state with all fifteen at 1 is 8.8 % (ff) to 12.8 % (ss) slower than its slowest draw, and at ff the evaluation is 5.3 % slower.
+Those items fail against tables that are right by signoff's own rule, so they stand in signoff/pending as 'tool:' rows.
+test_precharge_side_state_is_slowest in tests/test_characterize_sim.py stands in for them.
+It simulates signoff's reported state at its grid point (349.9 ps against signoff's 349.7 ps at tt), the table's state and four random one-hot states with eight unselected D high, and checks that the table's state is the slowest and that the table entry matches it.
+
+End legs and the other pins
+---------------------------
+
+Full late-arrival and setup tables are taken on the two end legs (RS0, D0, RS15 and D15).
+Neighbouring legs are drawn mirrored, so every even leg is drawn like leg 0 and every odd leg like leg 15.
+A middle pin therefore takes the tables of the end pin of its kind (RS or D) whose leg has the same parity.
+Where no end leg shares its parity, or both do, it takes the worse of the two.
+This departs from the plan's "the worse of the two end legs", which at tt would give every odd RS pin an own table.
+The odd legs' setup is 1.3 ps smaller than the even legs' (-31.5 against -30.2 ps in a fine search at the first grid point), past the 1 ps rule.
+
+Each middle pin is then confirmed with one late-arrival run at the grid's centre and one setup run at the first setup point.
+The setup run lets the pin fall exactly at the table's setup and reads the margin left to the pass limit.
+The end leg's search gives the slope of that margin against time, so the margin converts to the pin's own setup.
+A pin whose delay or setup differs from the table it takes by more than 2 % or 1 ps, in either direction, gets full tables of its own.
+In the test with a netlist copy in which RS7's device is narrowed to 0.6 um and D9's widened to 1.5 um, the pins RS7, D7, RS9 and D9 get their own tables.
+Both pins of a leg move, because the leg's two devices are in series.
+
+Setup
+-----
+
+The setup of a falling RS or D is the least time from the input's 50 % point to CLK's rising 50 % point at which the cell still works.
+The input's leg is selected before it falls, and the other inputs are low.
+The cell works when Z stays below 10 % of VDD and DYN above 90 % of VDD through the evaluation that follows.
+The search is a bisection inside one ngspice process.
+The first pin's first point starts from a bracket of -0.3 to 0.9 ns, its other points from their neighbour (80 ps either side), the first D pin from the RS pin's result (20 ps either side), and the last leg's pins from the first leg's pin of their kind (10 ps either side).
+A window that misses the edge moves and widens.
+Every search ends on a bracket of 0.6 ps or less, and the table gives the passing end.
+The values are negative at all three corners, so the input may fall slightly after CLK rises.
+At tt, RS0 may fall 29.9 ps after CLK with sharp edges and 98.0 ps after with 0.33 ns edges.
+
+Energy and leakage
+------------------
+
+rise_power and fall_power of Z from CLK are the energy drawn from VDD during the evaluation and the precharge, less leakage and, on the rising edge, the load's C VDD^2.
+They are taken with one leg on and every other input low, as in the benches' delay vector.
+Their sum at 18.6 ps and 1 fF is 61.3 fJ at tt, 49.3 fJ at ss and 76.6 fJ at ff, where signoff's arcs check measures 62.3, 49.3 and 80.3 fJ in its own states.
+
+The three leakage states are precharge (CLK low), held (CLK high, no leg on, DYN kept high by the keeper) and evaluated (CLK high, a leg on).
+Each value is the mean over a few states with at most one leg's inputs high, and counts the power of every source.
+In the held state each unselected D that is high adds leakage through its leg, so the value can be up to 2.8 times higher with every D high (1330 pW against 473 pW at tt).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - CLK to Z evaluation at the centre (ps)
+     - 242.9
+     - 376.3
+     - 164.6
+   * - CLK to Z precharge at the centre (ps)
+     - 484.3
+     - 736.8
+     - 331.1
+   * - RS0 to Z late arrival at the centre (ps)
+     - 252.5
+     - 372.9
+     - 184.9
+   * - RS0 setup, sharp edges (ps)
+     - -29.9
+     - -41.6
+     - -22.3
+   * - CLK capacitance (fF)
+     - 9.02
+     - 8.76
+     - 9.52
+   * - RS0, D0 capacitance (fF)
+     - 1.10, 1.55
+     - 1.25, 1.48
+     - 1.10, 1.62
+   * - leakage: precharge, held, evaluated (pW)
+     - 262, 497, 368
+     - 1580, 1976, 556
+     - 334, 1357, 1519
+
+The figures are those of the committed Liberty files, written by ``python -m wikeep.characterize --commit``.
+CI's liberty stage runs the characteriser again, and signoff's rebuilt check holds the committed files to that run.
+
+Runs and CPU time
+-----------------
+
+Every sweep runs in one ngspice process with a control loop, one thread each, and at most one process per core.
+A run is one transient or operating point.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20
+
+   * - Part
+     - Runs
+   * - CLK to Z: side-state pick and the 5 by 5 grid
+     - 29
+   * - late arrival: side-state pick and four 3 by 3 tables
+     - 40
+   * - setup searches on the four end pins
+     - 99, more when a window widens
+   * - confirmation of the 28 middle pins
+     - 56
+   * - capacitance, leakage and energy
+     - 28
+
+The architecture's figure is about 240 runs per 16-input cell and corner, and the run-count test allows 10 % over it.
+The characteriser run that wrote the committed files took 252 runs at tt and ff and 259 at ss (one window widened), with 73.1, 80.6 and 73.0 s of ngspice CPU time.
+The time step of a point follows its load, down to 2 ps into 1 fF, because a 10 ps step read Z's slew there 8 % high.

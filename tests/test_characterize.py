@@ -1,0 +1,462 @@
+import itertools
+import math
+from pathlib import Path
+
+import pytest
+
+from wikeep import bench, build, cells
+from wikeep import characterize as ch
+from wikeep.cells.dmux import at_most_one
+from wikeep.characterize import CONFIRM_PCT, CONFIRM_PS, CharacterisationError
+from wikeep.spice import run as spice
+
+ROOT = Path(__file__).resolve().parent.parent
+NS = 1e-9
+PS = 1e-12
+VDD = 1.2
+
+
+# the confirmation rule
+
+@pytest.mark.parametrize("reference", [1 * NS, -1 * NS])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_within_percent_limit(reference, sign):
+    limit = abs(reference) * CONFIRM_PCT / 100
+    assert limit > CONFIRM_PS * PS
+    assert ch.within(reference + sign * 0.99 * limit, reference, CONFIRM_PCT, CONFIRM_PS)
+    assert not ch.within(reference + sign * 1.01 * limit, reference, CONFIRM_PCT, CONFIRM_PS)
+
+
+@pytest.mark.parametrize("reference", [10 * PS, -10 * PS])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_within_picosecond_limit(reference, sign):
+    limit = CONFIRM_PS * PS
+    assert abs(reference) * CONFIRM_PCT / 100 < limit
+    assert ch.within(reference + sign * 0.99 * limit, reference, CONFIRM_PCT, CONFIRM_PS)
+    assert not ch.within(reference + sign * 1.01 * limit, reference, CONFIRM_PCT, CONFIRM_PS)
+
+
+def test_within_zero_reference():
+    assert ch.within(0.99 * PS, 0.0, CONFIRM_PCT, CONFIRM_PS)
+    assert not ch.within(-1.01 * PS, 0.0, CONFIRM_PCT, CONFIRM_PS)
+
+
+@pytest.mark.parametrize("value, reference", [(math.nan, 1 * NS), (1 * NS, math.nan)])
+def test_within_not_a_number(value, reference):
+    with pytest.raises((CharacterisationError, ValueError)):
+        ch.within(value, reference, CONFIRM_PCT, CONFIRM_PS)
+
+
+# picking the slowest and the worse
+
+@pytest.mark.parametrize("times", [{"a": 1.0 * NS, "b": 1.1 * NS}, {"b": 1.1 * NS, "a": 1.0 * NS}])
+def test_slowest_either_order(times):
+    assert ch.slowest(times) == ("b", 1.1 * NS)
+
+
+def test_slowest_negative():
+    assert ch.slowest({"a": -20 * PS, "b": -30 * PS}) == ("a", -20 * PS)
+    assert ch.slowest({"b": -30 * PS, "a": -20 * PS}) == ("a", -20 * PS)
+
+
+@pytest.mark.parametrize("times", [
+    {},
+    {"a": 1.0 * NS, "b": math.nan},
+    {"a": math.nan, "b": 1.0 * NS},
+    {"a": 1.0 * NS, "b": math.inf},
+    {"a": 1.0 * NS, "b": "1.1e-9"},
+    {"a": None, "b": 1.0 * NS},
+])
+def test_slowest_garbled(times):
+    with pytest.raises(CharacterisationError):
+        ch.slowest(times)
+
+
+def grid(values, key="rise"):
+    return {index: {key: value} for index, value in values.items()}
+
+
+def test_worse_entry_by_entry():
+    first = grid({(0, 0): 1.0, (0, 1): 5.0, (1, 0): -3.0})
+    second = grid({(0, 0): 2.0, (0, 1): 4.0, (1, 0): -4.0})
+    expected = {(0, 0): 2.0, (0, 1): 5.0, (1, 0): -3.0}
+    assert ch.worse([first, second], "rise") == expected
+    assert ch.worse([second, first], "rise") == expected
+
+
+def test_worse_single_table():
+    assert ch.worse([grid({(0, 0): 1.0})], "rise") == {(0, 0): 1.0}
+
+
+def test_worse_no_tables():
+    with pytest.raises((CharacterisationError, IndexError)):
+        ch.worse([], "rise")
+
+
+def test_worse_missing_key():
+    with pytest.raises((CharacterisationError, KeyError)):
+        ch.worse([grid({(0, 0): 1.0}), grid({(0, 0): 2.0}, key="rslew")], "rise")
+
+
+@pytest.mark.parametrize("order", [
+    pytest.param("short last"),
+    pytest.param("short first"),
+])
+def test_worse_missing_entry(order):
+    full = grid({(0, 0): 1.0, (0, 1): 2.0})
+    short = grid({(0, 0): 3.0})
+    tables = [full, short] if order == "short last" else [short, full]
+    with pytest.raises((CharacterisationError, KeyError)):
+        ch.worse(tables, "rise")
+
+
+@pytest.mark.parametrize("order", ["nan first", "nan last"])
+def test_worse_not_a_number(order):
+    tables = [grid({(0, 0): math.nan}), grid({(0, 0): 1.0})]
+    if order == "nan last":
+        tables.reverse()
+    with pytest.raises(CharacterisationError):
+        ch.worse(tables, "rise")
+
+
+# setup of a middle pin from its margin
+
+TABLE_SETUP = 50 * PS
+SLOPE = 2e9                        # 2 mV per ps
+REFERENCE_MARGIN = 0.01
+
+
+def test_setup_estimate_more_margin():
+    # 20 mV more margin at 2 mV per ps is 10 ps less setup
+    estimate = ch.setup_estimate(TABLE_SETUP, SLOPE, 0.03, REFERENCE_MARGIN)
+    assert estimate == pytest.approx(40 * PS)
+
+
+def test_setup_estimate_less_margin():
+    estimate = ch.setup_estimate(TABLE_SETUP, SLOPE, 0.0, REFERENCE_MARGIN)
+    assert estimate == pytest.approx(55 * PS)
+
+
+def test_setup_estimate_same_margin():
+    assert ch.setup_estimate(TABLE_SETUP, SLOPE, REFERENCE_MARGIN, REFERENCE_MARGIN) == pytest.approx(TABLE_SETUP)
+
+
+@pytest.mark.parametrize("slope", [0.0, -SLOPE, math.nan, math.inf])
+def test_setup_estimate_bad_slope(slope):
+    with pytest.raises(CharacterisationError, match="slope"):
+        ch.setup_estimate(TABLE_SETUP, slope, 0.03, REFERENCE_MARGIN)
+
+
+@pytest.mark.parametrize("margin, reference", [(math.nan, REFERENCE_MARGIN), (0.03, math.nan)])
+def test_setup_estimate_bad_margin(margin, reference):
+    with pytest.raises(CharacterisationError):
+        ch.setup_estimate(TABLE_SETUP, SLOPE, margin, reference)
+
+
+# the tables a middle pin takes
+
+def dmux(legs):
+    return ch.Cell(f"wikeep_dmux{legs}_conv_1", legs, 10.0, "CLK & (RS0&D0)")
+
+
+@pytest.mark.parametrize("kind", ["RS", "D"])
+def test_references_sixteen_legs(kind):
+    cell = dmux(16)
+    for leg in range(1, 15):
+        expected = [f"{kind}0"] if leg % 2 == 0 else [f"{kind}15"]
+        assert ch.references(cell, f"{kind}{leg}") == expected, leg
+
+
+@pytest.mark.parametrize("kind", ["RS", "D"])
+def test_references_five_legs(kind):
+    cell = dmux(5)
+    for leg in (1, 2, 3):
+        assert ch.references(cell, f"{kind}{leg}") == [f"{kind}0", f"{kind}4"], leg
+
+
+def late_grid(centre_rise):
+    table = {(i, j): {"rise": 0.1 * NS, "rslew": 0.05 * NS} for i in range(3) for j in range(3)}
+    table[1, 1] = {"rise": centre_rise, "rslew": 0.05 * NS}
+    return table
+
+
+def setup_grid(first):
+    table = {(i, j): {"setup": 20 * PS, "slope": SLOPE, "margin": 0.01} for i in range(2) for j in range(2)}
+    table[0, 0] = {"setup": first, "slope": SLOPE, "margin": 0.01}
+    return table
+
+
+@pytest.mark.parametrize("slow", ["RS0", "RS4"])
+def test_reference_sources_either_order(slow):
+    fast = "RS4" if slow == "RS0" else "RS0"
+    late = {slow: late_grid(0.3 * NS), fast: late_grid(0.2 * NS)}
+    setup = {slow: setup_grid(40 * PS), fast: setup_grid(30 * PS)}
+    taken = ch.reference(dmux(5), "RS1", late, setup)
+    assert taken.pins == ["RS0", "RS4"]
+    assert taken.late_source == slow
+    assert taken.setup_source == slow
+    assert taken.rise[1, 1] == 0.3 * NS
+    assert taken.setup[0, 0] == 40 * PS
+
+
+# waveforms
+
+def rising(points):
+    times = [time for time, _ in points]
+    return all(b > a for a, b in zip(times, times[1:]))
+
+
+@pytest.mark.parametrize("points", [
+    [(0.0, 0.0), (1e-9, 1.2), (1e-9, 0.0)],
+    [(0.0, 0.0), (2e-9, 1.2), (1e-9, 0.0)],
+])
+def test_pwl_text_times_not_rising(points):
+    with pytest.raises(CharacterisationError, match="do not rise"):
+        ch.pwl_text(points)
+
+
+def test_pwl_text():
+    assert ch.pwl_text([(0.0, 0.0), (1e-9, 1.2)]) == "0 0 1e-09 1.2"
+
+
+def test_edge_largest_slew():
+    length = ch.ramp_length(ch.CLOCK_SLEWS[-1])
+    assert ch.CLOCK_SLEWS[-1] == 0.6408
+    points = ch.edge(0.0, VDD, ch.LATE_EDGE, length)
+    assert rising(points)
+    assert points[1][0] > 0
+    assert (points[1][0] + points[2][0]) / 2 == pytest.approx(ch.LATE_EDGE)
+    ch.pwl_text(points)
+
+
+def test_clock_cycle_largest_slew():
+    points = ch.clock_cycle(VDD, ch.ramp_length(ch.CLOCK_SLEWS[-1]))
+    assert rising(points)
+    assert points[-2][0] < ch.CLOCK_STOP
+    ch.pwl_text(points)
+
+
+# a characteriser on a fake netlist
+
+def make_characteriser(tmp_path):
+    cell = dmux(2)
+    header = tmp_path / "header.spice"
+    header.write_text("* header\n.param vdd=1.2\n")
+    netlist = tmp_path / "cells.spice"
+    ports = " ".join(cell.inputs + ["Z", "VDD", "VSS"])
+    netlist.write_text(f".subckt {cell.name} {ports}\n.ends\n")
+    ctx = bench.Context(header, netlist, tmp_path / "runs", VDD)
+    return ch.Characteriser(ctx, cell, "tt")
+
+
+class Search:
+    """A setup search over a cell whose setup is `setup`: brackets as ngspice would return them."""
+
+    def __init__(self, setup):
+        self.setup = setup
+        self.calls = []
+
+    def __call__(self, pin, input_slew, clock_slew, bracket, steps, label):
+        self.calls.append((bracket, steps))
+        low, high = bracket
+        last = (high - low) / 2 ** steps
+        if self.setup > high:
+            return high - last, high, -0.05, ch.UNSEEN
+        if self.setup < low:
+            return low, low + last, -ch.UNSEEN, 0.05
+        return self.setup - 0.3 * PS, self.setup + 0.3 * PS, -0.01, 0.02
+
+
+def searched(tmp_path, monkeypatch, setup):
+    characteriser = make_characteriser(tmp_path)
+    search = Search(setup)
+    monkeypatch.setattr(characteriser, "setup_search", search)
+    return characteriser, search
+
+
+def test_setup_value_bracketed(tmp_path, monkeypatch):
+    characteriser, search = searched(tmp_path, monkeypatch, 52 * PS)
+    setup, slope, margin = characteriser.setup_value("RS0", 0.0186, 0.0186, 50 * PS)
+    assert setup == pytest.approx(52.3 * PS)
+    assert slope == pytest.approx(0.03 / (0.6 * PS))
+    assert margin == 0.02
+    (bracket, steps), = search.calls
+    assert bracket == pytest.approx((40 * PS, 60 * PS))
+    assert steps == ch.SETUP_STEPS
+
+
+def test_setup_value_cold(tmp_path, monkeypatch):
+    characteriser, search = searched(tmp_path, monkeypatch, 100 * PS)
+    assert characteriser.setup_value("RS0", 0.0186, 0.0186)[0] == pytest.approx(100.3 * PS)
+    assert search.calls == [(ch.SETUP_FIRST, ch.SETUP_FIRST_STEPS)]
+
+
+def test_setup_value_warm_never_passed(tmp_path, monkeypatch):
+    characteriser, search = searched(tmp_path, monkeypatch, 80 * PS)
+    assert characteriser.setup_value("RS0", 0.0186, 0.0186, 50 * PS)[0] == pytest.approx(80.3 * PS)
+    (first, first_steps), (second, second_steps) = search.calls
+    assert first == pytest.approx((40 * PS, 60 * PS))
+    assert second == pytest.approx((55 * PS, 100 * PS))
+    assert second_steps == first_steps + 1
+
+
+def test_setup_value_warm_never_failed(tmp_path, monkeypatch):
+    characteriser, search = searched(tmp_path, monkeypatch, 10 * PS)
+    assert characteriser.setup_value("RS0", 0.0186, 0.0186, 50 * PS)[0] == pytest.approx(10.3 * PS)
+    (first, first_steps), (second, second_steps) = search.calls
+    assert first == pytest.approx((40 * PS, 60 * PS))
+    assert second == pytest.approx((0.0, 45 * PS), abs=1e-18)
+    assert second_steps == first_steps + 1
+
+
+@pytest.mark.parametrize("setup", [2 * NS, -1 * NS])
+def test_setup_value_cold_no_change(tmp_path, monkeypatch, setup):
+    characteriser, search = searched(tmp_path, monkeypatch, setup)
+    with pytest.raises(CharacterisationError, match="no change from fail to pass"):
+        characteriser.setup_value("RS0", 0.0186, 0.0186)
+    assert len(search.calls) == 1
+
+
+@pytest.mark.parametrize("setup", [1 * NS, -1 * NS])
+def test_setup_value_warm_unbracketed(tmp_path, monkeypatch, setup):
+    characteriser, search = searched(tmp_path, monkeypatch, setup)
+    with pytest.raises(CharacterisationError, match="no change from fail to pass"):
+        characteriser.setup_value("RS0", 0.0186, 0.0186, 50 * PS)
+    assert len(search.calls) == ch.SETUP_WIDENINGS + 1
+    assert [steps for _, steps in search.calls] == [ch.SETUP_STEPS + k for k in range(ch.SETUP_WIDENINGS + 1)]
+
+
+# sweeps with a fake ngspice
+
+def points(characteriser, count=2):
+    made = []
+    for index in range(count):
+        point = characteriser.clock_point(f"p{index}", characteriser.cell.state(0, False), *ch.CENTRE)
+        point.measures = {"rise": point.measures["rise"], "fall": point.measures["fall"]}
+        made.append(point)
+    return made
+
+
+def fake_run(monkeypatch, characteriser, values):
+    decks = []
+
+    def run(label, title, body, control):
+        decks.append((label, body, control))
+        return spice.Run(Path("runs") / label, "", values)
+
+    monkeypatch.setattr(characteriser.ctx, "run", run)
+    return decks
+
+
+def test_sweep(tmp_path, monkeypatch):
+    characteriser = make_characteriser(tmp_path)
+    values = {"p0.rise": 0.2 * NS, "p0.fall": 0.3 * NS, "p1.rise": 0.25 * NS, "p1.fall": 0.35 * NS}
+    decks = fake_run(monkeypatch, characteriser, values)
+    found = characteriser.sweep("demo", "two points", points(characteriser))
+    assert found == {"p0": {"rise": 0.2 * NS, "fall": 0.3 * NS}, "p1": {"rise": 0.25 * NS, "fall": 0.35 * NS}}
+    assert characteriser.analyses == 2
+    (_, body, control), = decks
+    assert body[-2].startswith("xdut ")
+    assert sum(line.startswith("tran ") for line in control) == 2
+    assert "echo wikeep p1.fall = $&fall" in control
+
+
+def test_sweep_missing_measure(tmp_path, monkeypatch):
+    characteriser = make_characteriser(tmp_path)
+    fake_run(monkeypatch, characteriser, {"p0.rise": 0.2 * NS, "p0.fall": 0.3 * NS, "p1.rise": 0.25 * NS})
+    with pytest.raises(spice.SimulationError, match="p1.fall"):
+        characteriser.sweep("demo", "two points", points(characteriser))
+
+
+def test_sweep_no_points(tmp_path):
+    with pytest.raises(CharacterisationError, match="no points"):
+        make_characteriser(tmp_path).sweep("demo", "nothing", [])
+
+
+@pytest.mark.parametrize("index", [
+    pytest.param(1),
+    pytest.param(0),
+])
+def test_sweep_missing_waveform(tmp_path, monkeypatch, index):
+    characteriser = make_characteriser(tmp_path)
+    fake_run(monkeypatch, characteriser, {})
+    swept = points(characteriser)
+    del swept[index].waves["D1"]
+    with pytest.raises(CharacterisationError, match="no waveform for D1"):
+        characteriser.sweep("demo", "two points", swept)
+
+
+@pytest.mark.parametrize("line", ["wikeep a.rise = nan", "wikeep a.rise = inf", "wikeep a.rise = 1.2e-9x"])
+def test_read_values_garbled(line):
+    with pytest.raises(spice.SimulationError, match="cannot read"):
+        spice.read_values(f"wikeep a.fall = 1e-9\n{line}\n")
+
+
+# one-hot rule of the RS inputs
+
+def holds(text, levels):
+    if not text:
+        return True
+    code = text.replace("!", " not ").replace("&", " and ").replace("|", " or ")
+    return eval(code, {"__builtins__": {}}, levels)
+
+
+@pytest.mark.parametrize("count", range(1, 9))
+def test_at_most_one(count):
+    names = [f"RS{k}" for k in range(count)]
+    text = at_most_one(names)
+    for bits in itertools.product((False, True), repeat=count):
+        assert holds(text, dict(zip(names, bits))) == (sum(bits) <= 1), bits
+
+
+def test_at_most_one_sixteen_short():
+    assert len(at_most_one([f"RS{k}" for k in range(16)])) < 600
+
+
+@pytest.mark.parametrize("names", [["RS0", "RS0"], ["RS0", "RS1", "RS2", "RS1"]])
+def test_at_most_one_repeated(names):
+    with pytest.raises(ValueError, match="twice"):
+        at_most_one(names)
+
+
+def test_cell_legal_is_one_hot():
+    cell = cells.cell("wikeep_dmux16_conv_1")
+    assert cell.legal == at_most_one([f"RS{k}" for k in range(16)])
+
+
+# generated [[cell]] block of the signoff configuration
+
+def test_committed_entries_current():
+    text = (ROOT / build.CONFIG).read_text()
+    start = text.index(build.BEGIN)
+    stop = text.index(build.END) + len(build.END) + 1
+    assert text[start:stop] == build.cell_entries(sorted(cells.CELLS))
+    assert build.with_entries(text, build.cell_entries(sorted(cells.CELLS))) == text
+
+
+def test_cell_entries():
+    entries = build.cell_entries(["wikeep_dmux16_conv_1"])
+    lines = entries.splitlines()
+    assert lines[0] == build.BEGIN
+    assert lines[-1] == build.END
+    assert lines[1:4] == ["[[cell]]", 'name = "wikeep_dmux16_conv_1"',
+                          f'legal = "{at_most_one([f"RS{k}" for k in range(16)])}"']
+
+
+def test_with_entries_replaces_block():
+    text = f"a = 1\n{build.BEGIN}\nold = 2\n{build.END}\nb = 3\n"
+    entries = f"{build.BEGIN}\nnew = 4\n{build.END}\n"
+    assert build.with_entries(text, entries) == f"a = 1\n{entries}b = 3\n"
+
+
+@pytest.mark.parametrize("text", [
+    "a = 1\n",
+    f"a = 1\n{build.BEGIN}\nb = 2\n",
+    f"a = 1\n{build.END}\nb = 2\n",
+    f"{build.BEGIN}\n{build.END}\n{build.BEGIN}\n{build.END}\n",
+    f"{build.BEGIN}\n{build.BEGIN}\n{build.END}\n",
+    f"{build.END}\na = 1\n{build.BEGIN}\n",
+])
+def test_with_entries_bad_block(text):
+    with pytest.raises(ValueError, match="needs one block"):
+        build.with_entries(text, build.cell_entries(sorted(cells.CELLS)))

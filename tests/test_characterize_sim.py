@@ -1,0 +1,170 @@
+import json
+import random
+import re
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import pytest
+
+from wikeep import characterize as ch
+from wikeep import liberty
+from wikeep.spice import wave
+
+ROOT = Path(__file__).resolve().parent.parent
+EXTRACTED = ROOT / "build" / "extracted"
+CHARACTERISED = ROOT / "build" / "char"
+NAME = "wikeep_dmux16_conv_1"
+
+
+def cell():
+    return ch.cell_view(NAME, ROOT / "views" / "lef")
+
+
+def characteriser(folder, corner="tt", extracted=EXTRACTED):
+    assert (Path(extracted) / f"{NAME}.spice").is_file(), "the cell is not extracted; make test runs signoff extract first"
+    target = cell()
+    ctx, _ = ch.corner_context(target, corner, folder, extracted)
+    return ch.Characteriser(ctx, target, corner)
+
+
+def committed(corner="tt"):
+    return liberty.read(ROOT / "views" / "lib" / liberty.file_name(corner))
+
+
+def clock_table(corner, kind, slew, load):
+    library = committed(corner)
+    arcs = liberty.find_cell(library, NAME)
+    for pin in arcs.get_groups("pin"):
+        if liberty.unquote(pin.args[0]) != "Z":
+            continue
+        for arc in pin.get_groups("timing"):
+            if liberty.unquote(arc["related_pin"]) == "CLK":
+                for group in arc.get_groups(kind):
+                    return liberty.table_at(group, slew, load) * 1e-9
+    raise AssertionError(f"no CLK to Z {kind} table")
+
+
+def dense(point, step=0.5e-12):
+    point.step = step
+    return point
+
+
+# side states
+
+def test_picked_state_is_the_slowest_of_the_list(tmp_path):
+    runner = characteriser(tmp_path)
+    states, values, rise, fall = runner.pick_clock_states()
+    assert set(values) == set(states) == {"leg0", "leg0_d1", "leg15", "leg15_d1"}
+    assert rise[1] == max(v["rise"] for v in values.values())
+    assert fall[1] == max(v["fall"] for v in values.values())
+    # every unselected D at 1 is the slow state, at both ends of the cell
+    assert values["leg0_d1"]["fall"] > 1.05 * values["leg0"]["fall"]
+    assert values["leg15_d1"]["rise"] > values["leg15"]["rise"]
+
+
+def test_precharge_side_state_is_slowest(tmp_path):
+    """Stands in for signoff's arcs check of CLK to Z, whose side-state draws miss the slowest state."""
+    runner = characteriser(tmp_path)
+    target = runner.cell
+    slew, load = 0.3294, 0.001
+
+    # the state that signoff's arcs check reported as its slowest at this point (tt)
+    drawn = target.state(10, False)
+    for leg in (2, 4, 7):
+        drawn[f"D{leg}"] = 1
+    states = {"drawn": drawn, "leg10_d1": target.state(10, True), "leg0_d1": target.state(0, True)}
+    generator = random.Random(7)
+    for sample in range(4):
+        leg = generator.randrange(target.legs)
+        state = target.state(leg, False)
+        for other in generator.sample([k for k in range(target.legs) if k != leg], 8):
+            state[f"D{other}"] = 1
+        states[f"random{sample}"] = state
+    points = [dense(runner.clock_point(name, state, slew, load), 1e-12) for name, state in states.items()]
+    values = runner.sweep("states", "precharge in drawn and listed states", points)
+
+    assert values["drawn"]["fall"] == pytest.approx(349.7e-12, abs=2e-12), "signoff's own figure for its state"
+    assert values["leg10_d1"]["fall"] > 1.08 * values["drawn"]["fall"]
+    slowest = max(v["fall"] for v in values.values())
+    assert values["leg0_d1"]["fall"] >= slowest - 0.5e-12
+    table = clock_table("tt", "cell_fall", slew, load)
+    assert ch.within(table, values["leg0_d1"]["fall"], 2.0, 1.0)
+
+
+def test_clock_table_against_dense_run(tmp_path):
+    runner = characteriser(tmp_path)
+    slew, load = 0.0186, 0.001
+    deck_values = runner.sweep("dense_measures", "dense run", [dense(runner.clock_point("m", runner.cell.state(0, True), slew, load), 0.2e-12)])["m"]
+
+    # the same edge measured in Python on a written waveform
+    body_point = runner.clock_point("w", runner.cell.state(0, True), slew, load)
+    control_run = runner.ctx.transient(
+        "dense_wave", "dense waveform",
+        [f"v{pin.lower()} {pin.lower()} 0 pwl({ch.pwl_text(body_point.waves[pin])})" for pin in runner.cell.inputs]
+        + [runner.ctx.instance("dut", NAME, {**{pin: pin.lower() for pin in runner.cell.inputs}, "Z": "z"}),
+           f"cload z 0 {load * 1e-12:.6g}"],
+        f"tran 0.2p {ch.CLOCK_FALL:.6g}", ["v(clk)", "v(z)"])
+    t, z, clk = control_run["time"], control_run["v(z)"], control_run["v(clk)"]
+    vdd = runner.ctx.vdd
+    start = ch.CLOCK_RISE - ch.ramp_length(slew)
+    clock_edge = wave.crossing(t, clk, vdd / 2, "rise", start, ch.CLOCK_FALL)
+    z50 = wave.crossing(t, z, vdd / 2, "rise", start, ch.CLOCK_FALL)
+    z20 = wave.crossing(t, z, 0.2 * vdd, "rise", start, ch.CLOCK_FALL)
+    z80 = wave.crossing(t, z, 0.8 * vdd, "rise", start, ch.CLOCK_FALL)
+    assert clock_edge == pytest.approx(ch.CLOCK_RISE, abs=0.2e-12)
+
+    table_delay = clock_table("tt", "cell_rise", slew, load)
+    assert ch.within(table_delay, z50 - clock_edge, 2.0, 1.0)
+    assert ch.within(deck_values["rise"], z50 - clock_edge, 1.0, 0.5)
+    assert ch.within(deck_values["rslew"], z80 - z20, 1.0, 0.5)
+
+
+# middle pins
+
+def planted_netlist(folder):
+    """The extracted cell with RS7's device narrowed (a slower pin) and D9's widened (a faster one)."""
+    text = (EXTRACTED / f"{NAME}.spice").read_text()
+    changed = {}
+
+    def resize(match):
+        gate, width = match.group(2), match.group(4)
+        new = {"RS7": "0.6u", "D9": "1.5u"}.get(gate)
+        if new is None:
+            return match.group(0)
+        changed[gate] = changed.get(gate, 0) + 1
+        return f"{match.group(1)}{gate}{match.group(3)}w={new}"
+
+    text = re.sub(r"^(X\S+ \S+ )(\S+)( .*?)w=(\S+)", resize, text, flags=re.MULTILINE)
+    assert changed == {"RS7": 1, "D9": 1}, changed
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{NAME}.spice").write_text(text)
+    return folder
+
+
+def test_planted_middle_pins_get_their_own_tables(tmp_path):
+    extracted = planted_netlist(tmp_path / "extracted")
+    runner = characteriser(tmp_path / "runs", extracted=extracted)
+    with ThreadPoolExecutor(max_workers=8) as pool:
+        result = ch.characterise(runner, pool)
+    # a leg's RS and D devices are in series, so both pins of each planted leg move
+    assert set(result.own) == {"RS7", "D7", "RS9", "D9"}
+    assert all(pin in result.late and pin in result.setup for pin in result.own)
+    delay, table_delay, _, _ = result.confirmations["RS7"]
+    assert delay > table_delay
+    delay, table_delay, setup, table_setup = result.confirmations["D9"]
+    assert delay < table_delay or setup > table_setup
+
+    view = ch.library(runner.cell, "tt", runner.ctx.vdd, 25.0, result)
+    text = liberty.render(view)
+    assert "related_pin : \"RS7\"" in text
+
+
+# run count
+
+@pytest.mark.parametrize("corner", ch.CORNERS)
+def test_run_count_within_budget(corner):
+    path = CHARACTERISED / NAME / corner / "summary.json"
+    assert path.is_file(), f"{path} is missing; CI's liberty stage (make char) writes it"
+    summary = json.loads(path.read_text())
+    budget = ch.RUN_BUDGET[summary["legs"]] * (1 + ch.RUN_BUDGET_SLACK)
+    assert 0 < summary["runs"] <= budget, f"{summary['runs']} runs at {corner}, budget {budget:.0f}"
