@@ -6,8 +6,8 @@ We budget CPU time, because it does not depend on how many cores the CI machine 
 Last measured run
 -----------------
 
-The figures below come from ``bash .ci/run`` on a fresh clone of main with HOME empty, on the 8-core development machine, at commit b6e63e7, which carries the cell as sized by the study.
-Only wikeep_dmux16_conv_1 is built, with its bench at tt, ss and fs. No Liberty or block exists yet.
+The figures below come from ``bash .ci/run`` on a fresh clone of main with HOME empty, on the 8-core development machine, at commit 021229f, which adds the characteriser and the Liberty of wikeep_dmux16_conv_1.
+Only that cell is built, with its bench at tt, ss and fs and its Liberty at tt, ss and ff. No block exists yet.
 
 .. list-table::
    :header-rows: 1
@@ -18,23 +18,30 @@ Only wikeep_dmux16_conv_1 is built, with its bench at tt, ss and fs. No Liberty 
      - Wall (s)
    * - install and ``make test``
      - 5
-     - 75.3
-     - 65.5
+     - 255.3
+     - 172.6
    * - layout and extraction (``make extract``)
      - 2
-     - 3.8
-     - 2.5
-   * - ``signoff run`` (drawn checks, logic, the bench at three corners, four faults)
+     - 5.0
+     - 2.9
+   * - Liberty (``make char``, three corners)
+     - 22
+     - 226.5
+     - 93.0
+   * - ``signoff run`` (drawn checks, logic, liberty, arcs, the bench at three corners, four faults)
      - 42
-     - 373.6
-     - 58.1
+     - 640.1
+     - 134.1
    * - total
      - 90
-     - 452.7
-     - 126.1
+     - 1126.9
+     - 402.6
 
-The apt step is not timed. Liberty (22 CPU minutes), the routed block (8) and the block's own sign-off (10) have no stage yet.
+The apt step is not timed. The routed block (8 CPU minutes) and the block's own sign-off (10) have no stage yet.
 
-In the spec check of that run the bench took 30.5, 34.6 and 31.1 CPU seconds at tt, ss and fs, in 43, 42 and 41 ngspice runs, against about 30 seconds per cell and corner in the plan.
-Inside ``signoff run`` it runs nine times: once for the spec check and once for each corner of the two keeper-gate fault entries, which simulate their rows with the whole bench.
+The Liberty stage took 252, 259 and 252 ngspice runs at tt, ss and ff, with 73.1, 80.6 and 73.0 s of ngspice CPU time, so one 16-input cell uses about a sixth of the stage's 22 minutes, which are planned for nine cells of which five have 16 inputs.
+The test stage grew from 75 to 255 CPU seconds because the characteriser's simulation tests run a whole characterisation at tt on a netlist with two planted legs.
+Inside ``signoff run`` the logic check took 93 s and the arcs check 99 s of wall time, both with the one-hot legal expression.
+Run alone (``signoff run --only arcs`` and ``--only logic`` on the work tree of 021229f), the arcs check took 186 CPU seconds (59.5 s of wall time) and the logic check 85 CPU seconds (49.0 s).
+The bench runs nine times, once for the spec check and once for each corner of the two keeper-gate fault entries.
 The sizing study (``make study``) is not part of CI. A run of the same stages at commit 6177ad8 took 22.5 CPU minutes (3.2 minutes of wall time on 8 cores).

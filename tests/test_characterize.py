@@ -460,3 +460,27 @@ def test_with_entries_replaces_block():
 def test_with_entries_bad_block(text):
     with pytest.raises(ValueError, match="needs one block"):
         build.with_entries(text, build.cell_entries(sorted(cells.CELLS)))
+
+
+# the pass limit of a setup run
+
+@pytest.mark.parametrize("z_peak, dyn_least, works", [
+    (0.1 * VDD - 1e-4, 0.9 * VDD + 1e-4, True),
+    (0.1 * VDD + 1e-4, 0.9 * VDD + 1e-4, False),
+    (0.1 * VDD - 1e-4, 0.9 * VDD - 1e-4, False),
+    (0.0, VDD, True),
+])
+def test_margin_limits(z_peak, dyn_least, works):
+    assert (ch.margin(z_peak, dyn_least, VDD) > 0) == works
+
+
+@pytest.mark.parametrize("z_peak, dyn_least", [(0.05, 1.15), (0.02, 1.09)])
+def test_margin_takes_the_nearer_limit(z_peak, dyn_least):
+    expected = min(0.1 * VDD - z_peak, dyn_least - 0.9 * VDD)
+    assert ch.margin(z_peak, dyn_least, VDD) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("z_peak, dyn_least", [(math.nan, 1.1), (0.01, math.inf), ("0.01", 1.1)])
+def test_margin_not_a_number(z_peak, dyn_least):
+    with pytest.raises(CharacterisationError):
+        ch.margin(z_peak, dyn_least, VDD)

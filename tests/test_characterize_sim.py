@@ -44,6 +44,17 @@ def clock_table(corner, kind, slew, load):
     raise AssertionError(f"no CLK to Z {kind} table")
 
 
+def setup_table(corner, pin, input_slew, clock_slew):
+    arcs = liberty.find_cell(committed(corner), NAME)
+    for group in arcs.get_groups("pin"):
+        if liberty.unquote(group.args[0]) != pin:
+            continue
+        for arc in group.get_groups("timing"):
+            if str(arc["timing_type"]).strip('"') == "setup_rising":
+                return liberty.table_at(arc.get_groups("fall_constraint")[0], input_slew, clock_slew) * 1e-9
+    raise AssertionError(f"no setup_rising table on {pin}")
+
+
 def dense(point, step=0.5e-12):
     point.step = step
     return point
@@ -119,6 +130,17 @@ def test_clock_table_against_dense_run(tmp_path):
     assert ch.within(deck_values["rslew"], z80 - z20, 1.0, 0.5)
 
 
+# setup
+
+@pytest.mark.parametrize("pin, input_slew, clock_slew", [("RS0", 0.0186, 0.0186), ("D0", 0.3294, 0.3294), ("RS15", 0.0186, 0.3294)])
+def test_setup_table_against_single_runs(tmp_path, pin, input_slew, clock_slew):
+    """The table's setup works, and 1 ps less fails, since each search ends on a 0.6 ps bracket."""
+    runner = characteriser(tmp_path)
+    setup = setup_table("tt", pin, input_slew, clock_slew)
+    assert runner.setup_margin(pin, input_slew, clock_slew, setup, "at_table") > 0
+    assert runner.setup_margin(pin, input_slew, clock_slew, setup - 1e-12, "short") < 0
+
+
 # middle pins
 
 def planted_netlist(folder):
@@ -150,9 +172,9 @@ def test_planted_middle_pins_get_their_own_tables(tmp_path):
     assert set(result.own) == {"RS7", "D7", "RS9", "D9"}
     assert all(pin in result.late and pin in result.setup for pin in result.own)
     delay, table_delay, _, _ = result.confirmations["RS7"]
-    assert delay > table_delay
-    delay, table_delay, setup, table_setup = result.confirmations["D9"]
-    assert delay < table_delay or setup > table_setup
+    assert delay > 1.02 * table_delay
+    delay, table_delay, _, _ = result.confirmations["D9"]
+    assert delay < 0.98 * table_delay
 
     view = ch.library(runner.cell, "tt", runner.ctx.vdd, 25.0, result)
     text = liberty.render(view)

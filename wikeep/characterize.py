@@ -424,7 +424,7 @@ class Characteriser:
         }
         values = self.sweep(label, f"falling {pin} at a setup of {setup * 1e12:.1f} ps",
                             [Point("p", waves, 1e-15, SETUP_STOP, measures, step=STEP)])["p"]
-        return min(Z_LOW * vdd - values["zmax"], values["dmin"] - DYN_HIGH * vdd)
+        return margin(values["zmax"], values["dmin"], vdd)
 
     def setup_tables(self, pin, starts=None, window=SETUP_WINDOW, steps=SETUP_STEPS):
         """The 2 by 2 setup table of a pin: from its own neighbours, or from starts[(i, j)] +- window."""
@@ -525,6 +525,17 @@ class Characteriser:
                 raise CharacterisationError(f"leakage state {name}: DYN {dyn:.3f} V, Z {z:.3f} V, not evaluated")
             result.setdefault(group, []).append(run.value(f"{name}.power"))
         return result
+
+
+def margin(z_peak, dyn_least, vdd):
+    """How far an evaluation stays inside the limits (V): positive when the cell works.
+
+    It works when Z stays below Z_LOW and DYN above DYN_HIGH of VDD. The setup searches in
+    ngspice compute the same expression.
+    """
+    finite(z_peak, "peak of Z")
+    finite(dyn_least, "least DYN")
+    return min(Z_LOW * vdd - z_peak, dyn_least - DYN_HIGH * vdd)
 
 
 def slowest(times):
@@ -710,9 +721,9 @@ def confirm(ch, pins, taken, late_state, setup):
         delay, table_delay = delays[pin.lower()]["rise"], table.rise[centre]
         source = setup[table.setup_source][0, 0]
         measured = margins[pin.lower()]
-        margin = min(Z_LOW * vdd - measured["zmax"], measured["dmin"] - DYN_HIGH * vdd)
+        left = margin(measured["zmax"], measured["dmin"], vdd)
         table_setup = table.setup[0, 0]
-        estimate = setup_estimate(table_setup, source["slope"], margin, source["margin"])
+        estimate = setup_estimate(table_setup, source["slope"], left, source["margin"])
         record[pin] = (delay, table_delay, estimate, table_setup)
         if not within(delay, table_delay, CONFIRM_PCT, CONFIRM_PS) or not within(estimate, table_setup, CONFIRM_PCT, CONFIRM_PS):
             own.append(pin)
