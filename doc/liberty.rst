@@ -105,7 +105,7 @@ leg0_d1 is picked for both arcs at all three corners.
 The late-arrival arcs take, for each end pin, the slower of its leg's unselected D all low or all high.
 The difference there is under 1 ps, because the foot is already discharged when the late input rises.
 
-signoff's arcs check compares each delay with the slowest side state that it draws, and in our runs its draws held at most five unselected D at 1.
+signoff's arcs check compares each delay with the slowest side state that it draws, and in the decks of a whole run (tt, ss and ff) its draws held at most four unselected D at 1.
 For precharge, the state with all fifteen at 1 is 8.8 % (ff) to 12.8 % (ss) slower than its slowest draw, and at ff the evaluation is 5.3 % slower.
 Those items fail against tables that are right by signoff's own rule, so they stand in signoff/pending as 'tool:' rows.
 test_precharge_side_state_is_slowest in tests/test_characterize_sim.py stands in for them.
