@@ -107,11 +107,11 @@ def main(argv=None):
         result = build_cell(name)
         if args.commit:
             commit(result)
+        area = result["width"] * 3.78
+        print(f"{name}: width {result['width']:.2f} um, area {area:.2f} um2, magic drc {result['magic_drc']}")
     if args.commit:
         config = ROOT / CONFIG
         config.write_text(with_entries(config.read_text(), cell_entries(sorted(cells.CELLS))))
-        area = result["width"] * 3.78
-        print(f"{name}: width {result['width']:.2f} um, area {area:.2f} um2, magic drc {result['magic_drc']}")
     return 0
 
 

@@ -70,9 +70,6 @@ DYN_HIGH = 0.9                     # and DYN above 90 %
 CONFIRM_PCT = 2.0
 CONFIRM_PS = 1.0
 
-LEAKAGE_SETTLE = "op"
-
-
 class CharacterisationError(RuntimeError):
     pass
 
@@ -159,11 +156,6 @@ def leg_of(pin):
     return int(pin.lstrip("RSD"))
 
 
-def partner(pin):
-    leg = leg_of(pin)
-    return f"D{leg}" if pin.startswith("RS") else f"RS{leg}"
-
-
 @dataclass
 class Characteriser:
     ctx: bench.Context
@@ -174,7 +166,14 @@ class Characteriser:
 
     # decks
 
-    def sweep(self, label, title, points, probes=("v(z)",)):
+    def sources(self, waves):
+        """Input sources at their first waveform, the cell and the load on Z."""
+        nodes = {pin: pin.lower() for pin in self.cell.inputs}
+        nodes["Z"] = "z"
+        body = [f"v{pin.lower()} {pin.lower()} 0 pwl({pwl_text(waves[pin])})" for pin in self.cell.inputs]
+        return body + [self.ctx.instance("dut", self.cell.name, nodes), "cload z 0 1f"]
+
+    def sweep(self, label, title, points):
         """Run the points in one ngspice process; returns {point name: {measure: value}}."""
         if not points:
             raise CharacterisationError(f"{label}: a sweep with no points")
@@ -183,11 +182,7 @@ class Characteriser:
             missing = [pin for pin in self.cell.inputs if pin not in point.waves]
             if missing:
                 raise CharacterisationError(f"{label}/{point.name}: no waveform for {' '.join(missing)}")
-        first = points[0]
-        nodes = {pin: pin.lower() for pin in self.cell.inputs}
-        nodes["Z"] = "z"
-        body = [f"v{pin.lower()} {pin.lower()} 0 pwl({pwl_text(first.waves[pin])})" for pin in self.cell.inputs]
-        body += [self.ctx.instance("dut", self.cell.name, nodes), "cload z 0 1f"]
+        body = self.sources(points[0].waves)
         control = []
         for point in points:
             control += [f"alter @v{pin.lower()}[pwl] = [ {pwl_text(point.waves[pin])} ]" for pin in self.cell.inputs]
@@ -230,12 +225,9 @@ class Characteriser:
         return Point(name, waves, load * 1e-12, CLOCK_STOP, measures)
 
     def clock_states(self):
-        """The fixed side-state list: the selected leg at each end, other inputs 0 or unselected D at 1."""
-        states = {}
-        for leg in (0, self.cell.legs - 1):
-            states[f"leg{leg}"] = self.cell.state(leg, False)
-            states[f"leg{leg}_d1"] = self.cell.state(leg, True)
-        return states
+        """The benches' fixed side-state list, as levels of 0 and 1."""
+        listed = bench.Dmux(self.cell.name, self.cell.legs).side_states()
+        return {name: {pin: int(value == "vdd") for pin, value in levels.items()} for name, levels in listed}
 
     def pick_clock_states(self):
         """Each state of the list at the grid's centre; the slowest for evaluation and for precharge."""
@@ -315,7 +307,7 @@ class Characteriser:
     # setup of a falling RS or D
 
     def setup_deck(self, pin, input_slew, clock_slew):
-        """Body and the waveform maker of one setup search: the pin falls `setup` before CLK rises."""
+        """Waveforms of a setup run with the pin's leg selected, and the pin's ramp length."""
         vdd = self.ctx.vdd
         state = self.cell.state(leg_of(pin), False)
         waves = self.levels(state)
@@ -331,10 +323,7 @@ class Characteriser:
         """
         vdd = self.ctx.vdd
         waves, length = self.setup_deck(pin, input_slew, clock_slew)
-        nodes = {p: p.lower() for p in self.cell.inputs}
-        nodes["Z"] = "z"
-        body = [f"v{p.lower()} {p.lower()} 0 pwl({pwl_text(waves[p])})" for p in self.cell.inputs]
-        body += [self.ctx.instance("dut", self.cell.name, nodes), "cload z 0 1f"]
+        body = self.sources(waves)
         low, high = bracket
         source = f"v{pin.lower()}"
         start = SETUP_CLOCK
@@ -413,18 +402,21 @@ class Characteriser:
         raise CharacterisationError(f"setup of {pin} at input slew {input_slew:g} ns, CLK slew {clock_slew:g} ns: "
                                     f"no change from fail to pass within {bracket[0] * 1e12:.0f} to {bracket[1] * 1e12:.0f} ps")
 
-    def setup_margin(self, pin, input_slew, clock_slew, setup, label):
-        """One run: the margin (V) with the pin falling `setup` before CLK rises."""
-        vdd = self.ctx.vdd
+    def setup_point(self, name, pin, input_slew, clock_slew, setup):
+        """One setup run: the pin falls `setup` before CLK rises, at the searches' own step."""
         waves, length = self.setup_deck(pin, input_slew, clock_slew)
-        waves[pin] = edge(vdd, 0.0, SETUP_CLOCK - setup, length)
+        waves[pin] = edge(self.ctx.vdd, 0.0, SETUP_CLOCK - setup, length)
         measures = {
             "zmax": f"max v(z) from={SETUP_CLOCK:.9g} to={SETUP_STOP:.9g}",
             "dmin": f"min v(xdut.dyn) from={SETUP_CLOCK:.9g} to={SETUP_STOP:.9g}",
         }
-        values = self.sweep(label, f"falling {pin} at a setup of {setup * 1e12:.1f} ps",
-                            [Point("p", waves, 1e-15, SETUP_STOP, measures, step=STEP)])["p"]
-        return margin(values["zmax"], values["dmin"], vdd)
+        return Point(name, waves, 1e-15, SETUP_STOP, measures, step=STEP)
+
+    def setup_margin(self, pin, input_slew, clock_slew, setup, label):
+        """One run: the margin (V) with the pin falling `setup` before CLK rises."""
+        point = self.setup_point("p", pin, input_slew, clock_slew, setup)
+        values = self.sweep(label, f"falling {pin} at a setup of {setup * 1e12:.1f} ps", [point])["p"]
+        return margin(values["zmax"], values["dmin"], self.ctx.vdd)
 
     def setup_tables(self, pin, starts=None, window=SETUP_WINDOW, steps=SETUP_STEPS):
         """The 2 by 2 setup table of a pin: from its own neighbours, or from starts[(i, j)] +- window."""
@@ -705,15 +697,7 @@ def confirm(ch, pins, taken, late_state, setup):
     delay_points = [ch.late_point(pin.lower(), pin, ch.late_state(pin, late_state[pin]), *CENTRE) for pin in pins]
     delays = ch.sweep("confirm_delay", "late arrival of every middle pin at the grid's centre", delay_points)
     vdd = ch.ctx.vdd
-    points = []
-    for pin in pins:
-        waves, length = ch.setup_deck(pin, *SETUP_POINT)
-        waves[pin] = edge(vdd, 0.0, SETUP_CLOCK - taken[pin].setup[0, 0], length)
-        measures = {
-            "zmax": f"max v(z) from={SETUP_CLOCK:.9g} to={SETUP_STOP:.9g}",
-            "dmin": f"min v(xdut.dyn) from={SETUP_CLOCK:.9g} to={SETUP_STOP:.9g}",
-        }
-        points.append(Point(pin.lower(), waves, 1e-15, SETUP_STOP, measures, step=STEP))
+    points = [ch.setup_point(pin.lower(), pin, *SETUP_POINT, taken[pin].setup[0, 0]) for pin in pins]
     margins = ch.sweep("confirm_setup", "every middle pin falling at the setup of its table", points)
     own, record = [], {}
     for pin in pins:
@@ -808,7 +792,6 @@ def library(cell, corner, vdd, temperature, result):
             ("fall_transition", table(DELAY_5, {k: v["fslew"] for k, v in fall_grid.items()}, ns)),
         ], about=f"precharge, side state {result.clock_state['fall']} (the slowest of the characteriser's list)"),
     ]
-    ends = end_pins(cell)
     data_pins = []
     for pin in cell.data_pins():
         if pin in result.late:
