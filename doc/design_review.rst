@@ -4,7 +4,7 @@ Design review
 This table follows each finding of the "Design review of the wikeep architecture" and each case of issue 5 to the fix we took and to the test or run that covers it.
 A finding that nothing covers yet names the row of signoff/pending that keeps it open.
 
-At this landing we have the row template and wikeep_dmux16_conv_1 (schematic, layout, LEF, Liberty at tt, ss and ff, and a Verilog model with path delays from the typ Liberty), signoff's drawn and model checks on that cell, and the bench dmux16_conv with its static reference of five sg13g2_mux4_1.
+At this landing we have the row template and wikeep_dmux16_conv_1 (schematic, layout, LEF, Liberty at tt, ss and ff, and a Verilog model with delays and limits from the typ Liberty and $error on misuse), signoff's drawn and model checks on that cell, and the bench dmux16_conv with its static reference of five sg13g2_mux4_1.
 No conditional or variable-threshold cell or routed block is built yet, so the findings about those parts are still open.
 The characteriser and its figures are described in doc/liberty.rst.
 The bench figures quoted below are described in doc/bench.rst, which names the run that made them.
@@ -80,7 +80,7 @@ Findings of the design review
      - The only input constraint was setup of a falling RS or D to CLK rising, so a rising-edge flip-flop that drops D0 while CLK is high passes timing analysis.
      - high
      - Liberty states the monotonic-input rule as hold_falling on every RS and D, designs launched at CLK rising add the hold multicycle line, and the Verilog model raises $error on such a fall.
-     - The hazard is simulated at tt (see issue 5, case 2). The Liberty states hold_falling of 0 on every RS and D. The OpenSTA test and the model's $error are open as library:review:falling_input_check and library:constraint_tests.
+     - The hazard is simulated at tt (see issue 5, case 2). The Liberty states hold_falling of 0 on every RS and D, and the README gives the SDC line. tests/test_sta.py runs OpenSTA at typ on a kit flip-flop and on a sg13g2_dllrq_1 driving D0, with Z captured by a sg13g2_dlhq_1. With the line, the flip-flop fails hold on D0 by 0.83 ns and the latch meets every check. Without it, the flip-flop passes with 1.15 ns of hold slack. tests/test_verilog.py runs the model in Verilator and Icarus with a flip-flop that drops D0 during evaluation, and both report the $error. test_setup_works_at_the_table_and_not_30_pct_short simulates the setup, which signoff's arcs check does not.
    * - 13
      - Full tables on all 32 RS and D pins come to about 950 runs per 16-input cell and corner against 400 budgeted.
      - high
@@ -105,12 +105,12 @@ Findings of the design review
      - One-hot RS was declared nowhere, so signoff's arcs check would draw states with several RS high, which evaluate 18 % slower than the slowest one-hot state.
      - high
      - One-hot RS is declared with a generated legal expression, stated in the datasheet and enforced by $error in the Verilog model.
-     - The [[cell]] entry of signoff/wikeep.toml carries the legal expression that python -m wikeep.build --commit generates, built by halves (478 characters). signoff's logic check ran in 96.5 s of wall time with it, and test_at_most_one checks the expression against every input combination for up to eight names. The Verilog $error and the datasheet are open as library:review:one_hot_legal.
+     - The [[cell]] entry of signoff/wikeep.toml carries the legal expression that python -m wikeep.build --commit generates, built by halves (478 characters). signoff's logic check ran in 96.5 s of wall time with it, and test_at_most_one checks the expression against every input combination for up to eight names. The Verilog model raises $error from the same expression when it is false while CLK is high, and the two-RS case of tests/test_verilog.py fails in Verilator and in Icarus. The README states the rule. The datasheet is open as library:datasheets.
    * - 18
      - A Verilog model that drives Z to x on a falling input passes a Verilator bench, which reads x as 0.
      - medium
      - The model raises $error and keeps Z at its evaluated value.
-     - The model already keeps Z at its evaluated value. The $error and its Verilator case are open as library:constraint_tests.
+     - The model raises $error and keeps Z at its evaluated value. In tests/test_verilog.py the flip-flop case stops the Verilator run with a non-zero exit, and Icarus prints the error and shows Z still at 1.
    * - 19
      - Tied pins and CLKD_N leave about three of thirty block mutants uncatchable.
      - medium
@@ -151,7 +151,7 @@ Issue 5 lists four cases found by reading the plan and the specification. Each h
    * - 2
      - 12
      - D0 falling during the first evaluation at tt, on the cell as sized by the study. Falling 100 ps after CLK rises, Z glitches to 10 mV. Falling 110 ps after, Z is left at 0.48 V. Falling 400 ps after, Z stays at 1.2 V until precharge although D0 is 0. The window that leaves Z between levels is now about 15 ps wide. The last two are kept as tests in tests/test_bench_sim.py.
-     - Not built yet: the Liberty states the rule, but the OpenSTA test comes with the constraints issue. Open as library:review:falling_input_check.
+     - Built. The Liberty states the rule, the README gives the SDC line, and tests/test_sta.py shows that OpenSTA reports the flip-flop case only with that line (row 12).
    * - 3
      - 13
      - ``make char`` at tt, ss and ff, and the planted-pin test at tt.

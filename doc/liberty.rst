@@ -24,7 +24,7 @@ There is one file per corner, named as the kit names its own files.
 Thresholds and units are the kit's: delays from 50 % to 50 %, slews from 20 % to 80 %, ns, pF and pW.
 Every input is driven by a straight ramp from rail to rail, whose length is the slew divided by 0.6, which is also signoff's default driver.
 ``make char`` writes the three files into build/views/lib, where signoff's rebuilt check compares them with the committed ones (1 % or 0.5 ps).
-``make lib`` refreshes the committed files and then the Verilog models, whose specify block takes its path delays from the typ file at an input slew of 0.174 ns and a load of 0.039 pF.
+``make lib`` refreshes the committed files and then the Verilog models, whose specify block takes its path delays, setups and holds from the typ file at an input slew of 0.174 ns and a load of 0.039 pF (both slews of a setup or hold at 0.174 ns).
 
 How the cell is used
 --------------------
@@ -33,7 +33,7 @@ A domino multiplexer evaluates while CLK is high and precharges Z to 0 while CLK
 Two rules hold for every multiplexer, and the Liberty and signoff's configuration state both.
 
 * RS is one-hot: at most one RS is high at any time. The configuration declares this to signoff with a ``legal`` expression that ``python -m wikeep.build --commit`` generates from the circuit description (built by halves, 478 characters for 16 legs).
-* RS and D may rise while CLK is high but must not fall until CLK has fallen, because DYN cannot recover during evaluation. The Liberty states this rule as a hold_falling constraint of 0 on the falling edge of every RS and D. It is a rule, not a measurement. The SDC line that a block needs for OpenSTA to read it correctly comes with the constraints work.
+* RS and D may rise while CLK is high but must not fall until CLK has fallen, because DYN cannot recover during evaluation. The Liberty states this rule as a hold_falling constraint of 0 on the falling edge of every RS and D. It is a rule, not a measurement. OpenSTA checks it against the CLK fall before a rising launch, so a design in which a CLK rising launch reaches an RS or D pin adds the multicycle line given in the README.
 
 Arcs and tables
 ---------------
@@ -140,6 +140,12 @@ A window that misses the edge moves and widens.
 Every search ends on a bracket of 0.6 ps or less, and the table gives the passing end.
 The values are negative at all three corners, so the input may fall slightly after CLK rises.
 At tt, RS0 may fall 29.9 ps after CLK with sharp edges and 98.0 ps after with 0.33 ns edges.
+
+signoff's arcs check does not simulate these setups, so test_setup_works_at_the_table_and_not_30_pct_short runs a second simulation at tt.
+D0 falls at its table's setup for sharp edges (-28.6 ps), and then 30 % later (-37.2 ps), in a deck of its own with a 1 ps step, and Z and DYN are read from the waveforms in Python.
+At the table's setup DYN stays at 0.919 VDD and Z at 0.2 % of VDD, and 30 % short of it DYN falls to 0.849 VDD.
+The searches run at a 10 ps step, at which DYN dips about 2 % of VDD lower than at 1 ps.
+A bisection with the test's deck at a 1 ps step put D0's setup at -31.0 ps, so the table's -28.6 ps is 2.4 ps larger than needed, which errs on the safe side.
 
 Energy and leakage
 ------------------

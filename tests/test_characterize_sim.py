@@ -190,3 +190,44 @@ def test_run_count_within_budget(corner):
     summary = json.loads(path.read_text())
     budget = ch.RUN_BUDGET[summary["legs"]] * (1 + ch.RUN_BUDGET_SLACK)
     assert 0 < summary["runs"] <= budget, f"{summary['runs']} runs at {corner}, budget {budget:.0f}"
+
+
+def setup_waveforms(runner, pin, input_slew, clock_slew, setup, label):
+    """A second simulation of a falling pin `setup` before CLK rises, measured in Python on its waveforms.
+
+    Its step is 1 ps against the searches' 10 ps. The finer step leaves DYN about 2 % of VDD higher,
+    so the table's setup is a few ps larger than this run needs.
+    """
+    waves, length = runner.setup_deck(pin, input_slew, clock_slew)
+    waves[pin] = ch.edge(runner.ctx.vdd, 0.0, ch.SETUP_CLOCK - setup, length)
+    body = [f"v{name.lower()} {name.lower()} 0 pwl({ch.pwl_text(waves[name])})" for name in runner.cell.inputs]
+    body += [runner.ctx.instance("dut", NAME, {**{name: name.lower() for name in runner.cell.inputs}, "Z": "z"}),
+             "cload z 0 1f"]
+    table = runner.ctx.transient(label, f"falling {pin} at {setup * 1e12:.1f} ps before CLK",
+                                 body, f"tran 1p {ch.SETUP_STOP:.6g}",
+                                 ["v(clk)", f"v({pin.lower()})", "v(z)", "v(xdut.dyn)"])
+    t = table["time"]
+    vdd = runner.ctx.vdd
+    clock = wave.crossing(t, table["v(clk)"], vdd / 2, "rise", 0, ch.SETUP_STOP)
+    fall = wave.crossing(t, table[f"v({pin.lower()})"], vdd / 2, "fall", 0, ch.SETUP_STOP)
+    _, z = wave.window(t, table["v(z)"], clock, ch.SETUP_STOP)
+    _, dyn = wave.window(t, table["v(xdut.dyn)"], clock, ch.SETUP_STOP)
+    return clock - fall, max(z) / vdd, min(dyn) / vdd
+
+
+def test_setup_works_at_the_table_and_not_30_pct_short(tmp_path):
+    """signoff's arcs check does not simulate the setup of a falling input, so this run does."""
+    runner = characteriser(tmp_path)
+    pin, input_slew, clock_slew = "D0", 0.0186, 0.0186
+    setup = setup_table("tt", pin, input_slew, clock_slew)
+    # a negative setup lets the input fall after CLK rises; 30 % short of it is later still
+    short = setup - 0.3 * abs(setup)
+    assert short < setup < 0
+
+    measured, z_peak, dyn_least = setup_waveforms(runner, pin, input_slew, clock_slew, setup, "at_table")
+    assert measured == pytest.approx(setup, abs=0.5e-12)
+    assert z_peak < ch.Z_LOW and dyn_least > ch.DYN_HIGH
+
+    measured, z_peak, dyn_least = setup_waveforms(runner, pin, input_slew, clock_slew, short, "short")
+    assert measured == pytest.approx(short, abs=0.5e-12)
+    assert z_peak > ch.Z_LOW or dyn_least < ch.DYN_HIGH

@@ -231,9 +231,13 @@ def dmux_delays():
     return found
 
 
-def timing(delays):
+def dmux_limits(value):
+    return {f"{kind}{leg}": ("CLK", value) for leg in range(16) for kind in ("RS", "D")}
+
+
+def timing(delays, setups=None, holds=None):
     return {"source": "wikeep_typ_1p20V_25C.lib at an input slew of 0.174 ns and a load of 0.039 pF",
-            "delays": delays}
+            "delays": delays, "setups": setups or dmux_limits(-0.0412), "holds": holds or dmux_limits(0.0)}
 
 
 def specify_lines(model):
@@ -247,8 +251,10 @@ def test_verilog_specify():
     assert paths[0] == "    (CLK => Z) = (0.243, 0.484);"
     assert "    (RS0 => Z) = 0.252;" in paths
     assert "    (D15 => Z) = 0.260;" in paths
-    assert len(paths) == 33
-    assert "  // Path delays from wikeep_typ_1p20V_25C.lib at an input slew" in model
+    assert "    $setup(negedge RS0, posedge CLK, -0.041);" in paths
+    assert "    $hold(negedge CLK, negedge D15, 0.000);" in paths
+    assert len(paths) == 33 + 32 + 32
+    assert "  // Path delays and limits from wikeep_typ_1p20V_25C.lib at an input slew" in model
     assert model.index("  endspecify") < model.index("endmodule")
 
 
@@ -284,3 +290,117 @@ def test_verilog_delay_not_a_number(value):
     delays["RS3"]["cell_rise"] = value
     with pytest.raises(ValueError):
         verilog(cell(DMUX), timing(delays))
+
+
+@pytest.mark.parametrize("kind", ["setups", "holds"])
+@pytest.mark.parametrize("pin", ["RS0", "D15"])
+def test_verilog_pin_without_limit(kind, pin):
+    limits = dmux_limits(0.01)
+    del limits[pin]
+    with pytest.raises(ValueError, match=f"no {kind[:-1]} of a falling {pin}"):
+        verilog(cell(DMUX), timing(dmux_delays(), **{kind: limits}))
+
+
+@pytest.mark.parametrize("kind", ["setups", "holds"])
+@pytest.mark.parametrize("value", [math.nan, math.inf, None, "0.1"])
+def test_verilog_limit_not_a_number(kind, value):
+    limits = dmux_limits(0.01)
+    limits["D4"] = ("CLK", value)
+    with pytest.raises(ValueError, match="no time"):
+        verilog(cell(DMUX), timing(dmux_delays(), **{kind: limits}))
+
+
+def test_verilog_limit_against_another_pin():
+    limits = dmux_limits(0.01)
+    limits["RS2"] = ("D2", 0.01)
+    with pytest.raises(ValueError, match="against D2, not CLK"):
+        verilog(cell(DMUX), timing(dmux_delays(), setups=limits))
+
+
+@pytest.mark.parametrize("pin", ["CLK", "Z", "D16"])
+def test_verilog_limit_on_a_pin_that_takes_none(pin):
+    limits = dmux_limits(0.01)
+    limits[pin] = ("CLK", 0.01)
+    with pytest.raises(ValueError, match=f"on {pin}, which is no data input"):
+        verilog(cell(DMUX), timing(dmux_delays(), holds=limits))
+
+
+def test_verilog_negative_delay():
+    delays = dmux_delays()
+    delays["D2"]["cell_rise"] = -0.001
+    with pytest.raises(ValueError, match="negative"):
+        verilog(cell(DMUX), timing(delays))
+
+
+# constraint tables
+
+CONSTRAINT = liberty.Template("constraint_2x2", "constrained_pin_transition", SLEWS, "related_pin_transition", SLEWS)
+SETUP = [[-0.03, -0.06], [-0.05, -0.09]]
+
+
+def constraint_library(arcs):
+    pins = [
+        liberty.Pin("CK", "input", 0.002, 0.002, 0.002, clock=True),
+        liberty.Pin("A", "input", 0.002, 0.0021, 0.0019, timing=arcs),
+        liberty.Pin("Z", "output", function="A & CK", max_capacitance=LOADS[-1], timing=[arc("A")]),
+    ]
+    view = liberty.CellView(CELL, 3.78, 12.5, [liberty.LeakageState("A", 12.5, "A high")], pins, about="a gate")
+    return liberty.Library("tt", 1.2, 25.0, [DELAY, CONSTRAINT], [view], max_transition=SLEWS[-1])
+
+
+def setup_arc(values, related="CK", timing_type="setup_rising", kind="fall_constraint"):
+    return liberty.Arc(related, timing_type, [(kind, liberty.Table(CONSTRAINT, values))])
+
+
+def test_constraints_grid_and_between(tmp_path):
+    library = liberty.read(liberty.write(constraint_library([setup_arc(SETUP)]), tmp_path))
+    found = liberty.constraints(library, CELL, "setup_rising", "fall_constraint", SLEWS[1], SLEWS[0])
+    assert found == {"A": ("CK", pytest.approx(-0.05))}
+    middle = (SLEWS[0] + SLEWS[1]) / 2
+    found = liberty.constraints(library, CELL, "setup_rising", "fall_constraint", middle, middle)
+    assert found["A"][1] == pytest.approx(sum(map(sum, SETUP)) / 4)
+
+
+def test_constraints_other_kinds_left_out(tmp_path):
+    arcs = [setup_arc(SETUP, kind="rise_constraint"), setup_arc(SETUP, timing_type="hold_falling")]
+    library = liberty.read(liberty.write(constraint_library(arcs), tmp_path))
+    assert liberty.constraints(library, CELL, "setup_rising", "fall_constraint", SLEWS[0], SLEWS[0]) == {}
+
+
+@pytest.mark.parametrize("order", ["stricter last", "stricter first"])
+def test_constraints_two_tables_take_the_greater(tmp_path, order):
+    stricter = [[value + 0.02 for value in row] for row in SETUP]
+    arcs = [setup_arc(SETUP), setup_arc(stricter)]
+    if order == "stricter first":
+        arcs.reverse()
+    library = liberty.read(liberty.write(constraint_library(arcs), tmp_path))
+    found = liberty.constraints(library, CELL, "setup_rising", "fall_constraint", SLEWS[0], SLEWS[0])
+    assert found["A"][1] == pytest.approx(-0.01)
+
+
+def test_constraints_against_two_pins(tmp_path):
+    arcs = [setup_arc(SETUP), setup_arc(SETUP, related="Z")]
+    library = liberty.read(liberty.write(constraint_library(arcs), tmp_path))
+    with pytest.raises(ValueError, match="against CK and Z"):
+        liberty.constraints(library, CELL, "setup_rising", "fall_constraint", SLEWS[0], SLEWS[0])
+
+
+def test_constraints_outside_the_table(tmp_path):
+    library = liberty.read(liberty.write(constraint_library([setup_arc(SETUP)]), tmp_path))
+    with pytest.raises(ValueError, match="outside the table"):
+        liberty.constraints(library, CELL, "setup_rising", "fall_constraint", SLEWS[1] + 1e-9, SLEWS[0])
+
+
+def test_constraints_unknown_cell(tmp_path):
+    library = liberty.read(liberty.write(constraint_library([setup_arc(SETUP)]), tmp_path))
+    with pytest.raises(KeyError, match="no cell nokit_buf_1"):
+        liberty.constraints(library, "nokit_buf_1", "setup_rising", "fall_constraint", SLEWS[0], SLEWS[0])
+
+
+def test_constraints_garbled_number(tmp_path):
+    path = liberty.write(constraint_library([setup_arc(SETUP)]), tmp_path)
+    text = path.read_text()
+    assert text.count('"-0.05, -0.09"') == 1
+    path.write_text(text.replace('"-0.05, -0.09"', '"-0.05, -0.0.9"'))
+    with pytest.raises(ValueError):
+        liberty.constraints(liberty.read(path), CELL, "setup_rising", "fall_constraint", SLEWS[0], SLEWS[0])

@@ -2,13 +2,17 @@ import dataclasses
 import re
 import shutil
 import subprocess
+from pathlib import Path
 
 import pytest
 
+from wikeep import build, liberty
 from wikeep.cells import cell
 from wikeep.verilog import verilog, write
 
 NAME = "wikeep_dmux16_conv_1"
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).resolve().parent / "cases"
 
 TESTBENCH = """\
 `timescale 1ns/1ps
@@ -65,18 +69,17 @@ module testbench;
     CLK = 1;
     check(0, "RS3 D4");
 
-    // late D5, then D5 falling
+    // late D5, falling again in precharge
     CLK = 0; RS = 16'h0020; D = 16'h0000;
     check(0, "precharge, RS5");
     CLK = 1;
     check(0, "RS5 before D5");
     D = 16'h0020;
     check(1, "late D5");
-    D = 16'h0000;
-    check(1, "D5 fallen");
-    check(1, "D5 fallen, held");
     CLK = 0;
     check(0, "precharge after D5");
+    D = 16'h0000;
+    check(0, "precharge, D5 low");
     CLK = 1;
     check(0, "next evaluation, D5 low");
 
@@ -106,11 +109,12 @@ def test_simulation(tmp_path):
     bench.write_text(TESTBENCH.format(name=NAME, connections=connections))
 
     simulation = tmp_path / "testbench.vvp"
-    compiled = subprocess.run([tool("iverilog"), "-g2001", "-Wall", "-o", simulation, bench, model],
+    compiled = subprocess.run([tool("iverilog"), "-g2012", "-Wall", "-o", simulation, bench, model],
                               check=True, capture_output=True, text=True)
     assert not compiled.stderr, compiled.stderr
     result = subprocess.run([tool("vvp"), "-n", simulation], check=True, capture_output=True, text=True)
     assert "FAIL" not in result.stdout, result.stdout
+    assert "ERROR" not in result.stdout, result.stdout
     assert "errors 0" in result.stdout, result.stdout
 
 
@@ -126,6 +130,7 @@ def test_header_and_ports():
     assert lines[0].startswith("// ") and "python -m wikeep.build" in lines[0]
     assert "`timescale 1ns/1ps" in lines
     assert "specify" not in text
+    assert "$error" in text
     header = re.search(r"module (\w+) \(([^)]*)\);", text)
     assert header[1] == NAME
     assert [port.strip() for port in header[2].split(",")] == cell(NAME).inputs + cell(NAME).outputs
@@ -174,7 +179,190 @@ def test_missing_function():
         verilog(conv(function={}))
 
 
+def test_legal_check_follows_the_declared_string():
+    text = verilog(conv(legal="!(RS0 & RS1) & !(RS2 & RS3)"))
+    assert "  wire legal = ~(RS0 & RS1) & ~(RS2 & RS3);" in text
+
+
+def test_no_legal_check_without_a_rule():
+    text = verilog(conv(legal=""))
+    assert "legal" not in text
+    assert "an input fell while CLK was high" in text
+
+
+@pytest.mark.parametrize("legal", ["!(RS0 & RS16)", "!(RS0 & RS1", "RS0 ^ RS1"])
+def test_garbled_legal(legal):
+    with pytest.raises(ValueError):
+        verilog(conv(legal=legal))
+
+
 @pytest.mark.parametrize("precharge", ["CLK", "", "!CLKX", "!!CLK", "!(CLK)", "CLK!"])
 def test_bad_precharge(precharge):
     with pytest.raises(ValueError):
         verilog(conv(precharge=precharge))
+
+
+# misuse: Verilator as signoff's block benches run it, and Icarus
+
+MISUSE = CASES / "dmux16_misuse_tb.v"
+FELL = "an input fell while CLK was high"
+ILLEGAL = "inputs outside the legal set while CLK is high"
+
+
+@pytest.fixture(scope="module")
+def committed_model():
+    return ROOT / "views" / "verilog" / f"{NAME}.v"
+
+
+@pytest.fixture(scope="module")
+def verilated(tmp_path_factory, committed_model):
+    folder = tmp_path_factory.mktemp("verilator")
+    subprocess.run([tool("verilator"), "--binary", "--timing", "--top-module", "misuse_tb", "-Mdir", str(folder),
+                    "-o", "misuse", str(MISUSE), str(committed_model)],
+                   check=True, capture_output=True, text=True)
+    return folder / "misuse"
+
+
+@pytest.fixture(scope="module")
+def icarus(tmp_path_factory, committed_model):
+    simulation = tmp_path_factory.mktemp("icarus") / "misuse.vvp"
+    subprocess.run([tool("iverilog"), "-g2012", "-o", simulation, MISUSE, committed_model],
+                   check=True, capture_output=True, text=True)
+    return simulation
+
+
+def verilator_run(binary, case):
+    return subprocess.run([binary, f"+case={case}"], capture_output=True, text=True, timeout=60)
+
+
+def icarus_run(simulation, case):
+    return subprocess.run([tool("vvp"), "-n", simulation, f"+case={case}"], capture_output=True, text=True, timeout=60)
+
+
+def test_verilator_late_arrival_passes(verilated):
+    result = verilator_run(verilated, "late")
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert "Error" not in result.stdout + result.stderr
+    assert "FAIL" not in result.stdout and "done" in result.stdout
+
+
+@pytest.mark.parametrize("case, message", [("drop", FELL), ("two_rs", ILLEGAL)])
+def test_verilator_misuse_fails(verilated, case, message):
+    result = verilator_run(verilated, case)
+    output = result.stdout + result.stderr
+    assert result.returncode != 0, output
+    assert message in output
+    assert "done" not in result.stdout
+
+
+def test_icarus_late_arrival_passes(icarus):
+    result = icarus_run(icarus, "late")
+    assert result.returncode == 0
+    assert "ERROR" not in result.stdout + result.stderr
+    assert "FAIL" not in result.stdout and "done" in result.stdout
+
+
+@pytest.mark.parametrize("case, message", [("drop", FELL), ("two_rs", ILLEGAL)])
+def test_icarus_misuse_fails(icarus, case, message):
+    """Icarus prints the $error and goes on, with Z as evaluated."""
+    result = icarus_run(icarus, case)
+    errors = [line for line in result.stdout.splitlines() if line.startswith("ERROR")]
+    assert len(errors) == 1 and message in errors[0], result.stdout
+    assert "FAIL" not in result.stdout and "done" in result.stdout
+
+
+def test_unknown_case_fails(icarus):
+    assert "FAIL: unknown case" in icarus_run(icarus, "nokit").stdout
+
+
+# specify values from the typ Liberty
+
+def liberty_copy(root, change=None):
+    text = (ROOT / "views" / "lib" / liberty.file_name("tt")).read_text()
+    folder = root / "views" / "lib"
+    folder.mkdir(parents=True)
+    (folder / liberty.file_name("tt")).write_text(change(text) if change else text)
+    return root
+
+
+def replace_table(text, pin, timing_type, rows):
+    """The Liberty text with the values of one pin's table of a timing type replaced."""
+    start = text.index(f"pin ({pin}) {{")
+    start = text.index(f"timing_type : {timing_type};", start)
+    begin = text.index("values ( \\\n", start) + len("values ( \\\n")
+    end = text.index(");", begin)
+    body = ", \\\n".join(f'            "{", ".join(row)}"' for row in rows)
+    return text[:begin] + body + " \\\n          " + text[end:]
+
+
+def specify_of(model):
+    lines = model.splitlines()
+    return lines[lines.index("  specify") + 1:lines.index("  endspecify")]
+
+
+def test_specify_follows_the_liberty(tmp_path):
+    def change(text):
+        text = replace_table(text, "D0", "setup_rising", [["-0.05", "-0.05"], ["-0.05", "-0.05"]])
+        return replace_table(text, "RS0", "combinational", [["0.3", "0.3", "0.3"]] * 3)
+
+    committed = specify_of(verilog(cell(NAME), build.timing(NAME, liberty_copy(tmp_path / "a"))))
+    changed = specify_of(verilog(cell(NAME), build.timing(NAME, liberty_copy(tmp_path / "b", change))))
+    differ = [(old, new) for old, new in zip(committed, changed) if old != new]
+    assert [new for _, new in differ] == ["    (RS0 => Z) = 0.300;", "    $setup(negedge D0, posedge CLK, -0.050);"]
+
+
+def test_replace_table_moves_the_d0_setup():
+    text = (ROOT / "views" / "lib" / liberty.file_name("tt")).read_text()
+    assert replace_table(text, "D0", "setup_rising", [["1", "2"], ["3", "4"]]).count('"3, 4"') == 1
+
+
+@pytest.mark.parametrize("cut", ["half", "brace", "number"])
+def test_garbled_liberty_fails(tmp_path, cut):
+    def garble(text):
+        if cut == "half":
+            return text[:len(text) // 2]
+        if cut == "brace":
+            return text.rstrip()[:-1]
+        return replace_table(text, "D0", "setup_rising", [["-0.05", "-0.0.5"], ["-0.05", "-0.05"]])
+
+    with pytest.raises(ValueError):
+        build.timing(NAME, liberty_copy(tmp_path, garble))
+
+
+def test_committed_specify_lies_in_the_tables():
+    """Each committed delay and limit is its table's value at the stated point, inside the table's range."""
+    library = liberty.read(ROOT / "views" / "lib" / liberty.file_name("tt"))
+    found = liberty.find_cell(library, NAME)
+    ranges = {}
+    for pin in found.get_groups("pin"):
+        for arc in pin.get_groups("timing"):
+            for group in arc.groups:
+                values = [float(value) for row in group.get_array("values") for value in row]
+                key = (liberty.unquote(pin.args[0]), liberty.unquote(arc["related_pin"]),
+                       liberty.unquote(arc["timing_type"]), group.group_name)
+                ranges[key] = (min(values), max(values))
+
+    model = (ROOT / "views" / "verilog" / f"{NAME}.v").read_text()
+    assert model == verilog(cell(NAME), build.timing(NAME))
+    lines = specify_of(model)
+    checked = 0
+    for line in lines:
+        path = re.fullmatch(r"    \((\w+) => Z\) = \(?([-\d.]+)(?:, ([-\d.]+))?\)?;", line)
+        setup = re.fullmatch(r"    \$setup\(negedge (\w+), posedge CLK, ([-\d.]+)\);", line)
+        hold = re.fullmatch(r"    \$hold\(negedge CLK, negedge (\w+), ([-\d.]+)\);", line)
+        if path:
+            timing_type = "combinational" if path[1] != "CLK" else None
+            pairs = [(("Z", path[1], timing_type or "rising_edge", "cell_rise"), path[2])]
+            if path[3]:
+                pairs.append((("Z", path[1], timing_type or "falling_edge", "cell_fall"), path[3]))
+        elif setup:
+            pairs = [((setup[1], "CLK", "setup_rising", "fall_constraint"), setup[2])]
+        elif hold:
+            pairs = [((hold[1], "CLK", "hold_falling", "fall_constraint"), hold[2])]
+        else:
+            raise AssertionError(f"cannot read {line!r}")
+        for key, text in pairs:
+            low, high = ranges[key]
+            assert low - 0.0005 <= float(text) <= high + 0.0005, (line, low, high)
+            checked += 1
+    assert checked == 2 + 32 + 32 + 32

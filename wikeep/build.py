@@ -20,7 +20,8 @@ def covered(layout):
             raise ValueError(f"{layout.name}: {cut.layer} of {cut.net} at {cut.x1} {cut.y1} has no Metal1 of its net over it")
 
 
-# the Verilog's path delays: the typ Liberty at the centre of its delay grids
+# the Verilog's path delays and limits: the typ Liberty at the centre of its delay grids, and the
+# same slew on both pins of a setup or hold
 TIMING_CORNER = "tt"
 TIMING_SLEW = 0.174
 TIMING_LOAD = 0.039
@@ -37,7 +38,12 @@ def timing(name, root=ROOT):
         print(f"{name}: not in {path.name} yet, so the Verilog model has no path delays")
         return None
     source = f"{path.name} at an input slew of {TIMING_SLEW:g} ns and a load of {TIMING_LOAD:g} pF"
-    return {"source": source, "delays": liberty.delays(library, name, "Z", TIMING_SLEW, TIMING_LOAD)}
+    return {
+        "source": source,
+        "delays": liberty.delays(library, name, "Z", TIMING_SLEW, TIMING_LOAD),
+        "setups": liberty.constraints(library, name, "setup_rising", "fall_constraint", TIMING_SLEW, TIMING_SLEW),
+        "holds": liberty.constraints(library, name, "hold_falling", "fall_constraint", TIMING_SLEW, TIMING_SLEW),
+    }
 
 
 def build_cell(name, root=ROOT, build=None):

@@ -222,3 +222,27 @@ def delays(library, cell_name, output, slew, load):
     if not found:
         raise ValueError(f"{cell_name}/{output} has no delay table")
     return found
+
+
+def constraints(library, cell_name, timing_type, kind, slew, related_slew):
+    """{pin: (related pin, ns)} of one kind of constraint table, such as setup_rising's fall_constraint.
+
+    Each table is read at the constrained pin's slew and the related pin's slew (ns). Two tables of
+    one kind on a pin give the greater value, which is the stricter setup or hold.
+    """
+    cell = find_cell(library, cell_name)
+    if cell is None:
+        raise KeyError(f"the Liberty has no cell {cell_name}")
+    found = {}
+    for pin in cell.get_groups("pin"):
+        name = unquote(pin.args[0])
+        for arc in pin.get_groups("timing"):
+            if unquote(arc["timing_type"]) != timing_type:
+                continue
+            related = unquote(arc["related_pin"])
+            for group in arc.get_groups(kind):
+                value = table_at(group, slew, related_slew)
+                if name in found and found[name][0] != related:
+                    raise ValueError(f"{cell_name}/{name}: {timing_type} tables against {found[name][0]} and {related}")
+                found[name] = (related, max(value, found.get(name, (related, value))[1]))
+    return found

@@ -2,7 +2,6 @@
 
 import math
 import re
-import textwrap
 from pathlib import Path
 
 from .circuit import NAME
@@ -140,9 +139,16 @@ def check_ports(cell):
 
 
 def wrap(prefix, words, joint, suffix, indent):
-    """Join words onto lines of at most WIDTH characters."""
-    text = prefix + joint.join(words) + suffix
-    return textwrap.wrap(text, WIDTH, subsequent_indent=indent, break_long_words=False, break_on_hyphens=False)
+    """Join words onto lines of at most WIDTH characters, breaking only between words."""
+    lines, line = [], prefix
+    for index, word in enumerate(words):
+        piece = word + (joint if index < len(words) - 1 else suffix)
+        if line.strip() and len(line) + len(piece.rstrip()) > WIDTH:
+            lines.append(line.rstrip())
+            line = indent
+        line += piece
+    lines.append(line.rstrip())
+    return lines
 
 
 def without_clock(tree, pin):
@@ -158,9 +164,11 @@ def evaluation(output, tree, pin):
     terms = tree[1] if tree[0] == "or" else [tree]
     parts = [expression(term, "or" if len(terms) > 1 else None) for term in terms]
     lines = [
+        f"  // {output} holds while {pin} is high and no leg is on, as the dynamic node does",
+        "  // verilator lint_off LATCH",
         "  always @*",
         f"    if (!{pin})",
-        f"      {output} <= 1'b0;",
+        f"      {output} = 1'b0;",
     ]
     if len(parts) == 1:
         lines.append(f"    else if ({parts[0]})")
@@ -168,32 +176,97 @@ def evaluation(output, tree, pin):
         lines.append(f"    else if ({parts[0]}")
         lines += [f"             | {part}" for part in parts[1:-1]]
         lines.append(f"             | {parts[-1]})")
-    lines.append(f"      {output} <= 1'b1;")
+    lines += [f"      {output} = 1'b1;", "  // verilator lint_on LATCH"]
     return lines
 
 
-def specify(cell, timing):
-    """Path delays (ns) from the Liberty: timing = {"source": words, "delays": {pin: {kind: ns}}}."""
-    lines = ["", f"  // Path delays from {timing['source']}"]
-    lines.append("  specify")
+def time_value(value, what):
+    if not (isinstance(value, (int, float)) and math.isfinite(value)):
+        raise ValueError(f"{what} {value!r} is no time")
+    return value
+
+
+def specify(cell, timing, pin):
+    """Path delays and limits (ns) from the Liberty.
+
+    timing holds "source" (words for the comment), "delays" ({input: {kind: ns}}), and "setups" and
+    "holds" ({input: (related pin, ns)}): the setup of a falling input before the clock rises, and
+    its hold after the clock falls.
+    """
+    lines = ["", f"  // Path delays and limits from {timing['source']}"]
+    lines += ["  // verilator lint_off SPECIFYIGN", "  specify"]
     output = cell.outputs[0]
-    for pin in cell.inputs:
-        tables = timing["delays"].get(pin)
+    for name in cell.inputs:
+        tables = timing["delays"].get(name)
         if tables is None:
-            raise ValueError(f"{cell.name}: the Liberty has no delay from {pin} to {output}")
+            raise ValueError(f"{cell.name}: the Liberty has no delay from {name} to {output}")
         rise = tables.get("cell_rise")
         if rise is None:
-            raise ValueError(f"{cell.name}: the Liberty has no rising delay from {pin} to {output}")
+            raise ValueError(f"{cell.name}: the Liberty has no rising delay from {name} to {output}")
         fall = tables.get("cell_fall")
         for value in (rise, fall):
-            if value is not None and not (isinstance(value, (int, float)) and math.isfinite(value) and value >= 0):
-                raise ValueError(f"{cell.name}: delay {value!r} from {pin} to {output} is no time")
+            if value is not None and time_value(value, f"{cell.name}: delay from {name} to {output}") < 0:
+                raise ValueError(f"{cell.name}: delay {value!r} from {name} to {output} is negative")
         if fall is None:
             # Z only rises on a late RS or D; its fall always comes from CLK
-            lines.append(f"    ({pin} => {output}) = {rise:.3f};")
+            lines.append(f"    ({name} => {output}) = {rise:.3f};")
         else:
-            lines.append(f"    ({pin} => {output}) = ({rise:.3f}, {fall:.3f});")
-    lines.append("  endspecify")
+            lines.append(f"    ({name} => {output}) = ({rise:.3f}, {fall:.3f});")
+
+    # The setups are negative: an input may fall just after the clock rises. The hold of 0 after
+    # the clock falls is the monotonic rule, which the $error above enforces.
+    for kind, edge in (("setups", "posedge"), ("holds", "negedge")):
+        found = timing[kind]
+        for name in cell.inputs:
+            if name == pin:
+                continue
+            if name not in found:
+                raise ValueError(f"{cell.name}: the Liberty has no {kind[:-1]} of a falling {name}")
+            related, value = found[name]
+            if related != pin:
+                raise ValueError(f"{cell.name}: the {kind[:-1]} of {name} is against {related}, not {pin}")
+            value = time_value(value, f"{cell.name}: {kind[:-1]} of {name}")
+            if kind == "setups":
+                lines.append(f"    $setup(negedge {name}, {edge} {pin}, {value:.3f});")
+            else:
+                lines.append(f"    $hold({edge} {pin}, negedge {name}, {value:.3f});")
+        extra = set(found) - set(cell.inputs) | ({pin} & set(found))
+        if extra:
+            raise ValueError(f"{cell.name}: the Liberty has a {kind[:-1]} on {', '.join(sorted(extra))}, which is no data input")
+    lines += ["  endspecify", "  // verilator lint_on SPECIFYIGN"]
+    return lines
+
+
+def misuse(cell, pin, legal):
+    """$error on an input falling while the clock is high, and on inputs outside the legal set."""
+    output = cell.outputs[0]
+    data = [name for name in cell.inputs if name != pin]
+    lines = [
+        "",
+        "`ifndef SYNTHESIS",
+        f"  // Misuse while {pin} is high raises $error and leaves {output} as evaluated, as the dynamic",
+        "  // node does. An x would not serve, because Verilator reads it as 0.",
+    ]
+    lines += wrap(f"  wire [{len(data) - 1}:0] data = {{", list(reversed(data)), ", ", "};", "    ")
+    lines += [
+        f"  reg [{len(data) - 1}:0] last;",
+        "",
+        "  always @(data) begin",
+        f"    if ({pin} === 1'b1 && (last & ~data) != 0)",
+        f'      $error("%m: an input fell while {pin} was high (%b to %b)", last, data);',
+        "    last = data;",
+        "  end",
+    ]
+    if legal is not None:
+        terms = legal[1] if legal[0] == "and" else [legal]
+        lines += [""] + wrap("  wire legal = ", [expression(term, "and") for term in terms], " & ", ";", "    ")
+        lines += [
+            "",
+            f"  always @({pin} or legal)",
+            f"    if ({pin} === 1'b1 && legal === 1'b0)",
+            f'      $error("%m: inputs outside the legal set while {pin} is high (more than one RS)");',
+        ]
+    lines.append("`endif")
     return lines
 
 
@@ -216,17 +289,15 @@ def verilog(cell, timing=None):
     lines += wrap("  input ", cell.inputs, ", ", ";", "    ")
     lines += wrap("  output ", cell.outputs, ", ", ";", "    ")
     lines += wrap("  reg ", cell.outputs, ", ", ";", "    ")
-    lines += [
-        "",
-        "  // An output stays at 1 when an input falls during evaluation, because the dynamic",
-        f"  // node has discharged and only the next precharge ({pin} low) restores it.",
-    ]
+    lines.append("")
     for output in cell.outputs:
         lines += evaluation(output, trees[output], pin)
+    if len(cell.outputs) != 1:
+        raise ValueError(f"{cell.name}: models are written for cells with one output")
+    legal = parse_function(cell.legal, cell.inputs, f"{cell.name}/legal") if cell.legal else None
+    lines += misuse(cell, pin, legal)
     if timing is not None:
-        if len(cell.outputs) != 1:
-            raise ValueError(f"{cell.name}: path delays are written for cells with one output")
-        lines += specify(cell, timing)
+        lines += specify(cell, timing, pin)
     lines += ["endmodule", "`endcelldefine"]
     return "\n".join(lines) + "\n"
 

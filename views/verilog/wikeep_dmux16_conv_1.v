@@ -10,11 +10,11 @@ module wikeep_dmux16_conv_1 (CLK, RS0, RS1, RS2, RS3, RS4, RS5, RS6, RS7, RS8, R
   output Z;
   reg Z;
 
-  // An output stays at 1 when an input falls during evaluation, because the dynamic
-  // node has discharged and only the next precharge (CLK low) restores it.
+  // Z holds while CLK is high and no leg is on, as the dynamic node does
+  // verilator lint_off LATCH
   always @*
     if (!CLK)
-      Z <= 1'b0;
+      Z = 1'b0;
     else if ((RS0 & D0)
              | (RS1 & D1)
              | (RS2 & D2)
@@ -31,9 +31,37 @@ module wikeep_dmux16_conv_1 (CLK, RS0, RS1, RS2, RS3, RS4, RS5, RS6, RS7, RS8, R
              | (RS13 & D13)
              | (RS14 & D14)
              | (RS15 & D15))
-      Z <= 1'b1;
+      Z = 1'b1;
+  // verilator lint_on LATCH
 
-  // Path delays from wikeep_typ_1p20V_25C.lib at an input slew of 0.174 ns and a load of 0.039 pF
+`ifndef SYNTHESIS
+  // Misuse while CLK is high raises $error and leaves Z as evaluated, as the dynamic
+  // node does. An x would not serve, because Verilator reads it as 0.
+  wire [31:0] data = {D15, D14, D13, D12, D11, D10, D9, D8, D7, D6, D5, D4, D3, D2, D1, D0,
+    RS15, RS14, RS13, RS12, RS11, RS10, RS9, RS8, RS7, RS6, RS5, RS4, RS3, RS2, RS1, RS0};
+  reg [31:0] last;
+
+  always @(data) begin
+    if (CLK === 1'b1 && (last & ~data) != 0)
+      $error("%m: an input fell while CLK was high (%b to %b)", last, data);
+    last = data;
+  end
+
+  wire legal = ~(RS0 & RS1) & ~(RS2 & RS3) & ~((RS0 | RS1) & (RS2 | RS3)) & ~(RS4 & RS5) &
+    ~(RS6 & RS7) & ~((RS4 | RS5) & (RS6 | RS7)) &
+    ~((RS0 | RS1 | RS2 | RS3) & (RS4 | RS5 | RS6 | RS7)) & ~(RS8 & RS9) & ~(RS10 & RS11) &
+    ~((RS8 | RS9) & (RS10 | RS11)) & ~(RS12 & RS13) & ~(RS14 & RS15) &
+    ~((RS12 | RS13) & (RS14 | RS15)) &
+    ~((RS8 | RS9 | RS10 | RS11) & (RS12 | RS13 | RS14 | RS15)) &
+    ~((RS0 | RS1 | RS2 | RS3 | RS4 | RS5 | RS6 | RS7) & (RS8 | RS9 | RS10 | RS11 | RS12 | RS13 | RS14 | RS15));
+
+  always @(CLK or legal)
+    if (CLK === 1'b1 && legal === 1'b0)
+      $error("%m: inputs outside the legal set while CLK is high (more than one RS)");
+`endif
+
+  // Path delays and limits from wikeep_typ_1p20V_25C.lib at an input slew of 0.174 ns and a load of 0.039 pF
+  // verilator lint_off SPECIFYIGN
   specify
     (CLK => Z) = (0.243, 0.484);
     (RS0 => Z) = 0.252;
@@ -68,6 +96,71 @@ module wikeep_dmux16_conv_1 (CLK, RS0, RS1, RS2, RS3, RS4, RS5, RS6, RS7, RS8, R
     (D13 => Z) = 0.251;
     (D14 => Z) = 0.250;
     (D15 => Z) = 0.251;
+    $setup(negedge RS0, posedge CLK, -0.061);
+    $setup(negedge RS1, posedge CLK, -0.064);
+    $setup(negedge RS2, posedge CLK, -0.061);
+    $setup(negedge RS3, posedge CLK, -0.064);
+    $setup(negedge RS4, posedge CLK, -0.061);
+    $setup(negedge RS5, posedge CLK, -0.064);
+    $setup(negedge RS6, posedge CLK, -0.061);
+    $setup(negedge RS7, posedge CLK, -0.064);
+    $setup(negedge RS8, posedge CLK, -0.061);
+    $setup(negedge RS9, posedge CLK, -0.064);
+    $setup(negedge RS10, posedge CLK, -0.061);
+    $setup(negedge RS11, posedge CLK, -0.064);
+    $setup(negedge RS12, posedge CLK, -0.061);
+    $setup(negedge RS13, posedge CLK, -0.064);
+    $setup(negedge RS14, posedge CLK, -0.061);
+    $setup(negedge RS15, posedge CLK, -0.064);
+    $setup(negedge D0, posedge CLK, -0.068);
+    $setup(negedge D1, posedge CLK, -0.067);
+    $setup(negedge D2, posedge CLK, -0.068);
+    $setup(negedge D3, posedge CLK, -0.067);
+    $setup(negedge D4, posedge CLK, -0.068);
+    $setup(negedge D5, posedge CLK, -0.067);
+    $setup(negedge D6, posedge CLK, -0.068);
+    $setup(negedge D7, posedge CLK, -0.067);
+    $setup(negedge D8, posedge CLK, -0.068);
+    $setup(negedge D9, posedge CLK, -0.067);
+    $setup(negedge D10, posedge CLK, -0.068);
+    $setup(negedge D11, posedge CLK, -0.067);
+    $setup(negedge D12, posedge CLK, -0.068);
+    $setup(negedge D13, posedge CLK, -0.067);
+    $setup(negedge D14, posedge CLK, -0.068);
+    $setup(negedge D15, posedge CLK, -0.067);
+    $hold(negedge CLK, negedge RS0, 0.000);
+    $hold(negedge CLK, negedge RS1, 0.000);
+    $hold(negedge CLK, negedge RS2, 0.000);
+    $hold(negedge CLK, negedge RS3, 0.000);
+    $hold(negedge CLK, negedge RS4, 0.000);
+    $hold(negedge CLK, negedge RS5, 0.000);
+    $hold(negedge CLK, negedge RS6, 0.000);
+    $hold(negedge CLK, negedge RS7, 0.000);
+    $hold(negedge CLK, negedge RS8, 0.000);
+    $hold(negedge CLK, negedge RS9, 0.000);
+    $hold(negedge CLK, negedge RS10, 0.000);
+    $hold(negedge CLK, negedge RS11, 0.000);
+    $hold(negedge CLK, negedge RS12, 0.000);
+    $hold(negedge CLK, negedge RS13, 0.000);
+    $hold(negedge CLK, negedge RS14, 0.000);
+    $hold(negedge CLK, negedge RS15, 0.000);
+    $hold(negedge CLK, negedge D0, 0.000);
+    $hold(negedge CLK, negedge D1, 0.000);
+    $hold(negedge CLK, negedge D2, 0.000);
+    $hold(negedge CLK, negedge D3, 0.000);
+    $hold(negedge CLK, negedge D4, 0.000);
+    $hold(negedge CLK, negedge D5, 0.000);
+    $hold(negedge CLK, negedge D6, 0.000);
+    $hold(negedge CLK, negedge D7, 0.000);
+    $hold(negedge CLK, negedge D8, 0.000);
+    $hold(negedge CLK, negedge D9, 0.000);
+    $hold(negedge CLK, negedge D10, 0.000);
+    $hold(negedge CLK, negedge D11, 0.000);
+    $hold(negedge CLK, negedge D12, 0.000);
+    $hold(negedge CLK, negedge D13, 0.000);
+    $hold(negedge CLK, negedge D14, 0.000);
+    $hold(negedge CLK, negedge D15, 0.000);
   endspecify
+  // verilator lint_on SPECIFYIGN
 endmodule
 `endcelldefine

@@ -1,0 +1,5 @@
+create_clock -name CLK -period 2 [get_ports CLK]
+set_clock_transition 0.05 [get_clocks CLK]
+set_input_delay 0.1 -clock CLK [get_ports DIN]
+set_output_delay 0.1 -clock CLK [get_ports ZOUT]
+set_load 0.005 [get_ports ZOUT]

@@ -12,6 +12,8 @@ The first cell is wikeep_dmux16_conv_1, the conventional keeper. Its bench measu
 | Magic 8.3 | drawing the cells in batch mode and writing their GDS (the LEF is written from the same rectangles in Python) |
 | ngspice 45 | benches and characterisation |
 | KLayout | the kit's DRC deck, and the klayout Python module with which the tests read GDS |
+| OpenSTA | the tests of the hold line for the domino inputs |
+| Verilator and Icarus Verilog | the tests of the Verilog models |
 | OpenROAD flow scripts | the routed test block, once it is added |
 | signoff | the machine's sign-off command, which is not part of this repository |
 
@@ -58,9 +60,26 @@ A library state is signed off only when `signoff run signoff/wikeep.toml` ends w
 
 ## Using the cells in a block
 
-The Liberty files in views/lib follow the kit's names (wikeep_typ_1p20V_25C.lib and so on). Two rules hold for every multiplexer.
+The Liberty files in views/lib follow the kit's names (wikeep_typ_1p20V_25C.lib and so on), and views/verilog holds a simulation model of each cell. Two rules hold for every multiplexer.
 
 - RS is one-hot. At most one RS may be high at any time, and the tables are taken under that rule.
-- RS and D may rise while CLK is high, but must not fall until CLK has fallen. The Liberty states this as a hold_falling constraint of 0 on every RS and D, which is a rule, not a measurement.
+- RS and D may rise while CLK is high, but must not fall until CLK has fallen, because the dynamic node cannot recover before the next precharge. The Liberty states this as a hold_falling constraint of 0 on every RS and D, which is a rule, not a measurement.
+
+The setup of a falling RS or D before CLK rises is negative (about -30 ps at tt with sharp edges), so an input may fall just after CLK rises.
+
+### The hold line in the SDC
+
+OpenSTA checks hold_falling against the CLK fall at or before the launching edge. A path launched at a CLK rise, such as a rising-edge flip-flop driving D0, is then checked against the fall before it and passes with about 1 ns of slack, while the cell holds a stale Z. Wherever a CLK rising launch can reach an RS or D pin, add this line for those pins, which moves the check to the CLK fall after the launch:
+
+```
+# RS and D must not fall while CLK is high; check them against the CLK fall after a rising launch
+set_multicycle_path -hold -1 -rise_from [get_clocks CLK] -to [get_pins {lane*/RS* lane*/D*}]
+```
+
+With it, the flip-flop shows a hold violation of about -0.83 ns at typ, and a latch that is transparent while CLK is low (sg13g2_dllrq_1) still meets every check (tests/test_sta.py). Leave the line out of a design whose domino inputs are all launched at CLK fall (latches transparent while CLK is low, or the Z of another domino cell), because an exception that matches no path fails signoff's timing audit. `report_checks -rise_from [get_clocks CLK] -to` those pins then finds no path.
+
+### The Verilog model
+
+The model precharges Z to 0 while CLK is low, sets it once a selected leg is on while CLK is high, and keeps it set until CLK falls. It raises $error when an RS or D falls while CLK is high, or when two RS are high while CLK is high, and leaves Z as evaluated. An x would not do here, because Verilator reads x as 0. The checks sit inside `ifndef SYNTHESIS`. The specify block takes its delays, setups and holds from the typ Liberty at 0.174 ns and 0.039 pF. A setup is written as a negative $setup limit, since the input may fall after CLK rises.
 
 The timing of the cells is described in doc/liberty.rst.
