@@ -72,7 +72,7 @@ The setup of a falling RS or D before CLK rises is negative (about -30 ps at tt 
 OpenSTA checks hold_falling against the CLK fall at or before the launching edge. A path launched at a CLK rise, such as a rising-edge flip-flop driving D0, is then checked against the fall before it and passes with about 1 ns of slack, while the cell holds a stale Z. Wherever a CLK rising launch can reach an RS or D pin, add this line for those pins, which moves the check to the CLK fall after the launch:
 
 ```
-# RS and D must not fall while CLK is high; check them against the CLK fall after a rising launch
+# RS and D must not fall while CLK is high, so check them against the CLK fall after a rising launch
 set_multicycle_path -hold -1 -rise_from [get_clocks CLK] -to [get_pins {lane*/RS* lane*/D*}]
 ```
 
