@@ -206,6 +206,8 @@ def test_bad_precharge(precharge):
 
 MISUSE = CASES / "dmux16_misuse_tb.v"
 FELL = "an input fell while CLK was high"
+# registers at zero, at all ones, and random from a fixed seed
+STARTS = [(), ("+verilator+rand+reset+1",), ("+verilator+rand+reset+2", "+verilator+seed+7")]
 ILLEGAL = "inputs outside the legal set while CLK is high"
 
 
@@ -231,24 +233,26 @@ def icarus(tmp_path_factory, committed_model):
     return simulation
 
 
-def verilator_run(binary, case):
-    return subprocess.run([binary, f"+case={case}"], capture_output=True, text=True, timeout=60)
+def verilator_run(binary, case, *options):
+    return subprocess.run([binary, f"+case={case}", *options], capture_output=True, text=True, timeout=60)
 
 
 def icarus_run(simulation, case):
     return subprocess.run([tool("vvp"), "-n", simulation, f"+case={case}"], capture_output=True, text=True, timeout=60)
 
 
-def test_verilator_late_arrival_passes(verilated):
-    result = verilator_run(verilated, "late")
+@pytest.mark.parametrize("start", STARTS)
+def test_verilator_late_arrival_passes(verilated, start):
+    result = verilator_run(verilated, "late", *start)
     assert result.returncode == 0, result.stdout + result.stderr
     assert "Error" not in result.stdout + result.stderr
     assert "FAIL" not in result.stdout and "done" in result.stdout
 
 
+@pytest.mark.parametrize("start", STARTS)
 @pytest.mark.parametrize("case, message", [("drop", FELL), ("two_rs", ILLEGAL)])
-def test_verilator_misuse_fails(verilated, case, message):
-    result = verilator_run(verilated, case)
+def test_verilator_misuse_fails(verilated, case, message, start):
+    result = verilator_run(verilated, case, *start)
     output = result.stdout + result.stderr
     assert result.returncode != 0, output
     assert message in output

@@ -249,7 +249,10 @@ def misuse(cell, pin, legal):
     ]
     lines += wrap(f"  wire [{len(data) - 1}:0] data = {{", list(reversed(data)), ", ", "};", "    ")
     lines += [
-        f"  reg [{len(data) - 1}:0] last;",
+        "",
+        "  // last starts at 0 even when a simulation starts its registers random or at all ones, so",
+        "  // that a fall is reported only after the input was seen to rise",
+        f"  reg [{len(data) - 1}:0] last = 0;",
         "",
         "  always @(data) begin",
         f"    if ({pin} === 1'b1 && (last & ~data) != 0)",

@@ -39,7 +39,10 @@ module wikeep_dmux16_conv_1 (CLK, RS0, RS1, RS2, RS3, RS4, RS5, RS6, RS7, RS8, R
   // node does. An x would not serve, because Verilator reads it as 0.
   wire [31:0] data = {D15, D14, D13, D12, D11, D10, D9, D8, D7, D6, D5, D4, D3, D2, D1, D0,
     RS15, RS14, RS13, RS12, RS11, RS10, RS9, RS8, RS7, RS6, RS5, RS4, RS3, RS2, RS1, RS0};
-  reg [31:0] last;
+
+  // last starts at 0 even when a simulation starts its registers random or at all ones, so
+  // that a fall is reported only after the input was seen to rise
+  reg [31:0] last = 0;
 
   always @(data) begin
     if (CLK === 1'b1 && (last & ~data) != 0)
