@@ -200,11 +200,8 @@ def setup_waveforms(runner, pin, input_slew, clock_slew, setup, label):
     """
     waves, length = runner.setup_deck(pin, input_slew, clock_slew)
     waves[pin] = ch.edge(runner.ctx.vdd, 0.0, ch.SETUP_CLOCK - setup, length)
-    body = [f"v{name.lower()} {name.lower()} 0 pwl({ch.pwl_text(waves[name])})" for name in runner.cell.inputs]
-    body += [runner.ctx.instance("dut", NAME, {**{name: name.lower() for name in runner.cell.inputs}, "Z": "z"}),
-             "cload z 0 1f"]
     table = runner.ctx.transient(label, f"falling {pin} at {setup * 1e12:.1f} ps before CLK",
-                                 body, f"tran 1p {ch.SETUP_STOP:.6g}",
+                                 runner.sources(waves), f"tran 1p {ch.SETUP_STOP:.6g}",
                                  ["v(clk)", f"v({pin.lower()})", "v(z)", "v(xdut.dyn)"])
     t = table["time"]
     vdd = runner.ctx.vdd

@@ -215,7 +215,7 @@ def specify(cell, timing, pin):
 
     # The setups are negative: an input may fall just after the clock rises. The hold of 0 after
     # the clock falls is the monotonic rule, which the $error above enforces.
-    for kind, edge in (("setups", "posedge"), ("holds", "negedge")):
+    for kind in ("setups", "holds"):
         found = timing[kind]
         for name in cell.inputs:
             if name == pin:
@@ -227,9 +227,9 @@ def specify(cell, timing, pin):
                 raise ValueError(f"{cell.name}: the {kind[:-1]} of {name} is against {related}, not {pin}")
             value = time_value(value, f"{cell.name}: {kind[:-1]} of {name}")
             if kind == "setups":
-                lines.append(f"    $setup(negedge {name}, {edge} {pin}, {value:.3f});")
+                lines.append(f"    $setup(negedge {name}, posedge {pin}, {value:.3f});")
             else:
-                lines.append(f"    $hold({edge} {pin}, negedge {name}, {value:.3f});")
+                lines.append(f"    $hold(negedge {pin}, negedge {name}, {value:.3f});")
         extra = set(found) - set(cell.inputs) | ({pin} & set(found))
         if extra:
             raise ValueError(f"{cell.name}: the Liberty has a {kind[:-1]} on {', '.join(sorted(extra))}, which is no data input")
@@ -292,11 +292,11 @@ def verilog(cell, timing=None):
     lines += wrap("  input ", cell.inputs, ", ", ";", "    ")
     lines += wrap("  output ", cell.outputs, ", ", ";", "    ")
     lines += wrap("  reg ", cell.outputs, ", ", ";", "    ")
+    if len(cell.outputs) != 1:
+        raise ValueError(f"{cell.name}: models are written for cells with one output")
     lines.append("")
     for output in cell.outputs:
         lines += evaluation(output, trees[output], pin)
-    if len(cell.outputs) != 1:
-        raise ValueError(f"{cell.name}: models are written for cells with one output")
     legal = parse_function(cell.legal, cell.inputs, f"{cell.name}/legal") if cell.legal else None
     lines += misuse(cell, pin, legal)
     if timing is not None:
