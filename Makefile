@@ -11,10 +11,11 @@ BENCH_CORNERS := tt ss fs
 # Put the venv first on PATH so that the bench commands signoff starts find our package.
 IN_VENV := env PATH="$(CURDIR)/$(VENV)/bin:$$PATH" VIRTUAL_ENV="$(CURDIR)/$(VENV)"
 
-.PHONY: all venv cells views extract char lib bench study signoff test clean
+.PHONY: all venv cells views extract char lib block bench study signoff test clean
 
-# signoff runs only after the cells are built, also under make -j
+# signoff runs only after the cells and the block are built, also under make -j
 all: char
+	$(MAKE) block
 	$(MAKE) signoff
 
 venv: $(INSTALLED)
@@ -43,6 +44,16 @@ char: extract
 lib: extract
 	$(IN_VENV) python -m wikeep.characterize --commit
 	$(IN_VENV) python -m wikeep.build --commit
+
+# the routed busmux, from scratch, through the OpenROAD flow scripts in FLOW_HOME
+BLOCK_WORK := $(CURDIR)/build/block/flow
+
+block: cells
+	test -f "$(FLOW_HOME)/Makefile" || { echo "FLOW_HOME ($(FLOW_HOME)) holds no OpenROAD flow scripts" >&2; exit 1; }
+	$(IN_VENV) python -m wikeep.block
+	rm -rf $(BLOCK_WORK)
+	$(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/block/busmux/config.mk WORK_HOME=$(BLOCK_WORK)
+	$(IN_VENV) python -m wikeep.block --report
 
 # the benches outside signoff, on the netlists of make extract
 bench: extract

@@ -5,7 +5,7 @@ This table follows each finding of the "Design review of the wikeep architecture
 A finding that nothing covers yet names the row of signoff/pending that keeps it open.
 
 At this landing we have the row template and wikeep_dmux16_conv_1 (schematic, layout, LEF, Liberty at tt, ss and ff, and a Verilog model with delays and limits from the typ Liberty and $error on misuse), signoff's drawn and model checks on that cell, and the bench dmux16_conv with its static reference of five sg13g2_mux4_1.
-No conditional or variable-threshold cell or routed block is built yet, so the findings about those parts are still open.
+The routed block busmux (doc/block.rst) is placed and routed on every landing with 32 lanes of that cell. No conditional or variable-threshold cell is built yet, and the block has no timing sign-off of its own yet, so the findings about those parts are still open.
 The characteriser and its figures are described in doc/liberty.rst.
 The bench figures quoted below are described in doc/bench.rst, which names the run that made them.
 
@@ -35,7 +35,7 @@ Findings of the design review
      - The stage budgets added up to 41 minutes against a stated 30. With ngspice pools on 2 cores this came to about 100 minutes against the 60-minute CI limit.
      - high
      - The budget is kept in CPU minutes, 90 at most, so 2 cores finish in about 45 minutes. CI prints the CPU time of every stage.
-     - .ci/run prints the CPU time of each stage, the Liberty stage included, and doc/budget.rst keeps the last measured run. The block stage is open as wikeep:routed.
+     - .ci/run prints the CPU time of each stage, the Liberty and block stages included, and doc/budget.rst keeps the last measured run. The block stage is over its 8 CPU minutes (doc/block.rst gives the reasons).
    * - 4
      - Per-pin 2 by 2 setup tables with an 8-step bisection came to about 8,000 ngspice runs per corner for the nine cells.
      - high
@@ -50,7 +50,7 @@ Findings of the design review
      - Metal2 tracks lie at a 0.42 um pitch while cells sit on 0.48 um sites, so a pin on a 0.48 um grid would be on a track in only one placement of seven.
      - medium
      - Pins are Metal1 bars at least 0.65 um long in x, staggered in y.
-     - tests/test_lef.py checks a whole Via1 landing on a Metal2 track at all seven placement phases. The route of a real block is open as wikeep:routed.
+     - tests/test_lef.py checks a whole Via1 landing on a Metal2 track at all seven placement phases. In the routed block the detailed router reaches every pin of the 32 lanes and clears its violations by the fifth pass, and signoff's routed check passes DRC and LVS on the result. The lanes are the densest spot of the first pass (doc/block.rst).
    * - 7
      - delay_ratio binds from the first bench on, but the static reference tree was planned for a later step, so the first bench would print no ratio.
      - medium
@@ -60,7 +60,7 @@ Findings of the design review
      - Two variable-threshold cells mirrored across a shared VSS rail put their islands 0.78 um apart against the 1.8 um of NW.b1, and no island position in the 0.39 to 1.59 um band clears the mirrored copy.
      - high
      - The cell is declared SYMMETRY Y only and keeps its island 2.04 um from each side edge. The fallback is a double-height cell.
-     - Not built yet. Open as library:cell:wikeep_dmux16_vt_1 and wikeep:routed.
+     - Not built yet. Open as library:cell:wikeep_dmux16_vt_1. The routed block will take the cell as soon as it is drawn.
    * - 9
      - Energy counted VDD only. The clock charge of the footer and precharge gates (about 26 fJ a cycle at 1.2 V) was left out, which flattered every domino cell.
      - medium
@@ -70,7 +70,7 @@ Findings of the design review
      - A 100 um core (10,000 um2) cannot hold the latches alone, which take about 16,300 um2.
      - medium
      - The core is about 180 um square in a die of about 220 um, and the latch resets are tied with sg13g2_tiehi.
-     - Not built yet. Open as wikeep:routed.
+     - block/busmux/config.mk sets a 220 um die with the core 20 um inside it. The flow adds a tiehi for each latch and a buffer on each port, so the cells fill 88 % of the core against the 60 % planned, and the block still routes without violations (doc/block.rst).
    * - 11
      - tkeeper_margin_ps was defined on the delay vector, while the rows ask for the slowest side state, so the bench could print a positive margin while the delayed keeper switches on during a slower evaluation.
      - high
@@ -100,7 +100,7 @@ Findings of the design review
      - Every RS and D of the block is launched at CLK fall, so the hold multicycle line would match no path and fail signoff's timing audit.
      - high
      - The block's SDC leaves the line out, and a test shows that no CLK rising launch reaches a domino input.
-     - Not built yet. Open as library:review:block_sdc.
+     - block/busmux/busmux.sdc leaves the line out with a comment. tests/test_block.py runs OpenSTA at typ on the generated netlist: ``report_checks -rise_from [get_clocks CLK]`` finds no path to the 1,024 RS and D pins, the CLK fall reaches all of them, and a flip-flop in place of one data latch is found. ``python -m wikeep.block --report`` runs the same check on the flow's final netlist after every ``make block``.
    * - 17
      - One-hot RS was declared nowhere, so signoff's arcs check would draw states with several RS high, which evaluate 18 % slower than the slowest one-hot state.
      - high
@@ -115,7 +115,7 @@ Findings of the design review
      - Tied pins and CLKD_N leave about three of thirty block mutants uncatchable.
      - medium
      - Tie-offs are constants in the RTL, the CLKD_N models check the delay line's protocol, and the bench changes inputs in both clock phases.
-     - Not built yet. Open as library:review:block_mutants.
+     - The block's netlist ties every latch reset with the constant 1'b1. The CLKD_N models and the block's bench are not built yet. Open as library:review:block_mutants.
    * - 20
      - A middle pin that is slower than its end-leg table kept an optimistic table.
      - medium
@@ -158,5 +158,5 @@ Issue 5 lists four cases found by reading the plan and the specification. Each h
      - Built. The counts and the confirmation rule are in doc/liberty.rst.
    * - 4
      - 14
-     - Nothing to run: there is no routed block.
-     - Not built yet. Open as library:review:block_timing.
+     - The block is routed, and the flow's final report at typ gives a worst hold slack of 0.153 ns and a worst setup slack of 0 ns, where the output latches borrow time. These come from the flow's own timing, not from a sign-off with extracted wires at three corners.
+     - Open as library:review:block_timing.

@@ -118,6 +118,8 @@ def test_read_case(bars):
     assert list(bars.pins) == ["LONG", "SHORT", "THIN", "OFFTRACK", "VDD", "VSS"]
     assert (bars.pins["OFFTRACK"].direction, bars.pins["VDD"].use) == ("OUTPUT", "POWER")
     assert bars.obstructions == [("Metal1", 1.6, 0.5, 1.8, 3.2)]
+    assert bars.pins["LONG"].gate_area == {"Metal1": 0.0819}
+    assert bars.pins["SHORT"].gate_area == {}
 
 
 def test_read_kit():
@@ -126,6 +128,10 @@ def test_read_kit():
     assert inverter.size == (1.44, 3.78)
     assert set(inverter.pins) == {"A", "Y", "VDD", "VSS"}
     assert ("Metal1", 0.0, 3.56, 1.44, 4.0) in inverter.pins["VDD"].rects
+    mux = library["sg13g2_mux2_1"]
+    assert (mux.pins["S"].antenna_model, mux.pins["S"].gate_area) == ("OXIDE1", {"Metal1": 0.4069})
+    assert (mux.pins["X"].diff_area, mux.pins["X"].gate_area) == ({"Metal1": 1.0081}, {})
+    assert library["sg13g2_sdfbbp_1"].pins["D"].gate_area == {"Metal1": 0.1378, "Metal2": 0.1378}
 
 
 # garbled input
@@ -137,6 +143,8 @@ def test_read_kit():
     ("unterminated_macro", 2),
     ("missing_port_end", 12),
     ("missing_semicolon", 8),
+    ("bad_antenna", 10),
+    ("antenna_twice", 10),
 ])
 def test_garbled(name, line):
     with pytest.raises(ValueError, match=rf"line {line}:"):

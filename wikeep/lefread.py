@@ -17,6 +17,7 @@ HEADER = {
 HEADER_BLOCKS = {"UNITS", "PROPERTYDEFINITIONS"}
 MACRO_SKIP = {"PROPERTY", "FOREIGN"}
 PIN_SKIP = {"PROPERTY", "NETEXPR", "SHAPE"}
+OXIDES = {"OXIDE1", "OXIDE2", "OXIDE3", "OXIDE4"}
 
 # words that open a statement of their own, so a statement that runs into one has lost its ';'
 KEYWORDS = {
@@ -32,6 +33,9 @@ class Pin:
     direction: str | None = None
     use: str | None = None
     rects: list = field(default_factory=list)
+    antenna_model: str | None = None
+    gate_area: dict = field(default_factory=dict)      # um2 by layer, None where no LAYER is given
+    diff_area: dict = field(default_factory=dict)
 
 
 @dataclass
@@ -225,12 +229,36 @@ def read_pin(tokens, opened, macro):
         elif word == "PORT":
             port = at
             pin.rects += read_geometry(tokens, f"PORT of {what}", at)
+        elif word == "ANTENNAMODEL":
+            words = tokens.statement(word, at)
+            if len(words) != 1 or words[0] not in OXIDES:
+                raise tokens.error(at, f"ANTENNAMODEL must name OXIDE1 to OXIDE4, found {' '.join(words)}")
+            if pin.antenna_model not in (None, words[0]):
+                raise tokens.error(at, f"{what} gives a second antenna model, which this reader does not take")
+            pin.antenna_model = words[0]
+        elif word in ("ANTENNAGATEAREA", "ANTENNADIFFAREA"):
+            areas = pin.gate_area if word == "ANTENNAGATEAREA" else pin.diff_area
+            layer, value = antenna_area(tokens, word, at)
+            if layer in areas:
+                raise tokens.error(at, f"{word} of {what} gives LAYER {layer} twice")
+            areas[layer] = value
         elif word in PIN_SKIP or word.startswith("ANTENNA"):
             tokens.statement(word, at)
         elif word == name and port is not None:
             raise tokens.error(at, f"END {name} was taken as the END of the PORT of line {port}, which has none")
         else:
             raise tokens.error(at, f"unexpected {word} in {what}")
+
+
+def antenna_area(tokens, keyword, at):
+    """LAYER and value of 'keyword value [LAYER name] ;'."""
+    words = tokens.statement(keyword, at)
+    if len(words) not in (1, 3) or (len(words) == 3 and words[1] != "LAYER"):
+        raise tokens.error(at, f"{keyword} must read {keyword} value [LAYER name], found {' '.join(words)}")
+    value = tokens.number(words[0], at)
+    if value < 0:
+        raise tokens.error(at, f"{keyword} {words[0]} is negative")
+    return (words[2] if len(words) == 3 else None), value
 
 
 def read_geometry(tokens, what, opened):

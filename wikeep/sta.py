@@ -147,3 +147,25 @@ def only(found, kind, endpoint):
     if len(matches) != 1:
         raise StaError(f"{len(matches)} {kind} checks at {endpoint}")
     return matches[0]
+
+
+def section(output, name):
+    """The text that OpenSTA printed between `puts "section NAME"` and the next marker."""
+    lines = output.splitlines()
+    start = f"section {name}"
+    if lines.count(start) != 1:
+        raise StaError(f"{lines.count(start)} markers '{start}' in the output")
+    index = lines.index(start) + 1
+    stop = index
+    while stop < len(lines) and not lines[stop].startswith("section ") and lines[stop] != END:
+        stop += 1
+    if stop == len(lines):
+        raise StaError(f"section {name} has no end marker")
+    return "\n".join(lines[index:stop])
+
+
+def paths(text):
+    """The checks of one report_checks -format end, or [] where OpenSTA says it found no path."""
+    if text.strip() == "No paths found.":
+        return []
+    return checks(text)

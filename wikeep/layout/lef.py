@@ -1,10 +1,33 @@
-"""LEF abstract of a drawn row cell: Metal1 pins and obstructions only."""
+"""LEF abstract of a drawn row cell: Metal1 pins, their antenna areas and obstructions."""
 
 from .. import tech
+from . import antenna
 
 
 def fmt(value):
     return f"{value:.3f}".rstrip("0").rstrip(".")
+
+
+def area(value):
+    return f"{value:.4f}".rstrip("0").rstrip(".")
+
+
+def antenna_lines(layout, pin):
+    """The kit's antenna statements: gate area on inputs, diffusion area on outputs."""
+    if pin.use in ("POWER", "GROUND"):
+        return []
+    # a figure that rounds to 0 would tell the router the pin has no antenna at all, so it fails too
+    if pin.direction == "INPUT":
+        gate = antenna.gate_area(layout, pin.name)
+        if round(gate, 4) <= 0:
+            raise ValueError(f"{layout.name}: input {pin.name} has no gate area")
+        return ["    ANTENNAMODEL OXIDE1 ;", f"      ANTENNAGATEAREA {area(gate)} LAYER Metal1 ;"]
+    if pin.direction == "OUTPUT":
+        diffusion = antenna.diffusion_area(layout, pin.name)
+        if round(diffusion, 4) <= 0:
+            raise ValueError(f"{layout.name}: output {pin.name} has no diffusion")
+        return [f"    ANTENNADIFFAREA {area(diffusion)} LAYER Metal1 ;"]
+    raise ValueError(f"{layout.name}: no antenna rule for a {pin.direction} signal pin ({pin.name})")
 
 
 def rect_line(rect):
@@ -42,6 +65,7 @@ def lef(layout, symmetry="X Y"):
         lines += [f"  PIN {name}", f"    DIRECTION {pin.direction} ;", f"    USE {pin.use} ;"]
         if pin.use in ("POWER", "GROUND"):
             lines.append("    SHAPE ABUTMENT ;")
+        lines += antenna_lines(layout, pin)
         lines += ["    PORT", "      LAYER Metal1 ;"]
         lines += [rect_line(rect) for rect in shapes]
         lines += ["    END", f"  END {name}"]

@@ -150,15 +150,15 @@ class Strip:
             x1 = left.x + left.half if isinstance(left, Gate) else item.x - edge
             x2 = right.x - right.half if isinstance(right, Gate) else item.x + edge
             low = min(g.width for g in gates)
-            layout.add(diff, x1, y0, x2, y0 + low)
+            layout.add(diff, x1, y0, x2, y0 + low, item.net)
 
             # shoulder next to a wider gate, long enough for Act.c
             for gate in gates:
                 if gate.width > low + 1e-9:
                     if gate is left:
-                        layout.add(diff, x1, y0, min(x2, x1 + rule("Act.c")), y0 + gate.width)
+                        layout.add(diff, x1, y0, min(x2, x1 + rule("Act.c")), y0 + gate.width, item.net)
                     else:
-                        layout.add(diff, max(x1, x2 - rule("Act.c")), y0, x2, y0 + gate.width)
+                        layout.add(diff, max(x1, x2 - rule("Act.c")), y0, x2, y0 + gate.width, item.net)
             if item.cut:
                 for y in self.contact_rows(item, low):
                     layout.contact(cont, item.x, y, item.net)

@@ -1,0 +1,93 @@
+The routed block
+================
+
+busmux is a 32-bit, 16-way bus multiplexer that we place and route with the library's cells on every landing, so that a cell's pin plan and abstract meet a real router as soon as the cell is drawn.
+Its 512 data inputs (DIN) and 16 one-hot selects (SEL) are held by latches that are transparent while CLK is low.
+While CLK is high the 32 lanes evaluate, and each lane's Z is captured by a latch that is transparent while CLK is high.
+Every RS and D is therefore launched at the CLK fall that opens its latch, which meets the monotonic-input rule of the Liberty by construction.
+
+``python -m wikeep.block`` writes the structural netlist from the cell list of signoff/wikeep.toml.
+It deals the 32 lanes round the list, so a new 16-input cell gets lanes without editing the netlist, and it stops with an error on a cell for which it has no lane plan yet (the narrower multiplexers need the dor8 trees).
+The committed copy is block/busmux/busmux.v, and signoff's rebuilt check compares it with the one that ``make block`` writes into build/block.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Instances
+     - Cell
+     - Count
+   * - select latches
+     - sg13g2_dllrq_1 (GATE_N on CLK, RESET_B tied high)
+     - 16
+   * - data latches
+     - sg13g2_dllrq_1
+     - 512
+   * - lanes
+     - wikeep_dmux16_conv_1
+     - 32
+   * - output latches
+     - sg13g2_dlhq_1 (GATE on CLK)
+     - 32
+
+The tie-offs are constants in the netlist, and the flow turns them into one sg13g2_tiehi for each latch.
+
+Flow
+----
+
+``make block`` runs the OpenROAD flow scripts in $FLOW_HOME on the ihp-sg13g2 platform from scratch into build/block/flow, with block/busmux/config.mk.
+Our committed LEF and Liberty (typ, slow and fast) and the GDS of ``make cells`` are added through the platform's ADDITIONAL lists.
+Our cells are in DONT_USE_CELLS, so that ABC does not build their truth tables.
+The platform's tapcell script only cuts rows, because the kit's cells and ours carry their own ties.
+FILL_CELLS holds sg13g2_fill_1 and sg13g2_fill_2 only, with no decap cells.
+The die is 220 um square and the core 20 um inside it (the floorplan snaps it to 179.5 by 173.9 um), and the clock is 500 MHz (block/busmux/busmux.sdc).
+The flow's own ``make lvs`` is not used, since it fails as installed.
+
+The stages skip their metrics reports and only the final report runs them, because report_power spends about 30 s of CPU on this block.
+OpenSTA takes about 1 s to propagate activity through each 16-input lane, half of it for the leakage conditions and half for the function.
+
+After the flow, ``python -m wikeep.block --report`` prints the CPU time of every step, the final report's figures and the antenna check of the routed wires.
+It also runs OpenSTA at typ on the final netlist and fails if ``report_checks -rise_from [get_clocks CLK]`` finds any path to an RS or D pin.
+The SDC leaves out the hold multicycle line of the README for that reason, because an exception that matches no path fails the timing sign-off.
+tests/test_block.py runs the same check on the generated netlist, and shows that a rising-edge flip-flop in place of one latch is found.
+
+Results
+-------
+
+The figures below were read by ``python -m wikeep.block --report`` after ``make block NUM_CORES=2`` on the work tree of the commit that adds the block (two threads, as on a 2-core CI machine).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - instances (fill cells included)
+     - 1,815
+   * - instance area
+     - 29,372 um2, of which 1,843 um2 is fill
+   * - utilisation of the core
+     - 0.941 with fill, 0.882 without
+   * - worst setup slack at typ
+     - 0.00 ns (the output latches borrow time)
+   * - worst hold slack at typ
+     - 0.153 ns (the hold_falling check of lane_27/D4)
+   * - antenna violations after routing
+     - 0 (the global router added 4 diodes)
+   * - domino inputs timed from the CLK fall
+     - 1,024, and none from a CLK rise
+   * - detailed-route violations
+     - 2,218 after the first pass, 0 after the fifth
+   * - flow CPU
+     - 838 s, of which 661 s detailed routing and 127 s global routing
+
+signoff's routed check passed on this layout (DRC and LVS, 17,480 devices) in 56 s.
+The block's timing, antennas and density are left to its own sign-off, which is not written yet.
+
+The core is much fuller than the 60 % of the plan, and the placement density is set to 0.85 for that reason (the global placer raises a lower target to 0.85, and with 0.78 the legaliser left two latches unplaced after clock tree synthesis).
+The flow adds a tie cell for each of the 528 latch resets (3,833 um2), a buffer on each of the 560 signal ports and about 60 more on the fanout of the selects (4,710 um2 of buffers in all), and a clock tree of 55 cells (1,880 um2).
+
+Routing costs most of the flow's CPU time.
+The detailed router's pin access runs twice, once for global routing and once for detailed routing, on 282 distinct placements of cells on the track grid.
+A single-thread pin access on the database after clock tree synthesis took 129 s, and 99 s with the lanes removed, so the kit's cells in their seven phases against the Metal2 pitch take most of it.
+A run of the same flow with a DRC report after every detailed-route pass (four threads) gave the same 2,218 violations after the first pass.
+Of those, 352 lie inside the footprints of the lanes, 0.135 per um2 against 0.037 per um2 over the data latches.
+The lanes' Metal2 pin landings are therefore the densest spot of the block, as a probe of eight lanes had found, but the router clears them by the fifth pass.

@@ -12,9 +12,9 @@ The first cell is wikeep_dmux16_conv_1, the conventional keeper. Its bench measu
 | Magic 8.3 | drawing the cells in batch mode and writing their GDS (the LEF is written from the same rectangles in Python) |
 | ngspice 45 | benches and characterisation |
 | KLayout | the kit's DRC deck, and the klayout Python module with which the tests read GDS |
-| OpenSTA | the tests of the hold line for the domino inputs |
+| OpenSTA | the tests of the hold line for the domino inputs, and the check that no CLK rising launch reaches a domino input of the block |
 | Verilator and Icarus Verilog | the tests of the Verilog models |
-| OpenROAD flow scripts | the routed test block, once it is added |
+| OpenROAD flow scripts | the routed test block busmux (`make block`), found through $FLOW_HOME |
 | signoff | the machine's sign-off command, which is not part of this repository |
 
 The kit is found under $PDK_ROOT (ihp-sg13g2).
@@ -28,16 +28,17 @@ make
 make test
 ```
 
-`make` is the main job. It creates the virtual environment in .venv if it is missing, builds and extracts every cell, characterises its Liberty and runs signoff on the whole library. `make test` runs the project's own tests.
+`make` is the main job. It creates the virtual environment in .venv if it is missing, builds and extracts every cell, characterises its Liberty, places and routes the test block and runs signoff on the whole library. `make test` runs the project's own tests.
 
 | Target | Action |
 |--------|--------|
-| all | char, then signoff (the default) |
+| all | char, block, then signoff (the default) |
 | cells | `python -m wikeep.build`, which draws every cell and writes its views into build/ |
 | views | the same, then copies the schematic, LEF and Verilog over the committed ones in views/ (signoff's rebuilt check compares the two) |
 | extract | cells, then `signoff extract`, which writes build/extracted/CELL.spice for every cell and for the reference sg13g2_mux4_1 |
 | char | extract, then `python -m wikeep.characterize`, which writes the Liberty of tt, ss and ff into build/views/lib (signoff's rebuilt check compares it with views/lib) |
 | lib | extract, then the characteriser and the view build with `--commit`, which refresh views/lib and the Verilog models whose path delays come from the typ Liberty |
+| block | cells, then `python -m wikeep.block` (the block's netlist into build/block), the OpenROAD flow from scratch into build/block/flow, and `python -m wikeep.block --report`, which prints the flow's figures and fails if a CLK rising launch reaches a domino input of the final netlist |
 | bench | extract, then `python -m wikeep.bench dmux16_conv --corner C` at tt, ss and fs, outside signoff |
 | study | `python -m wikeep.study`, the sizing study of wikeep_dmux16_conv_1 on extracted netlists, which rewrites doc/study_conv16.rst (doc/study.rst) |
 | signoff | `signoff run signoff/wikeep.toml`, which fails when signoff fails |
@@ -55,6 +56,7 @@ A library state is signed off only when `signoff run signoff/wikeep.toml` ends w
 | wikeep/ | the Python package: row template, circuits (cells/), layout, ngspice runs and waveforms (spice/), benches (bench.py), the sizing study (study.py), the characteriser (characterize.py), the Liberty writer (liberty.py, with its jinja2 template in templates/) and view writers |
 | views/ | committed generated views (spice/, lef/, lib/, verilog/) |
 | signoff/ | wikeep.toml, the locked wikeep.limits.toml and pending |
+| block/busmux/ | the routed test block: its generated netlist, SDC and flow configuration |
 | tests/ | pytest tests, with cases/ (inputs we write), fixtures/ (files taken from elsewhere) and faults/ (deliberate-bug patches) |
 | doc/ | design review, benches, sizing study, Liberty and CI budget |
 
@@ -81,5 +83,26 @@ With it, the flip-flop shows a hold violation of about -0.83 ns at typ, and a la
 ### The Verilog model
 
 The model precharges Z to 0 while CLK is low, sets it once a selected leg is on while CLK is high, and keeps it set until CLK falls. It raises $error when an RS or D falls while CLK is high, or when two RS are high while CLK is high, and leaves Z as evaluated. An x would not do here, because Verilator reads x as 0. The checks sit inside `ifndef SYNTHESIS`. The specify block takes its delays, setups and holds from the typ Liberty at 0.174 ns and 0.039 pF. A setup is written as a negative $setup limit, since the input may fall after CLK rises.
+
+### In the OpenROAD flow
+
+The cells go into the OpenROAD flow scripts through the platform's lists, and each of them must also be listed in DONT_USE_CELLS:
+
+```
+export ADDITIONAL_LEFS += $(WIKEEP)/views/lef/wikeep_dmux16_conv_1.lef
+export ADDITIONAL_TYP_LIBS += $(WIKEEP)/views/lib/wikeep_typ_1p20V_25C.lib
+export ADDITIONAL_SLOW_LIBS += $(WIKEEP)/views/lib/wikeep_slow_1p08V_125C.lib
+export ADDITIONAL_FAST_LIBS += $(WIKEEP)/views/lib/wikeep_fast_1p32V_m40C.lib
+export ADDITIONAL_GDS += $(WIKEEP)/build/gds/wikeep_dmux16_conv_1.gds
+export DONT_USE_CELLS += wikeep_dmux16_conv_1
+```
+
+No synthesis tool picks a domino cell by itself, so the netlist instantiates the cells by name, with CLK on the clock. The dont-use entry keeps them out of ABC, which builds a truth table for every Liberty cell it reads. A probe made while the block was planned measured about 24 GB of memory for the 33 inputs of wikeep_dmux16_conv_1, against 41 MB for the whole synthesis with the entry.
+
+Each LEF pin carries the kit's antenna statements (ANTENNAGATEAREA on the inputs, ANTENNADIFFAREA on Z), computed from the drawn rectangles, so the router's antenna repair sees our gates.
+
+OpenSTA's report_power is slow on the 16-input function. A run of OpenSTA 3.1.0 at typ on tests/cases/d0_driver.v spent 1.1 s in report_power for its one wikeep_dmux16_conv_1 instance, 0.63 s of it with the leakage conditions taken out of a copy of the Liberty. A block with many lanes should expect about a second per instance, which is why the busmux flow reports power only in its final report.
+
+block/busmux is a routed example (doc/block.rst).
 
 The timing of the cells is described in doc/liberty.rst.
