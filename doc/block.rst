@@ -53,7 +53,7 @@ tests/test_block.py runs the same check on the generated netlist, and shows that
 Results
 -------
 
-The figures below were read by ``python -m wikeep.block --report`` after ``make block NUM_CORES=2`` on the work tree of the commit that adds the block (two threads, as on a 2-core CI machine).
+The figures below were read by ``python -m wikeep.block --report`` in the block stage of ``bash .ci/run`` on a fresh clone of commit e8ca7a4, where the flow used the 8 threads of the development machine.
 
 .. list-table::
    :header-rows: 1
@@ -61,33 +61,34 @@ The figures below were read by ``python -m wikeep.block --report`` after ``make 
    * - Figure
      - Value
    * - instances (fill cells included)
-     - 1,815
+     - 1,811
    * - instance area
-     - 29,372 um2, of which 1,843 um2 is fill
+     - 29,217 um2, of which 1,998 um2 is fill
    * - utilisation of the core
-     - 0.941 with fill, 0.882 without
+     - 0.936 with fill, 0.872 without
    * - worst setup slack at typ
      - 0.00 ns (the output latches borrow time)
    * - worst hold slack at typ
-     - 0.153 ns (the hold_falling check of lane_27/D4)
+     - 0.153 ns (the hold_falling check of a D pin of lane_2)
    * - antenna violations after routing
-     - 0 (the global router added 4 diodes)
+     - 0 (the global router added 2 diodes)
    * - domino inputs timed from the CLK fall
      - 1,024, and none from a CLK rise
    * - detailed-route violations
-     - 2,218 after the first pass, 0 after the fifth
+     - 2,112 after the first pass, 0 after the sixth
    * - flow CPU
-     - 838 s, of which 661 s detailed routing and 127 s global routing
+     - 941 s, of which 690 s detailed routing and 194 s global routing
 
-signoff's routed check passed on this layout (DRC and LVS, 17,480 devices) in 56 s.
+signoff's routed check passed on this layout (DRC, and LVS with 17,464 devices) in 68.6 s of the same run.
 The block's timing, antennas and density are left to its own sign-off, which is not written yet.
 
 The core is much fuller than the 60 % of the plan, and the placement density is set to 0.85 for that reason (the global placer raises a lower target to 0.85, and with 0.78 the legaliser left two latches unplaced after clock tree synthesis).
-The flow adds a tie cell for each of the 528 latch resets (3,833 um2), a buffer on each of the 560 signal ports and about 60 more on the fanout of the selects (4,710 um2 of buffers in all), and a clock tree of 55 cells (1,880 um2).
+The flow adds a tie cell for each of the 528 latch resets (3,833 um2), a buffer on each of the 560 signal ports and about 75 more on the fanout of the selects (4,639 um2 of buffers in all), and a clock tree of 54 cells (1,807 um2).
 
 Routing costs most of the flow's CPU time.
 The detailed router's pin access runs twice, once for global routing and once for detailed routing, on 282 distinct placements of cells on the track grid.
+The two earlier runs below used the same netlist with the placement density left to the placer, which raised it to 0.85.
 A single-thread pin access on the database after clock tree synthesis took 129 s, and 99 s with the lanes removed, so the kit's cells in their seven phases against the Metal2 pitch take most of it.
-A run of the same flow with a DRC report after every detailed-route pass (four threads) gave the same 2,218 violations after the first pass.
-Of those, 352 lie inside the footprints of the lanes, 0.135 per um2 against 0.037 per um2 over the data latches.
-The lanes' Metal2 pin landings are therefore the densest spot of the block, as a probe of eight lanes had found, but the router clears them by the fifth pass.
+A run with a DRC report after every detailed-route pass (four threads) had 2,218 violations after the first pass.
+Of those, 352 lay inside the footprints of the lanes, 0.135 per um2 against 0.037 per um2 over the data latches.
+The lanes' Metal2 pin landings are therefore the densest spot of the block, as a probe of eight lanes had found, but the router clears them by the sixth pass.

@@ -6,8 +6,8 @@ We budget CPU time, because it does not depend on how many cores the CI machine 
 Last measured run
 -----------------
 
-The figures below come from ``bash .ci/run`` on a fresh clone of main with HOME empty, on the 8-core development machine, at commit c4125ad, which adds the hold line's OpenSTA test, the setup simulation and the Verilog model's limits and $error checks.
-Only wikeep_dmux16_conv_1 is built, with its bench at tt, ss and fs and its Liberty at tt, ss and ff. No block exists yet.
+The figures below come from ``bash .ci/run`` on a fresh clone of main with HOME empty, on the 8-core development machine, at commit e8ca7a4, which adds the routed block.
+Only wikeep_dmux16_conv_1 is built, with its bench at tt, ss and fs, its Liberty at tt, ss and ff, and 32 lanes of it in the block.
 
 .. list-table::
    :header-rows: 1
@@ -18,32 +18,44 @@ Only wikeep_dmux16_conv_1 is built, with its bench at tt, ss and fs and its Libe
      - Wall (s)
    * - install and ``make test``
      - 5
-     - 313.9
-     - 211.1
+     - 272.4
+     - 189.7
    * - layout and extraction (``make extract``)
      - 2
-     - 5.9
-     - 3.7
+     - 5.0
+     - 2.8
    * - Liberty (``make char``, three corners)
      - 22
-     - 245.1
-     - 98.5
-   * - ``signoff run`` (drawn checks, logic, liberty, arcs, the bench at three corners, four faults)
+     - 232.9
+     - 96.8
+   * - routed block (``make block``)
+     - 8
+     - 975.8
+     - 326.8
+   * - ``signoff run`` (drawn checks, logic, liberty, arcs, the bench at three corners, four faults, the routed block)
      - 42
-     - 650.7
-     - 135.7
+     - 706.5
+     - 138.4
    * - total
      - 90
-     - 1215.6
-     - 449.0
+     - 2192.6
+     - 754.5
 
-The apt step is not timed. The routed block (8 CPU minutes) and the block's own sign-off (10) have no stage yet.
+The apt step is not timed. The block's own sign-off (10 CPU minutes) has no stage yet.
 
-The test stage ran 509 tests.
-It grew from 255 CPU seconds at commit 021229f, mostly because the characteriser's simulation tests run a whole characterisation at tt on a netlist with two planted legs.
-The tests added at c4125ad are cheap. In pytest runs of those files on the work tree, tests/test_verilog.py took about 10 s, most of it the Verilator build of the misuse testbench, tests/test_sta.py under 1 s, and the setup simulation at a 1 ps step about 3 s.
+The block stage is 16.3 CPU minutes against its 8, so it is over by about 8 minutes.
+Of its 941 s of flow CPU, detailed routing took 690 s and global routing 194 s, and the other steps together under a minute.
+Both routing steps run the detailed router's pin access, which costs about 2 CPU minutes each on this block, most of it for the kit's cells.
+The core also holds more than planned, because the flow adds a tie cell for each latch reset and a buffer on each port (doc/block.rst).
+The stages skip the flow's metrics reports, which spent about 30 s each in report_power, and only the final report keeps them.
+The flow ran 8 threads here. A run with 2 threads on the work tree, before the placement density was set in the configuration, took 838 s of flow CPU, so the thread count changes the figure by about a tenth.
+The whole of CI still comes to 36.5 CPU minutes, well inside the 90.
 
-signoff's report.json gives the wall seconds of each check in this run: arcs 100.6, logic 83.0, liberty 44.8, faults 34.1, spec 31.2, abutment 16.4, drc 12.8, lvs 1.8, pex 1.8, and the rest under 1 s each.
+The test stage ran 612 tests.
+tests/test_block.py and tests/test_antenna.py, added with the block, take under 2 s together.
+
+signoff's report.json gives the wall seconds of each check in this run: arcs 100.9, logic 85.3, routed 68.6, liberty 42.0, faults 36.6, spec 26.9, abutment 8.0, drc 7.6, pex 2.2, lvs 1.8, and the rest under 1 s each.
+The routed check is new. It runs the kit's DRC deck and LVS on the whole block.
 Run alone (``signoff run --only arcs`` and ``--only logic`` on the work tree of 021229f), the arcs check took 186 CPU seconds (59.5 s of wall time) and the logic check 85 CPU seconds (49.0 s).
 The bench runs nine times, once for the spec check and once for each corner of the two keeper-gate fault entries.
 

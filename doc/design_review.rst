@@ -50,7 +50,7 @@ Findings of the design review
      - Metal2 tracks lie at a 0.42 um pitch while cells sit on 0.48 um sites, so a pin on a 0.48 um grid would be on a track in only one placement of seven.
      - medium
      - Pins are Metal1 bars at least 0.65 um long in x, staggered in y.
-     - tests/test_lef.py checks a whole Via1 landing on a Metal2 track at all seven placement phases. In the routed block the detailed router reaches every pin of the 32 lanes and clears its violations by the fifth pass, and signoff's routed check passes DRC and LVS on the result. The lanes are the densest spot of the first pass (doc/block.rst).
+     - tests/test_lef.py checks a whole Via1 landing on a Metal2 track at all seven placement phases. In the routed block the detailed router reaches every pin of the 32 lanes and clears its violations by the sixth pass, and signoff's routed check passes DRC and LVS on the result. The lanes are the densest spot of the first pass (doc/block.rst).
    * - 7
      - delay_ratio binds from the first bench on, but the static reference tree was planned for a later step, so the first bench would print no ratio.
      - medium
@@ -70,7 +70,7 @@ Findings of the design review
      - A 100 um core (10,000 um2) cannot hold the latches alone, which take about 16,300 um2.
      - medium
      - The core is about 180 um square in a die of about 220 um, and the latch resets are tied with sg13g2_tiehi.
-     - block/busmux/config.mk sets a 220 um die with the core 20 um inside it. The flow adds a tiehi for each latch and a buffer on each port, so the cells fill 88 % of the core against the 60 % planned, and the block still routes without violations (doc/block.rst).
+     - block/busmux/config.mk sets a 220 um die with the core 20 um inside it. The flow adds a tiehi for each latch and a buffer on each port, so the cells fill 87 % of the core against the 60 % planned, and the block still routes without violations (doc/block.rst).
    * - 11
      - tkeeper_margin_ps was defined on the delay vector, while the rows ask for the slowest side state, so the bench could print a positive margin while the delayed keeper switches on during a slower evaluation.
      - high
@@ -158,5 +158,5 @@ Issue 5 lists four cases found by reading the plan and the specification. Each h
      - Built. The counts and the confirmation rule are in doc/liberty.rst.
    * - 4
      - 14
-     - The block is routed, and the flow's final report at typ gives a worst hold slack of 0.153 ns and a worst setup slack of 0 ns, where the output latches borrow time. These come from the flow's own timing, not from a sign-off with extracted wires at three corners.
+     - The block is routed, and the flow's final report at typ gives a worst hold slack of 0.153 ns and a worst setup slack of 0 ns (CI run at e8ca7a4), where the output latches borrow time. These come from the flow's own timing, not from a sign-off with extracted wires at three corners.
      - Open as library:review:block_timing.
