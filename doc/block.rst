@@ -46,7 +46,7 @@ The stages skip their metrics reports and only the final report runs them, becau
 OpenSTA takes about 1 s to propagate activity through each 16-input lane, half of it for the leakage conditions and half for the function.
 
 After the flow, ``python -m wikeep.block --report`` prints the CPU time of every step, the final report's figures and the antenna check of the routed wires.
-It also runs OpenSTA at typ on the final netlist and fails if ``report_checks -rise_from [get_clocks CLK]`` finds any path to an RS or D pin.
+It also runs OpenSTA at typ on the final netlist and fails if ``report_checks -rise_from [get_clocks CLK]`` finds any path to an RS or D pin, or if the CLK fall does not reach all 1,024 of them with a setup and a hold check (so that an unconstrained netlist cannot pass).
 The SDC leaves out the hold multicycle line of the README for that reason, because an exception that matches no path fails the timing sign-off.
 tests/test_block.py runs the same check on the generated netlist, and shows that a rising-edge flip-flop in place of one latch is found.
 

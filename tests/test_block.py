@@ -251,7 +251,7 @@ def test_unreadable_metrics_file_fails(tmp_path):
 
 
 def test_antenna_counts_of_the_route_log():
-    assert block.antenna_violations(FIXTURES / "5_2_route.log") == {"net": 0, "pin": 0}
+    assert block.antenna_violations(FIXTURES / "5_2_route_tail.log") == {"net": 0, "pin": 0}
 
 
 def test_antenna_counts_take_the_last_check(tmp_path):
@@ -271,8 +271,9 @@ def test_route_log_without_antenna_check_fails(tmp_path):
 def flow_folder(root, netlist):
     run = root / block.FLOW
     logs = step_logs(run / "logs" / block.FLOW_RUN, every_step())
-    for name in ("6_report.json", "5_2_route.log"):
-        (logs / name).write_text((FIXTURES / name).read_text())
+    (logs / "6_report.json").write_text((FIXTURES / "6_report.json").read_text())
+    with open(logs / "5_2_route.log", "a") as route:
+        route.write((FIXTURES / "5_2_route_tail.log").read_text())
     results = run / "results" / block.FLOW_RUN
     results.mkdir(parents=True)
     (results / "6_final.v").write_text(netlist)
@@ -281,7 +282,17 @@ def flow_folder(root, netlist):
 def test_report_passes_the_generated_netlist(tmp_path, capsys):
     flow_folder(tmp_path, (ROOT / block.COMMITTED).read_text())
     assert block.report(tmp_path) == 0
-    assert "reached from a CLK rise: 0" in capsys.readouterr().out
+    assert "1024 setup and 1024 hold of 1024; reached from a CLK rise: 0" in capsys.readouterr().out
+
+
+def test_report_fails_on_a_lane_without_clock(tmp_path, capsys):
+    """A lane whose CLK is tied off has no checks on its inputs, and no rise path either."""
+    text = (ROOT / block.COMMITTED).read_text()
+    lane = "wikeep_dmux16_conv_1 lane_4 (\n    .CLK(CLK),"
+    assert text.count(lane) == 1
+    flow_folder(tmp_path, text.replace(lane, "wikeep_dmux16_conv_1 lane_4 (\n    .CLK(1'b0),"))
+    assert block.report(tmp_path) == 1
+    assert "992 setup and 992 hold of 1024; reached from a CLK rise: 0" in capsys.readouterr().out
 
 
 def test_report_fails_on_a_rise_launch(tmp_path, capsys):

@@ -198,11 +198,15 @@ def report(root=ROOT):
     cells_only = (figures["instance area (um2)"] - figures["fill area (um2)"]) / figures["core area (um2)"]
     print(f"utilisation without fill cells: {cells_only:.3f}")
     print(f"antenna violations after routing: {antenna['net']} nets, {antenna['pin']} pins")
-    fall = len([check for check in paths["fall"] if check.kind == "hold"])
-    print(f"domino inputs timed from the CLK fall: {fall}; reached from a CLK rise: {len(paths['rise'])}")
-    if paths["rise"]:
-        for check in paths["rise"]:
-            print(f"  {check.kind} {check.endpoint}")
+    pins = LANES * 2 * WAYS
+    timed = {kind: len([check for check in paths["fall"] if check.kind == kind]) for kind in ("setup", "hold")}
+    print(f"domino inputs timed from the CLK fall: {timed['setup']} setup and {timed['hold']} hold of {pins}; "
+          f"reached from a CLK rise: {len(paths['rise'])}")
+    for check in paths["rise"]:
+        print(f"  {check.kind} {check.endpoint}")
+
+    # with fewer checks than pins, a clean rise section could mean an unconstrained netlist
+    if paths["rise"] or timed != {"setup": pins, "hold": pins}:
         return 1
     return 0
 

@@ -38,7 +38,7 @@ make test
 | extract | cells, then `signoff extract`, which writes build/extracted/CELL.spice for every cell and for the reference sg13g2_mux4_1 |
 | char | extract, then `python -m wikeep.characterize`, which writes the Liberty of tt, ss and ff into build/views/lib (signoff's rebuilt check compares it with views/lib) |
 | lib | extract, then the characteriser and the view build with `--commit`, which refresh views/lib and the Verilog models whose path delays come from the typ Liberty |
-| block | cells, then `python -m wikeep.block` (the block's netlist into build/block), the OpenROAD flow from scratch into build/block/flow, and `python -m wikeep.block --report`, which prints the flow's figures and fails if a CLK rising launch reaches a domino input of the final netlist |
+| block | cells, then `python -m wikeep.block` (the block's netlist into build/block), the OpenROAD flow from scratch into build/block/flow, and `python -m wikeep.block --report`, which prints the flow's figures and fails if a CLK rising launch reaches a domino input of the final netlist or the CLK fall leaves one untimed |
 | bench | extract, then `python -m wikeep.bench dmux16_conv --corner C` at tt, ss and fs, outside signoff |
 | study | `python -m wikeep.study`, the sizing study of wikeep_dmux16_conv_1 on extracted netlists, which rewrites doc/study_conv16.rst (doc/study.rst) |
 | signoff | `signoff run signoff/wikeep.toml`, which fails when signoff fails |
