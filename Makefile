@@ -11,7 +11,7 @@ BENCH_CORNERS := tt ss fs
 # Put the venv first on PATH so that the bench commands signoff starts find our package.
 IN_VENV := env PATH="$(CURDIR)/$(VENV)/bin:$$PATH" VIRTUAL_ENV="$(CURDIR)/$(VENV)"
 
-.PHONY: all venv cells views extract char lib block bench study signoff test clean
+.PHONY: all venv cells views extract char lib block bench study walk signoff test clean
 
 # signoff runs only after the cells and the block are built, also under make -j
 all: char
@@ -62,6 +62,11 @@ bench: extract
 # the sizing study of wikeep_dmux16_conv_1; it rewrites doc/study_conv16.rst
 study: $(INSTALLED)
 	$(IN_VENV) python -m wikeep.study
+
+# signoff's logic and arcs checks on each multiplexer's walk (about 3 CPU hours, not in CI)
+walk: $(INSTALLED)
+	$(IN_VENV) python -m wikeep.vectors
+	$(IN_VENV) signoff run build/walk/wikeep_walk.toml --only logic,arcs
 
 signoff: $(INSTALLED)
 	$(IN_VENV) signoff run $(CONFIG)

@@ -186,6 +186,9 @@ The figures below were printed by the bench in ``signoff run signoff/wikeep.toml
      - 33.0
 
 Every binding row passes.
+delay_ps and slowest_delay_ps are taken in a running clock at 500 MHz, as the survey measures, so FOOT and the inner nodes have precharged for 1 ns before the measured edge.
+The Liberty's evaluation tables start from a settled precharge instead, as a block with a stopped clock sees (doc/liberty.rst, "Precharge history").
+In the slowest side state at tt that reads 7 % slower than after a 1 ns precharge, so the bench's delays lie below the table at the same slew and load.
 The delay goal (0.3), the energy goal (1.5) and the area goal (20.64 um against 22.08 um drawn) are missed, and are listed in signoff/pending.
 Against the reference's rising delay alone, the delay ratio at tt would be 0.457.
 

@@ -59,5 +59,32 @@ The routed check is new. It runs the kit's DRC deck and LVS on the whole block.
 Run alone (``signoff run --only arcs`` and ``--only logic`` on the work tree of 021229f), the arcs check took 186 CPU seconds (59.5 s of wall time) and the logic check 85 CPU seconds (49.0 s).
 The bench runs nine times, once for the spec check and once for each corner of the two keeper-gate fault entries.
 
+The walk for signoff's ``vectors`` key
+--------------------------------------
+
+signoff's logic and arcs checks were run alone (``signoff run --only logic,arcs``) on the work tree of the change that adds the walk, once on signoff's own walk and once on ours (``make walk``, 589 steps).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Walk
+     - CPU (s)
+     - logic, wall (s)
+     - arcs, wall (s)
+     - arcs items judged
+   * - signoff's own, at d8ff0d2 before the change
+     - 253.9
+     - 73.8
+     - 79.7
+     - 507, 9 of them failing
+   * - ours, 589 steps
+     - 10,848
+     - 77.2
+     - 1,823.7
+     - 507, all passing
+
+For each state it draws, the arcs check simulates our walk from its first step, so its work grows with the square of the walk's length, and a walk of 120 steps already took 1,966 CPU s.
+With 10,848 CPU s the walk alone is twice the CI budget of 90 CPU minutes, so CI keeps signoff's own walk and ``make walk`` is run by hand, like the sizing study.
+
 The Liberty stage took 252, 259 and 252 ngspice runs at tt, ss and ff, with 75.0, 81.2 and 81.6 s of ngspice CPU time, so one 16-input cell uses about a sixth of the stage's 22 minutes, which are planned for nine cells of which five have 16 inputs.
 The sizing study (``make study``) is not part of CI. A run of the same stages at commit 6177ad8 took 22.5 CPU minutes (3.2 minutes of wall time on 8 cores).

@@ -40,12 +40,12 @@ Findings of the design review
      - Per-pin 2 by 2 setup tables with an 8-step bisection came to about 8,000 ngspice runs per corner for the nine cells.
      - high
      - Warm-started setup searches in a five-step window, one ngspice process per sweep, and Liberty at tt, ss and ff with end-leg tables (row 13).
-     - The characteriser's setup searches are bisections inside one ngspice process, warm-started from a neighbour in windows of 80, 20 or 10 ps, with 99 runs for the four end pins of a corner. test_run_count_within_budget reads the run count of every corner of ``make char`` (252 to 259).
+     - The characteriser's setup searches are bisections inside one ngspice process, warm-started from a neighbour in windows of 80, 20 or 10 ps, with 99 runs for the four end pins of a corner. test_run_count_within_budget reads the run count of every corner of ``make char`` (281 to 288, of which 29 are the evaluation runs from a settled precharge).
    * - 5
      - With D1 to D15 at 1, precharge through the selected leg charges the foot and fifteen inner nodes, so evaluation is slower than in the survey's delay vector. Liberty and the T_keeper margin taken at that vector are optimistic.
      - high
      - Liberty delays and the T_keeper margin use the slowest of a fixed list of side states. The spec rows keep the survey's vectors.
-     - The characteriser takes CLK to Z in the slowest state of the list (leg0_d1 at every corner), and test_picked_state_is_the_slowest_of_the_list checks the pick on the extracted cell. signoff's arcs check draws too few unselected D at 1 to find that state, so its precharge items stand as 'tool:' rows, for which test_precharge_side_state_is_slowest stands in. The bench runs the list of side states and prints slowest_delay_ps and slowest_z90_ps. At tt the slowest state (leg 15, every other D at 1) reaches Z at 90 % 21 ps later than the delay vector, and test_slowest_side_state_is_slower_than_the_delay_vector keeps that. Liberty and T_keeper are open as wikeep:arcs and wikeep:spec:dmux16_cond_tkeeper.
+     - The characteriser takes CLK to Z in the slowest state of the list (leg0_d1 at every corner), and test_picked_state_is_the_slowest_of_the_list checks the pick on the extracted cell. signoff's arcs check draws too few unselected D at 1 to find that state, so its CLK to Z items stand as 'tool:' rows, for which test_precharge_side_state_is_slowest and test_evaluation_after_a_settled_precharge stand in, and on the walk of ``make walk`` every one of them passes (row 22 below). The bench runs the list of side states and prints slowest_delay_ps and slowest_z90_ps. At tt the slowest state (leg 15, every other D at 1) reaches Z at 90 % 21 ps later than the delay vector, and test_slowest_side_state_is_slower_than_the_delay_vector keeps that. Liberty and T_keeper are open as wikeep:arcs and wikeep:spec:dmux16_cond_tkeeper.
    * - 6
      - Metal2 tracks lie at a 0.42 um pitch while cells sit on 0.48 um sites, so a pin on a 0.48 um grid would be on a track in only one placement of seven.
      - medium
@@ -85,7 +85,7 @@ Findings of the design review
      - Full tables on all 32 RS and D pins come to about 950 runs per 16-input cell and corner against 400 budgeted.
      - high
      - Full RS and D tables on the two end legs only, and one delay run and one setup run confirming each other pin.
-     - Full tables on RS0, D0, RS15 and D15, and one delay run and one setup run on every other pin, in 252 to 259 runs per corner. A middle pin takes the end leg of its own parity, because neighbouring legs are mirrored (doc/liberty.rst).
+     - Full tables on RS0, D0, RS15 and D15, and one delay run and one setup run on every other pin, in 281 to 288 runs per corner. A middle pin takes the end leg of its own parity, because neighbouring legs are mirrored (doc/liberty.rst).
    * - 14
      - No check read the routed block's setup or hold slack, so the block could pass while its output latches capture a precharging Z.
      - high
@@ -121,6 +121,15 @@ Findings of the design review
      - medium
      - A pin gets its own tables when it differs by more than 2 % or 1 ps in either direction, and split cells take end legs per dynamic node.
      - test_planted_middle_pins_get_their_own_tables narrows RS7's device and widens D9's in a copy of the extracted netlist, and the characteriser gives RS7, D7, RS9 and D9 their own tables. Split cells are not built yet.
+
+Row 22 of the review of the conditional-keeper plan
+---------------------------------------------------
+
+The row asks for a ``vectors`` walk in each multiplexer's entry, so that signoff's arcs check sees the slowest side state, and for evaluation tables taken after a settled precharge.
+The evaluation tables now start from the operating point with CLK low, and the leakage values are the mean over the data (doc/liberty.rst).
+On the walk that ``python -m wikeep.vectors`` writes, signoff's logic check passes and its arcs check passes all 507 items at tt, ss and ff (make walk, doc/liberty.rst).
+That run took 10,848 CPU s, because the arcs check simulates the walk from its first step for every state it draws, so the walk is not in signoff/wikeep.toml and CI runs signoff's own walk.
+The items that its own walk cannot pass stand as 'tool:' rows under wikeep:arcs, with the walk's figures in their reasons.
 
 The keeper-gate fault
 ---------------------

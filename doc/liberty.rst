@@ -79,7 +79,7 @@ When every unselected D is 1, the precharge through the selected leg charges the
 The characteriser measures a fixed list of states at the centre of the grid (0.174 ns, 0.039 pF), namely the selected leg at each end of the cell with every other input low (leg0, leg15) or with every unselected D high (leg0_d1, leg15_d1).
 It then runs the whole grid in the slowest state, picked separately for evaluation and for precharge.
 
-At tt the centre point gives these delays.
+At tt the centre point gives these delays (make lib at the commit that adds the settled precharge).
 
 .. list-table::
    :header-rows: 1
@@ -89,27 +89,86 @@ At tt the centre point gives these delays.
      - Evaluation (ps)
      - Precharge (ps)
    * - leg0
-     - 225.5
+     - 232.0
      - 423.4
    * - leg0_d1
-     - 242.9
+     - 254.9
      - 484.3
    * - leg15
-     - 225.5
+     - 232.0
      - 423.4
    * - leg15_d1
-     - 242.9
+     - 254.9
      - 484.3
 
 leg0_d1 is picked for both arcs at all three corners.
 The late-arrival arcs take, for each end pin, the slower of its leg's unselected D all low or all high.
 The difference there is under 1 ps, because the foot is already discharged when the late input rises.
 
-signoff's arcs check compares each delay with the slowest side state that it draws, and in the decks of a whole run (tt, ss and ff) its draws held at most four unselected D at 1.
-For precharge, the state with all fifteen at 1 is 8.8 % (ff) to 12.8 % (ss) slower than its slowest draw, and at ff the evaluation is 5.3 % slower.
-Those items fail against tables that are right by signoff's own rule, so they stand in signoff/pending as 'tool:' rows.
-test_precharge_side_state_is_slowest in tests/test_characterize_sim.py stands in for them.
-It simulates signoff's reported state at its grid point (349.9 ps against signoff's 349.7 ps at tt), the table's state and four random one-hot states with eight unselected D high, and checks that the table's state is the slowest and that the table entry matches it.
+Precharge history
+-----------------
+
+The evaluation delay also depends on how long the cell has precharged.
+While CLK is low, the selected leg charges FOOT and the inner nodes towards VDD minus Vtn through DYN, and they keep creeping up by leakage long after that.
+The footer has to remove that charge when CLK rises, so the longer the precharge, the slower the evaluation.
+A block with a stopped or gated clock holds CLK low for any time, so each evaluation run starts from the operating point with CLK low, a settled precharge, and CLK rises 0.8 ns later.
+The precharge and energy tables come from separate runs of a whole clock cycle that start evaluated and precharge for 2 ns, because the precharge arc starts from an evaluated cell either way.
+
+In leg0_d1 at the centre the settled start is slower than a running clock by these amounts, from evaluation runs with a precharge of the given length, run once on the work tree of this change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Precharge before the edge
+     - tt (ps)
+     - ss (ps)
+     - ff (ps)
+   * - 1 ns
+     - 237.9
+     - 359.6
+     - 161.5
+   * - 2 ns
+     - 242.9
+     - 376.3
+     - 164.6
+   * - 8 ns
+     - 246.9
+     - 383.2
+     - 167.4
+   * - 16 ns
+     - 248.0
+     - 384.9
+     - 168.2
+   * - settled (the table)
+     - 254.9
+     - 392.2
+     - 173.9
+
+The delay keeps creeping up well past 16 ns, where the settled start is still 2.5 to 3.4 % slower, so no precharge of a few cycles stands in for the settled one.
+Runs that started from the settled operating point and went on through a precharge sometimes stopped in ngspice with a time step too small (the same deck could pass or fail with its stop moved by 0.1 ns), so the evaluation runs end at 2.8 ns, while CLK is still high.
+test_evaluation_after_a_settled_precharge in tests/test_characterize_sim.py checks at tt and ff that the committed table matches the settled run and lies more than 3 % above the run after a 1 ns precharge.
+
+signoff's draws and the walk
+----------------------------
+
+signoff's arcs check compares each delay with the slowest side state that it draws, and on its own it draws from a sampled walk over legal inputs in which at most four unselected D are high.
+It never simulates leg0_d1, so the precharge tables read 8.8 % (ff) to 12.8 % (ss) slow against its slowest draw, and at ff the evaluation reads 14.4 % slow.
+The same holds for leakage. The held state leaks 2.8 times more with every D high than with none, and the Liberty gives the mean over the data (see below), which signoff's draws with few D high read as 1.5 to 1.7 times high.
+Those items stand in signoff/pending as 'tool:' rows.
+
+signoff's ``vectors`` key replaces its walk with ours, in both the logic and the arcs check.
+``python -m wikeep.vectors`` (in wikeep/vectors.py) writes the walk of each multiplexer.
+It runs every listed side state through a whole clock cycle, the one with the most inputs high first, then raises every RS and D while CLK is high with the other D of the cell all low and all high, and ends in 320 random steps from seed 16, more than the 300 steps of signoff's own logic sample.
+Inputs change only while CLK is low or rise while it is high, at most one RS is high, and every step is judged.
+On that walk (``make walk``, 589 steps, on the work tree of the change that adds it) the logic check passed at tt, ss, fs and ff, and the arcs check judged all 507 items and passed them all, with no item left out.
+The evaluation tables then matched signoff's slowest draw within 0.1 ps (233.4 against 233.5 ps at tt), because its first draw starts from the operating point in leg0_d1, a settled precharge as in the tables.
+
+The walk stays out of CI because of its cost.
+For each state it draws, the arcs check simulates the walk from its first step up to that state, so the work grows with the square of the walk's length.
+The run took 10,848 CPU s (1,824 s of wall time for arcs on 8 cores), against 254 CPU s for logic and arcs on signoff's own walk, and a walk of 120 steps already took 1,966 CPU s.
+CI therefore runs signoff with its own walk, and the tool rows record what ``make walk`` showed.
+The tests in tests/test_vectors.py check the walk itself: one RS at most, no input falling while CLK is high, every listed state evaluated and precharged, every pin's late arrival in both states of the other D, every pin up and down, the seed, and garbled side-state lists.
 
 End legs and the other pins
 ---------------------------
@@ -155,8 +214,11 @@ They are taken with one leg on and every other input low, as in the benches' del
 Their sum at 18.6 ps and 1 fF is 61.3 fJ at tt, 49.3 fJ at ss and 76.6 fJ at ff, where signoff's arcs check measures 62.3, 49.3 and 80.3 fJ in its own states.
 
 The three leakage states are precharge (CLK low), held (CLK high, no leg on, DYN kept high by the keeper) and evaluated (CLK high, a leg on).
-Each value is the mean over a few states with at most one leg's inputs high, and counts the power of every source.
-In the held state each unselected D that is high adds leakage through its leg, so the value can be up to 2.8 times higher with every D high (1330 pW against 473 pW at tt).
+Each value counts the power of every source and is the mean of three states, with no unselected D high, every other one high and every one high.
+A leg whose D is high has the whole supply across its RS device, so each high D adds leakage, and the held state leaks 2.8 times more with every D high than with none (1330 against 474 pW at tt).
+The leakage grows about linearly with the number of high D, so the mean of the three states is the mean over random data.
+Before this change the states had at most one D high, and the held value (497 pW at tt, 1976 pW at ss) was the low end of the range.
+signoff's arcs check, on a walk with every D high in places (see below), measured 3429 to 3571 pW in the held state at ss, 1.7 times that value.
 
 .. list-table::
    :header-rows: 1
@@ -167,9 +229,9 @@ In the held state each unselected D that is high adds leakage through its leg, s
      - ss
      - ff
    * - CLK to Z evaluation at the centre (ps)
-     - 242.9
-     - 376.3
-     - 164.6
+     - 254.9
+     - 392.2
+     - 173.9
    * - CLK to Z precharge at the centre (ps)
      - 484.3
      - 736.8
@@ -191,9 +253,9 @@ In the held state each unselected D that is high adds leakage through its leg, s
      - 1.25, 1.48
      - 1.10, 1.62
    * - leakage: precharge, held, evaluated (pW)
-     - 262, 497, 368
-     - 1580, 1976, 556
-     - 334, 1357, 1519
+     - 306, 890, 609
+     - 1861, 3018, 597
+     - 351, 2627, 2750
 
 The figures are those of the committed Liberty files, written by ``python -m wikeep.characterize --commit``.
 CI's liberty stage runs the characteriser again, and signoff's rebuilt check holds the committed files to that run.
@@ -210,8 +272,8 @@ A run is one transient or operating point.
 
    * - Part
      - Runs
-   * - CLK to Z: side-state pick and the 5 by 5 grid
-     - 29
+   * - CLK to Z: side-state pick and the 5 by 5 grid, evaluation runs and cycle runs
+     - 58
    * - late arrival: side-state pick and four 3 by 3 tables
      - 40
    * - setup searches on the four end pins
@@ -221,6 +283,6 @@ A run is one transient or operating point.
    * - capacitance, leakage and energy
      - 28
 
-The architecture's figure is about 240 runs per 16-input cell and corner, and the run-count test allows 10 % over it.
-The characteriser run that wrote the committed files took 252 runs at tt and ff and 259 at ss (one window widened), with 73.1, 80.6 and 73.0 s of ngspice CPU time.
+The architecture's figure is about 240 runs per 16-input cell and corner. The 29 evaluation runs are added to it, and the run-count test allows 10 % over 270.
+The characteriser run that wrote the committed files took 281 runs at tt and ff and 288 at ss (one window widened), with 75.1, 76.3 and 79.7 s of ngspice CPU time.
 The time step of a point follows its load, down to 2 ps into 1 fF, because a 10 ps step read Z's slew there 8 % high.

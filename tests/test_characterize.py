@@ -236,6 +236,37 @@ def test_clock_cycle_largest_slew():
     ch.pwl_text(points)
 
 
+@pytest.mark.parametrize("precharge", [None, 2e-9])
+def test_evaluation_edge_largest_slew(precharge):
+    length = ch.ramp_length(ch.CLOCK_SLEWS[-1])
+    points = ch.evaluation_edge(VDD, length, precharge)
+    assert rising(points)
+    assert points[0][1] == (0.0 if precharge is None else VDD)
+    assert points[-1][1] == VDD
+    rise = ch.EVALUATION_RISE + (precharge or 0.0)
+    assert (points[-3][0] + points[-2][0]) / 2 == pytest.approx(rise)
+    assert points[-2][0] < ch.EVALUATION_STOP + (precharge or 0.0)
+    ch.pwl_text(points)
+
+
+def test_evaluation_point_measures_from_its_own_edge(tmp_path):
+    runner = make_characteriser(tmp_path)
+    settled = runner.evaluation_point("a", runner.cell.state(0, True), *ch.CENTRE)
+    history = runner.evaluation_point("b", runner.cell.state(0, True), *ch.CENTRE, precharge=2e-9)
+    assert settled.waves["CLK"][0] == (0.0, 0.0) and history.waves["CLK"][0] == (0.0, VDD)
+    assert history.stop == pytest.approx(settled.stop + 2e-9)
+    after = ch.EVALUATION_RISE - ch.ramp_length(ch.CENTRE[0])
+    assert f"td={after:.6g} " in settled.measures["rise"]
+    assert f"td={after + 2e-9:.6g} " in history.measures["rise"]
+
+
+@pytest.mark.parametrize("arcs", [(), ("rise", "slew")])
+def test_clock_tables_unknown_arcs(tmp_path, arcs):
+    characteriser = make_characteriser(tmp_path)
+    with pytest.raises(CharacterisationError, match="no clock arcs"):
+        characteriser.clock_tables("leg0", characteriser.cell.state(0, True), "grid", arcs)
+
+
 # a characteriser on a fake netlist
 
 def make_characteriser(tmp_path):
@@ -332,7 +363,8 @@ def points(characteriser, count=2):
     made = []
     for index in range(count):
         point = characteriser.clock_point(f"p{index}", characteriser.cell.state(0, False), *ch.CENTRE)
-        point.measures = {"rise": point.measures["rise"], "fall": point.measures["fall"]}
+        rise = characteriser.evaluation_point(f"p{index}", characteriser.cell.state(0, False), *ch.CENTRE)
+        point.measures = {"rise": rise.measures["rise"], "fall": point.measures["fall"]}
         made.append(point)
     return made
 

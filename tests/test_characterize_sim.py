@@ -102,27 +102,62 @@ def test_precharge_side_state_is_slowest(tmp_path):
     assert ch.within(table, values["leg0_d1"]["fall"], 2.0, 1.0)
 
 
+@pytest.mark.parametrize("corner", ["tt", "ff"])
+def test_evaluation_after_a_settled_precharge(tmp_path, corner):
+    """The evaluation table holds the history of a stopped clock; a 1 ns precharge gives a faster evaluation."""
+    runner = characteriser(tmp_path, corner)
+    state = runner.cell.state(0, True)
+    points = [runner.evaluation_point("settled", state, *ch.CENTRE),
+              runner.evaluation_point("short", state, *ch.CENTRE, precharge=1e-9)]
+    values = runner.sweep("history", "evaluation after a settled and a 1 ns precharge", points)
+    settled, short = values["settled"]["rise"], values["short"]["rise"]
+
+    assert settled > 1.03 * short
+    assert ch.within(clock_table(corner, "cell_rise", *ch.CENTRE), settled, 1.0, 0.5)
+
+
+def leakage_table(corner, when_starts):
+    arcs = liberty.find_cell(committed(corner), NAME)
+    for group in arcs.get_groups("leakage_power"):
+        if liberty.unquote(group["when"]).startswith(when_starts):
+            return float(group["value"]) * 1e-12
+    raise AssertionError(f"no leakage_power with when {when_starts}...")
+
+
+def test_leakage_is_the_mean_over_the_data(tmp_path):
+    """Stands in for signoff's leakage items, whose own draws hold few D high."""
+    runner = characteriser(tmp_path)
+    values = runner.leakage()
+    held = values["held"]
+    # no, every other and every unselected D high
+    assert held[0] < held[1] < held[2]
+    assert held[2] > 2.5 * held[0]
+    table = leakage_table("tt", "CLK & !(")
+    assert table == pytest.approx(sum(held) / 3, rel=0.01)
+    assert table > 1.5 * held[0]
+
+
 def test_clock_table_against_dense_run(tmp_path):
     runner = characteriser(tmp_path)
     slew, load = 0.0186, 0.001
-    deck_values = runner.sweep("dense_measures", "dense run", [dense(runner.clock_point("m", runner.cell.state(0, True), slew, load), 0.2e-12)])["m"]
+    deck_values = runner.sweep("dense_measures", "dense run", [dense(runner.evaluation_point("m", runner.cell.state(0, True), slew, load), 0.2e-12)])["m"]
 
     # the same edge measured in Python on a written waveform
-    body_point = runner.clock_point("w", runner.cell.state(0, True), slew, load)
+    body_point = runner.evaluation_point("w", runner.cell.state(0, True), slew, load)
     control_run = runner.ctx.transient(
         "dense_wave", "dense waveform",
         [f"v{pin.lower()} {pin.lower()} 0 pwl({ch.pwl_text(body_point.waves[pin])})" for pin in runner.cell.inputs]
         + [runner.ctx.instance("dut", NAME, {**{pin: pin.lower() for pin in runner.cell.inputs}, "Z": "z"}),
            f"cload z 0 {load * 1e-12:.6g}"],
-        f"tran 0.2p {ch.CLOCK_FALL:.6g}", ["v(clk)", "v(z)"])
+        f"tran 0.2p {ch.EVALUATION_STOP:.6g}", ["v(clk)", "v(z)"])
     t, z, clk = control_run["time"], control_run["v(z)"], control_run["v(clk)"]
     vdd = runner.ctx.vdd
-    start = ch.CLOCK_RISE - ch.ramp_length(slew)
-    clock_edge = wave.crossing(t, clk, vdd / 2, "rise", start, ch.CLOCK_FALL)
-    z50 = wave.crossing(t, z, vdd / 2, "rise", start, ch.CLOCK_FALL)
-    z20 = wave.crossing(t, z, 0.2 * vdd, "rise", start, ch.CLOCK_FALL)
-    z80 = wave.crossing(t, z, 0.8 * vdd, "rise", start, ch.CLOCK_FALL)
-    assert clock_edge == pytest.approx(ch.CLOCK_RISE, abs=0.2e-12)
+    start = ch.EVALUATION_RISE - ch.ramp_length(slew)
+    clock_edge = wave.crossing(t, clk, vdd / 2, "rise", start, ch.EVALUATION_STOP)
+    z50 = wave.crossing(t, z, vdd / 2, "rise", start, ch.EVALUATION_STOP)
+    z20 = wave.crossing(t, z, 0.2 * vdd, "rise", start, ch.EVALUATION_STOP)
+    z80 = wave.crossing(t, z, 0.8 * vdd, "rise", start, ch.EVALUATION_STOP)
+    assert clock_edge == pytest.approx(ch.EVALUATION_RISE, abs=0.2e-12)
 
     table_delay = clock_table("tt", "cell_rise", slew, load)
     assert ch.within(table_delay, z50 - clock_edge, 2.0, 1.0)

@@ -41,10 +41,17 @@ SWING = 0.6                        # a straight ramp passes 20 % to 80 % in 0.6 
 STEP = 10e-12
 STEP_PER_PF = 0.4e-9
 LEAST_STEP = 2e-12
-FIRST_FALL = 0.8e-9                # the cell starts evaluated, and CLK falls here (50 %)
-CLOCK_RISE = 2.8e-9                # after 2 ns of precharge, the measured rising edge (50 %)
+FIRST_FALL = 0.8e-9                # a cycle run starts evaluated, and CLK falls here (50 %)
+CLOCK_RISE = 2.8e-9                # after 2 ns of precharge, the rising edge (50 %)
 CLOCK_FALL = 4.8e-9                # the measured falling edge (50 %)
 CLOCK_STOP = 7.8e-9                # Z may take 2 ns to fall at ss into the largest load
+# An evaluation run starts from the operating point with CLK low, a settled precharge, which a
+# block with a stopped clock gives. FOOT and the inner nodes then hold more charge than after a
+# precharge of 2 ns, and evaluation is 4 to 6 % slower. It ends while CLK is high, because runs
+# from this start that went on through a precharge sometimes stopped in ngspice with a time step
+# too small.
+EVALUATION_RISE = 0.8e-9
+EVALUATION_STOP = 2.8e-9
 LATE_CLOCK = 0.5e-9                # late arrival: CLK rises here (50 %)
 LATE_EDGE = 1.5e-9                 # and the input rises here (50 %)
 LATE_STOP = 3.0e-9
@@ -106,6 +113,16 @@ def clock_cycle(vdd, length):
     return [(0.0, vdd), (FIRST_FALL - length / 2, vdd), (FIRST_FALL + length / 2, 0.0),
             (CLOCK_RISE - length / 2, 0.0), (CLOCK_RISE + length / 2, vdd),
             (CLOCK_FALL - length / 2, vdd), (CLOCK_FALL + length / 2, 0.0), (1.0, 0.0)]
+
+
+def evaluation_edge(vdd, length, precharge=None):
+    """Low at first and rising at EVALUATION_RISE; with a precharge (s), high at first, falling at
+    EVALUATION_RISE and rising that much later."""
+    if precharge is None:
+        return [(0.0, 0.0), (EVALUATION_RISE - length / 2, 0.0), (EVALUATION_RISE + length / 2, vdd), (1.0, vdd)]
+    rise = EVALUATION_RISE + precharge
+    return [(0.0, vdd), (EVALUATION_RISE - length / 2, vdd), (EVALUATION_RISE + length / 2, 0.0),
+            (rise - length / 2, 0.0), (rise + length / 2, vdd), (1.0, vdd)]
 
 
 def pwl_text(points):
@@ -207,22 +224,34 @@ class Characteriser:
     # CLK to Z
 
     def clock_point(self, name, state, slew, load):
+        """One clock cycle from an evaluated start: precharge delay and slew, supply charge of both phases."""
         vdd, length = self.ctx.vdd, ramp_length(slew)
         waves = self.levels(state)
         waves["CLK"] = clock_cycle(vdd, length)
         half, low, high = vdd / 2, 0.2 * vdd, 0.8 * vdd
-        after_rise = CLOCK_RISE - length
         after_fall = CLOCK_FALL - length
         rise_from, fall_from = CLOCK_RISE - length / 2, CLOCK_FALL - length / 2
         measures = {
-            "rise": f"trig v(clk) val={half:.6g} td={after_rise:.6g} rise=1 targ v(z) val={half:.6g} td={after_rise:.6g} rise=1",
-            "rslew": f"trig v(z) val={low:.6g} td={after_rise:.6g} rise=1 targ v(z) val={high:.6g} td={after_rise:.6g} rise=1",
             "fall": f"trig v(clk) val={half:.6g} td={after_fall:.6g} fall=1 targ v(z) val={half:.6g} td={after_fall:.6g} fall=1",
             "fslew": f"trig v(z) val={high:.6g} td={after_fall:.6g} fall=1 targ v(z) val={low:.6g} td={after_fall:.6g} fall=1",
             "qrise": f"integ i(vvdd) from={rise_from:.6g} to={fall_from:.6g}",
             "qfall": f"integ i(vvdd) from={fall_from:.6g} to={CLOCK_STOP:.6g}",
         }
         return Point(name, waves, load * 1e-12, CLOCK_STOP, measures)
+
+    def evaluation_point(self, name, state, slew, load, precharge=None):
+        """One evaluation after a settled precharge, or after a precharge of the given length (s)."""
+        vdd, length = self.ctx.vdd, ramp_length(slew)
+        waves = self.levels(state)
+        waves["CLK"] = evaluation_edge(vdd, length, precharge)
+        shift = precharge or 0.0
+        half, low, high = vdd / 2, 0.2 * vdd, 0.8 * vdd
+        after = max(0.0, EVALUATION_RISE + shift - length)
+        measures = {
+            "rise": f"trig v(clk) val={half:.6g} td={after:.6g} rise=1 targ v(z) val={half:.6g} td={after:.6g} rise=1",
+            "rslew": f"trig v(z) val={low:.6g} td={after:.6g} rise=1 targ v(z) val={high:.6g} td={after:.6g} rise=1",
+        }
+        return Point(name, waves, load * 1e-12, EVALUATION_STOP + shift, measures)
 
     def clock_states(self):
         """The benches' fixed side-state list, as levels of 0 and 1."""
@@ -232,20 +261,32 @@ class Characteriser:
     def pick_clock_states(self):
         """Each state of the list at the grid's centre; the slowest for evaluation and for precharge."""
         states = self.clock_states()
-        points = [self.clock_point(name, state, *CENTRE) for name, state in states.items()]
-        values = self.sweep("clock_states", "CLK to Z in each listed side state", points)
+        rises = self.sweep("clock_states_rise", "evaluation in each listed side state",
+                           [self.evaluation_point(name, state, *CENTRE) for name, state in states.items()])
+        falls = self.sweep("clock_states_fall", "precharge in each listed side state",
+                           [self.clock_point(name, state, *CENTRE) for name, state in states.items()])
+        values = {name: {**rises[name], **falls[name]} for name in states}
         rise = slowest({name: v["rise"] for name, v in values.items()})
         fall = slowest({name: v["fall"] for name, v in values.items()})
         return states, values, rise, fall
 
-    def clock_tables(self, state_name, state, label):
-        points = [self.clock_point(f"s{i}_c{j}", state, slew, load)
-                  for i, slew in enumerate(CLOCK_SLEWS) for j, load in enumerate(LOADS)]
-        values = self.sweep(label, f"CLK to Z over the grid in side state {state_name}", points)
-        grid = {}
-        for i, slew in enumerate(CLOCK_SLEWS):
-            for j, load in enumerate(LOADS):
-                grid[i, j] = values[f"s{i}_c{j}"]
+    def clock_tables(self, state_name, state, label, arcs=("rise", "fall")):
+        """The 5 by 5 grid of evaluation runs ("rise"), cycle runs ("fall") or both."""
+        unknown = set(arcs) - {"rise", "fall"}
+        if unknown or not arcs:
+            raise CharacterisationError(f"{label}: no clock arcs {sorted(unknown) or 'given'}")
+        index = [(i, j) for i in range(len(CLOCK_SLEWS)) for j in range(len(LOADS))]
+        grid = {key: {} for key in index}
+        if "rise" in arcs:
+            points = [self.evaluation_point(f"s{i}_c{j}", state, CLOCK_SLEWS[i], LOADS[j]) for i, j in index]
+            values = self.sweep(f"{label}_rise", f"evaluation over the grid in side state {state_name}", points)
+            for i, j in index:
+                grid[i, j].update(values[f"s{i}_c{j}"])
+        if "fall" in arcs:
+            points = [self.clock_point(f"s{i}_c{j}", state, CLOCK_SLEWS[i], LOADS[j]) for i, j in index]
+            values = self.sweep(f"{label}_fall", f"clock cycles over the grid in side state {state_name}", points)
+            for i, j in index:
+                grid[i, j].update(values[f"s{i}_c{j}"])
         return grid
 
     def energy_grid(self):
@@ -475,17 +516,33 @@ class Characteriser:
             result[pin] = {"rise": sum(rise) / 2, "fall": sum(fall) / 2}
         return result
 
-    def leakage(self):
-        """Power from every source in the settled states of the three leakage groups (W)."""
-        legs = self.cell.legs
-        vdd = self.ctx.vdd
-        low = {p: 0 for p in self.cell.data_pins()}
-        last = legs - 1
-        groups = {
-            "precharge": [(0, low), (0, {**low, "D0": 1}), (0, {**low, f"RS{last}": 1}), (0, self.cell.state(0, False))],
-            "held": [(1, low), (1, {**low, "D0": 1}), (1, {**low, f"RS{last}": 1})],
-            "evaluated": [(1, self.cell.state(0, False)), (1, self.cell.state(last, False))],
+    def leakage_states(self):
+        """The states of each leakage group, with no, every other and every unselected D high.
+
+        A leg whose D is high leaks through its RS device with the full supply across it, so the
+        held state leaks about three times more with every D high than with none. The mean over
+        these three counts is that over random D.
+        """
+        legs, last = self.cell.legs, self.cell.legs - 1
+
+        def levels(selected, d_high, selected_d=1):
+            state = {}
+            for leg in range(legs):
+                state[f"RS{leg}"] = int(leg == selected)
+                state[f"D{leg}"] = selected_d if leg == selected else int(leg in d_high)
+            return state
+
+        none, alternate, every = set(), set(range(1, legs, 2)), set(range(legs))
+        return {
+            "precharge": [(0, levels(None, none)), (0, levels(0, alternate)), (0, levels(last, every))],
+            "held": [(1, levels(None, none)), (1, levels(last, alternate, 0)), (1, levels(None, every))],
+            "evaluated": [(1, levels(0, none)), (1, levels(last, alternate)), (1, levels(0, every))],
         }
+
+    def leakage(self, groups=None):
+        """Power from every source in the settled states of the three leakage groups (W)."""
+        vdd = self.ctx.vdd
+        groups = groups or self.leakage_states()
         nodes = {p: p.lower() for p in self.cell.inputs}
         nodes["Z"] = "z"
         body = [f"v{p.lower()} {p.lower()} 0 0" for p in self.cell.inputs]
@@ -634,9 +691,11 @@ def characterise(ch, pool):
     # CLK to Z: the side-state pick at the centre, then the grid in the slowest
     def clock_part():
         states, values, rise, fall = ch.pick_clock_states()
-        grids = {rise[0]: ch.clock_tables(rise[0], states[rise[0]], f"clock_{rise[0]}")}
-        if fall[0] != rise[0]:
-            grids[fall[0]] = ch.clock_tables(fall[0], states[fall[0]], f"clock_{fall[0]}")
+        if rise[0] == fall[0]:
+            grids = {rise[0]: ch.clock_tables(rise[0], states[rise[0]], f"clock_{rise[0]}")}
+        else:
+            grids = {rise[0]: ch.clock_tables(rise[0], states[rise[0]], f"clock_{rise[0]}", ("rise",)),
+                     fall[0]: ch.clock_tables(fall[0], states[fall[0]], f"clock_{fall[0]}", ("fall",))}
         return {"rise": rise[0], "fall": fall[0]}, grids, values
 
     # late arrival of the end pins, each in the side state picked for the first leg's pin of its kind
@@ -830,7 +889,7 @@ def library(cell, corner, vdd, temperature, result):
     whens = leakage_when(cell)
     for group, values in result.leakage.items():
         when, about = whens[group]
-        states.append(liberty.LeakageState(when, mean(values) * pw, f"{about}; mean of {len(values)} states with few data inputs high"))
+        states.append(liberty.LeakageState(when, mean(values) * pw, f"{about}; mean of {len(values)} states with no, every other and every unselected D high"))
     view = liberty.CellView(cell.name, cell.area, mean(state.value for state in states), states, pins,
                             about=f"{cell.name}: one-hot RS (at most one RS high), inputs rise only while CLK is high")
     return liberty.Library(corner, vdd, temperature, TEMPLATES, [view], max_transition=CLOCK_SLEWS[-1])
@@ -864,7 +923,8 @@ def corner_context(cell, corner, out, extracted):
 
 
 # the architecture's figure for a 16-input cell and corner is about 240 runs
-RUN_BUDGET = {16: 240}
+# the plan's 240 runs, and 30 more for the evaluation runs from a settled precharge (2.8 ns each)
+RUN_BUDGET = {16: 270}
 RUN_BUDGET_SLACK = 0.10
 
 

@@ -66,7 +66,7 @@ module wikeep_dmux16_conv_1 (CLK, RS0, RS1, RS2, RS3, RS4, RS5, RS6, RS7, RS8, R
   // Path delays and limits from wikeep_typ_1p20V_25C.lib at an input slew of 0.174 ns and a load of 0.039 pF
   // verilator lint_off SPECIFYIGN
   specify
-    (CLK => Z) = (0.243, 0.484);
+    (CLK => Z) = (0.255, 0.484);
     (RS0 => Z) = 0.252;
     (RS1 => Z) = 0.252;
     (RS2 => Z) = 0.252;

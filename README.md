@@ -41,6 +41,7 @@ make test
 | block | cells, then `python -m wikeep.block` (the block's netlist into build/block), the OpenROAD flow from scratch into build/block/flow, and `python -m wikeep.block --report`, which prints the flow's figures and fails if a CLK rising launch reaches a domino input of the final netlist or the CLK fall leaves one untimed |
 | bench | extract, then `python -m wikeep.bench dmux16_conv --corner C` at tt, ss and fs, outside signoff |
 | study | `python -m wikeep.study`, the sizing study of wikeep_dmux16_conv_1 on extracted netlists, which rewrites doc/study_conv16.rst (doc/study.rst) |
+| walk | `python -m wikeep.vectors`, which writes build/walk/wikeep_walk.toml (the library's configuration with each multiplexer's input walk), then `signoff run` of its logic and arcs checks; about 3 CPU hours, so CI leaves it out (doc/liberty.rst) |
 | signoff | `signoff run signoff/wikeep.toml`, which fails when signoff fails |
 | test | extract, then `pytest -q tests` (the bench and characteriser tests simulate the extracted netlists, and the run-count test reads the summaries of `make char`) |
 | clean | removes build/ |
@@ -53,7 +54,7 @@ A library state is signed off only when `signoff run signoff/wikeep.toml` ends w
 
 | Path | Contents |
 |------|----------|
-| wikeep/ | the Python package: row template, circuits (cells/), layout, ngspice runs and waveforms (spice/), benches (bench.py), the sizing study (study.py), the characteriser (characterize.py), the Liberty writer (liberty.py, with its jinja2 template in templates/) and view writers |
+| wikeep/ | the Python package: row template, circuits (cells/), layout, ngspice runs and waveforms (spice/), benches (bench.py), the sizing study (study.py), the characteriser (characterize.py), the input walk for signoff (vectors.py), the Liberty writer (liberty.py, with its jinja2 template in templates/) and view writers |
 | views/ | committed generated views (spice/, lef/, lib/, verilog/) |
 | signoff/ | wikeep.toml, the locked wikeep.limits.toml and pending |
 | block/busmux/ | the routed test block: its generated netlist, SDC and flow configuration |
