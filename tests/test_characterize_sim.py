@@ -135,6 +135,9 @@ def test_leakage_is_the_mean_over_the_data(tmp_path):
     table = leakage_table("tt", "CLK & !(")
     assert table == pytest.approx(sum(held) / 3, rel=0.01)
     assert table > 1.5 * held[0]
+    evaluated = values["evaluated"]
+    assert evaluated[0] < evaluated[1] < evaluated[2]
+    assert leakage_table("tt", "CLK & (") == pytest.approx(sum(evaluated) / 3, rel=0.01)
 
 
 def test_clock_table_against_dense_run(tmp_path):

@@ -539,10 +539,10 @@ class Characteriser:
             "evaluated": [(1, levels(0, none)), (1, levels(last, alternate)), (1, levels(0, every))],
         }
 
-    def leakage(self, groups=None):
+    def leakage(self):
         """Power from every source in the settled states of the three leakage groups (W)."""
         vdd = self.ctx.vdd
-        groups = groups or self.leakage_states()
+        groups = self.leakage_states()
         nodes = {p: p.lower() for p in self.cell.inputs}
         nodes["Z"] = "z"
         body = [f"v{p.lower()} {p.lower()} 0 0" for p in self.cell.inputs]
@@ -923,7 +923,7 @@ def corner_context(cell, corner, out, extracted):
 
 
 # the architecture's figure for a 16-input cell and corner is about 240 runs
-# the plan's 240 runs, and 30 more for the evaluation runs from a settled precharge (2.8 ns each)
+# the plan's 240 runs, and the 29 evaluation runs from a settled precharge (2.8 ns each)
 RUN_BUDGET = {16: 270}
 RUN_BUDGET_SLACK = 0.10
 

@@ -117,7 +117,7 @@ def random_walk(walk, rng, count):
                 rises[f"D{leg}"] = 1
             if not any(walk.levels[f"RS{leg}"] for leg in range(legs)) and rng.random() < 0.5:
                 rises[f"RS{rng.randrange(legs)}"] = 1
-            walk.set({**{pin: walk.levels[pin] for pin in rises}, **rises})
+            walk.set(rises)
         walk.clock(0)
 
 
