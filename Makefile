@@ -7,11 +7,12 @@ INSTALLED := $(VENV)/.installed
 CONFIG := signoff/wikeep.toml
 REFERENCE := sg13g2_mux4_1
 BENCH_CORNERS := tt ss fs
+BENCHES := dmux16_conv dmux16_cond kdly
 
 # Put the venv first on PATH so that the bench commands signoff starts find our package.
 IN_VENV := env PATH="$(CURDIR)/$(VENV)/bin:$$PATH" VIRTUAL_ENV="$(CURDIR)/$(VENV)"
 
-.PHONY: all venv cells views extract char lib block bench study walk signoff test clean
+.PHONY: all venv cells views extract char lib block bench study split walk signoff test clean
 
 # signoff runs only after the cells and the block are built, also under make -j
 all: char
@@ -57,11 +58,16 @@ block: cells
 
 # the benches outside signoff, on the netlists of make extract
 bench: extract
-	for corner in $(BENCH_CORNERS); do $(IN_VENV) python -m wikeep.bench dmux16_conv --corner $$corner || exit 1; done
+	for bench in $(BENCHES); do for corner in $(BENCH_CORNERS); do \
+		$(IN_VENV) python -m wikeep.bench $$bench --corner $$corner || exit 1; done; done
 
 # the sizing study of wikeep_dmux16_conv_1; it rewrites doc/study_conv16.rst
 study: $(INSTALLED)
 	$(IN_VENV) python -m wikeep.study
+
+# the keeper split study of wikeep_dmux16_cond_1; it rewrites doc/study_cond16.rst
+split: $(INSTALLED)
+	$(IN_VENV) python -m wikeep.split
 
 # signoff's logic and arcs checks on each multiplexer's walk (about 3 CPU hours, not in CI)
 walk: $(INSTALLED)

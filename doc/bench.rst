@@ -5,6 +5,7 @@ Each domino cell has one bench, a Python command that signoff runs once per corn
 signoff extracts the cell and its reference (``cell = ["wikeep_dmux16_conv_1", "sg13g2_mux4_1"]``), writes the corner's model header, and hands both over in $SIGNOFF_HEADER and $SIGNOFF_NETLIST.
 The bench builds its own ngspice decks around them, runs each deck in a folder of its own under $SIGNOFF_DIR, and prints its figures as ``name = value``.
 The same command runs outside signoff on the netlists of ``make extract`` with ``--corner tt`` (``make bench`` runs tt, ss and fs).
+With ``--netlist FILE``, which can be repeated, the cells that the file defines are taken from it instead of build/extracted, for example a schematic netlist while the layout is still being drawn.
 
 Every ngspice run is single-threaded (``set num_threads=1``), and at most one run per core is active at a time.
 The searches run side by side, each one run after another, so the wall time is set by the longest search.
@@ -82,6 +83,61 @@ The leakage of the reference is its worst state.
 One sg13g2_mux4_1 is solved in all 64 input states at once.
 The tree's worst state then follows from those, because the four first-level cells share their selects, and each of them can take its leakiest data for the output bit that the second level sees.
 A cell that cannot keep DYN above 0.9 VDD in the leakage state has no leakage_nw, and the bench prints the reason instead.
+
+Cells with CLKD_N
+-----------------
+
+A cell with a CLKD_N pin (wikeep_dmux16_cond_1, bench dmux16_cond) is simulated with a wikeep_kdly_1 of its own, clocked from the same CLK, as a block connects them.
+The delay cell is powered from a copy of VDD and clocked from a copy of CLK, both voltage-controlled sources of gain 1 (``ekd_a_vdd kd_a_vdd 0 vdd 0 1``), so vvdd and vclk carry only the current of the cell under test.
+Each delay cell drives only its own cell's CLKD_N pin, which is the least load and gives the shortest T_keeper that the cell can see in a block.
+The bench's cell list is ``["wikeep_dmux16_cond_1", "wikeep_kdly_1", "wikeep_dmux16_conv_1", "sg13g2_mux4_1"]``.
+
+The bench prints every figure of the conventional bench under the same name, and these:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Figure
+     - How it is taken
+   * - tkeeper_ps
+     - CLK rising (50 %) to CLKD_N falling (50 %), delay vector, cycle 3.
+   * - tkeeper_margin_ps
+     - T_keeper minus CLK rising to Z at 90 %, both taken in the same run, in each side state. The least is printed, and a note names its state.
+   * - conv_ugnm_mv
+     - The held UGNM of wikeep_dmux16_conv_1, searched in the same bench run at the same corner.
+   * - ugnm_loss_mv
+     - conv_ugnm_mv minus this cell's ugnm_mv. It is negative when the conditional keeper holds better.
+   * - kdly_share_fj
+     - One eighth of the energy per cycle of a second wikeep_kdly_1 that drives max_capacitance (65 fF) in the delay-vector run. It is counted from the branch currents of that delay cell's own VDD and CLK copies, the same way energy_fj counts vvdd and vclk. energy_fj and energy_idle_fj include the share, and energy_ratio is taken on the total.
+
+The conditional keeper's leakage state needs nodesets on KB, KX and KG as well as on DYN.
+With DYN alone, ngspice went through gmin stepping and solved the discharged state.
+ngspice only warns about a nodeset on a net that it does not know, so the bench fails on that warning.
+The companion's UGNM search adds about 12 held runs, and the bench makes about 55 runs a corner.
+
+Delay cell
+----------
+
+The kdly bench (cell list ``["wikeep_kdly_1"]``) runs the delay cell for six cycles at 500 MHz with 65 fF on CLKD_N, its max_capacitance of eight CLKD_N pins and about 300 um of wire.
+A second copy on its own VDD and CLK copies runs beside it with nothing on CLKD_N, so one run a corner gives both loads.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Figure
+     - How it is taken
+   * - tkeeper_ps
+     - CLK rising (50 %) to CLKD_N falling (50 %) at 65 fF, cycle 3.
+   * - recovery_ps
+     - CLK falling (50 %) to CLKD_N rising through 90 % at 65 fF, cycle 3.
+   * - energy_fj, clock_energy_fj
+     - Energy per cycle over cycles 3 to 6 at 65 fF and the clock's share of it, counted as for the multiplexers.
+   * - tkeeper_noload_ps, recovery_noload_ps
+     - The same times with nothing on CLKD_N.
+
+The bench fails when CLKD_N does not fall before the next rising edge or does not reach 90 % before the next falling edge.
 
 Results
 -------
@@ -221,5 +277,7 @@ Each kind of figure is compared once with a hand calculation or a second simulat
      - leakage at tt against the supply current averaged over the last 100 ns of a held evaluation, within 5 %
    * - test_reference_leakage_against_whole_tree
      - the tree's worst leakage from the 64 mux4 states, against the whole tree solved in that state, within 1 %
+   * - test_keeper_time_and_z90_from_waveform
+     - T_keeper and CLK to Z at 90 % of wikeep_dmux16_cond_1 at tt, recomputed with numpy from the delay-vector run's own waveform table, within 1 ps
 
 tests/test_bench.py tests the searches, thresholds and parsers on made-up waveforms, including a case just past each limit and a missing or garbled ngspice output.

@@ -5,7 +5,7 @@ This table follows each finding of the "Design review of the wikeep architecture
 A finding that nothing covers yet names the row of signoff/pending that keeps it open.
 
 At this landing we have the row template and wikeep_dmux16_conv_1 (schematic, layout, LEF, Liberty at tt, ss and ff, and a Verilog model with delays and limits from the typ Liberty and $error on misuse), signoff's drawn and model checks on that cell, and the bench dmux16_conv with its static reference of five sg13g2_mux4_1.
-The routed block busmux (doc/block.rst) is placed and routed on every landing with 32 lanes of that cell. No conditional or variable-threshold cell is built yet, and the block has no timing sign-off of its own yet, so the findings about those parts are still open.
+The routed block busmux (doc/block.rst) is placed and routed on every landing with 32 lanes of that cell. wikeep_dmux16_cond_1 and wikeep_kdly_1 are drawn, signed off as drawn cells and benched, but have no Liberty, Verilog model or lanes yet. No variable-threshold cell is built yet, and the block has no timing sign-off of its own yet, so the findings about those parts are still open.
 The characteriser and its figures are described in doc/liberty.rst.
 The bench figures quoted below are described in doc/bench.rst, which names the run that made them.
 
@@ -30,7 +30,7 @@ Findings of the design review
      - With PK2's enable cut, PK1 still holds DYN. At 125 C the held UGNM drops by only 30 to 50 mV, so the fault can pass the 200 mV row.
      - high
      - The conditional cell's bench also simulates the conventional cell and prints ugnm_loss_mv, bound at 10 mV because W(PK1) + W(PK2) = W(PK0).
-     - Not built yet. Open as wikeep:spec:dmux16_cond_ugnm_loss and library:fault:pk2_enable_cut.
+     - Spec row dmux16_cond_ugnm_loss, met at tt, ss and fs (-4.7, 0.0 and -2.3 mV). The fault pk2_enable_cut ties the NMOS drain of PK2's driver to VSS in the circuit description and the layout together. In its signoff run the held UGNM fell to 363.3, 313.3 and 228.1 mV at tt, ss and fs, still above the 200 mV row, and the loss row caught it with 24.2, 32.8 and 34.4 mV.
    * - 3
      - The stage budgets added up to 41 minutes against a stated 30. With ngspice pools on 2 cores this came to about 100 minutes against the 60-minute CI limit.
      - high
@@ -64,8 +64,8 @@ Findings of the design review
    * - 9
      - Energy counted VDD only. The clock charge of the footer and precharge gates (about 26 fJ a cycle at 1.2 V) was left out, which flattered every domino cell.
      - medium
-     - Energy counts every source in the bench. One eighth of the delay cell is added for cells with CLKD_N once they exist.
-     - test_capacitor_switched_from_vdd and test_capacitor_on_the_clock compare the energy code with C VDD^2, and test_clock_energy_against_pin_charge compares the clock's share with ngspice's own integral of the CLK pin current.
+     - Energy counts every source in the bench. One eighth of the delay cell is added for cells with CLKD_N.
+     - test_capacitor_switched_from_vdd and test_capacitor_on_the_clock compare the energy code with C VDD^2, and test_clock_energy_against_pin_charge compares the clock's share with ngspice's own integral of the CLK pin current. The dmux16_cond bench adds one eighth of a wikeep_kdly_1 at max_capacitance, counted from the currents of its own VDD and CLK copies, and test_kdly_share_against_the_kdly_bench compares that with the kdly bench, which counts vvdd and vclk, within 1 %.
    * - 10
      - A 100 um core (10,000 um2) cannot hold the latches alone, which take about 16,300 um2.
      - medium
@@ -75,7 +75,7 @@ Findings of the design review
      - tkeeper_margin_ps was defined on the delay vector, while the rows ask for the slowest side state, so the bench could print a positive margin while the delayed keeper switches on during a slower evaluation.
      - high
      - tkeeper_margin_ps is the least margin over the characteriser's side states, all unselected D at 1 included, for every cell with CLKD_N.
-     - The side-state list and slowest_z90_ps exist in the bench (row 5). The margin itself needs wikeep_kdly_1 and is open as library:review:tkeeper_side_states.
+     - The dmux16_cond bench takes T_keeper and CLK to Z at 90 % in the same run for every side state and prints the least difference, with its state in a note. Spec row dmux16_cond_tkeeper is met at tt, ss and fs (107.1, 198.1 and 138.4 ps). test_keeper_time_and_z90_from_waveform recomputes both times from the waveform table with numpy within 1 ps.
    * - 12
      - The only input constraint was setup of a falling RS or D to CLK rising, so a rising-edge flip-flop that drops D0 while CLK is high passes timing analysis.
      - high
@@ -131,6 +131,24 @@ On the walk that ``python -m wikeep.vectors`` writes, signoff's logic check pass
 That run took 10,848 CPU s, because the arcs check simulates the walk from its first step for every state it draws, so the walk is not in signoff/wikeep.toml and CI runs signoff's own walk.
 The items that its own walk cannot pass stand as 'tool:' rows under wikeep:arcs, with the walk's figures in their reasons.
 
+Rows 23 to 26 of the review of the conditional-keeper plan
+----------------------------------------------------------
+
+Row 23 asks that the delay cell's energy not be counted into the conditional cell's supply and clock.
+The dmux16_cond bench powers each wikeep_kdly_1 from a gain-1 copy of VDD and clocks it from a gain-1 copy of CLK, so vvdd and vclk carry only the cell under test, and it adds one eighth of a fully loaded delay cell to energy_fj (doc/bench.rst).
+The Liberty and signoff's fixture come with the conditional cell's views.
+
+Row 24 sets max_capacitance at eight CLKD_N pins and about 300 um of wire, which wikeep/cells/kdly.py puts at 65 fF. test_max_capacitance_covers_eight_pins measures the extracted CLKD_N pin at 1.40 fF at tt, so eight pins and the wire take 63.1 fF; the first value of 60 fF, which allowed 1 fF a pin, failed that test.
+The kdly bench takes T_keeper and the recovery at that load, and the least T_keeper of the margin row is taken with one pin and no wire.
+Spec row kdly_tkeeper and our row kdly_recovery are met at tt, ss and fs (doc/bench.rst).
+The block's checks of CLKD_N come with the cells' lanes.
+
+Row 25 keeps one length for PK0, PK1 and PK2 and the width rule W(PK1) + W(PK2) = W(PK0).
+test_extracted_cells_keep_the_width_rule in tests/test_split.py reads both extracted netlists and checks the sum and the length, and the split study (doc/study.rst) sizes PK1 on delay and the UGNMs.
+
+Row 26 asks that the block generator and the characteriser take only cells with a lane plan and a characterisation plan.
+python -m wikeep.block prints the cells of the list that have no lane plan and leaves them out, and python -m wikeep.characterize takes the cells of wikeep.cells.CHARACTERISED and names the others.
+
 The keeper-gate fault
 ---------------------
 
@@ -156,7 +174,7 @@ Issue 5 lists four cases found by reading the plan and the specification. Each h
    * - 1
      - 11
      - The bench measures CLK rising to Z at 90 % in every side state of the list at tt, ss and fs. On the cell as sized by the study, the delay vector gives 258.9 ps at tt and the slowest state 264.4 ps (make bench, tt), so a margin taken on the delay vector reads 5.5 ps high.
-     - Not built yet: no cell with CLKD_N exists. Open as library:review:tkeeper_side_states.
+     - Built. On the conditional cell the least margin comes from leg0_d1 at tt (row 11).
    * - 2
      - 12
      - D0 falling during the first evaluation at tt, on the cell as sized by the study. Falling 100 ps after CLK rises, Z glitches to 10 mV. Falling 110 ps after, Z is left at 0.48 V. Falling 400 ps after, Z stays at 1.2 V until precharge although D0 is 0. The window that leaves Z between levels is now about 15 ps wide. The last two are kept as tests in tests/test_bench_sim.py.

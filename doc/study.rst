@@ -219,3 +219,62 @@ At commit 694c2bf it printed the table below. The tree differed from that commit
 Even with no keeper at all, 24 footer fingers and twice the output inverter, none of which fits the row or the noise margin, the delay vector takes 0.317 of the tree.
 The 0.3 goal therefore needs another circuit, not more sizing. What remains is the discharge of DYN through two leg devices and the footer in series, and the output inverter's edge into the 20 um load.
 A footless stage, or a leg stack that is one device high with the select merged into the data (the dual-rail and two-level trees in signoff/pending), are the candidates.
+
+Keeper split of the conditional cell
+====================================
+
+wikeep_dmux16_cond_1 is the conventional stage with PK0 split into PK1, whose gate is the keeper inverter's output KB, and PK2, whose gate KG is low only while CLKD_N is low and DYN is high.
+KG is the OR of CLKD_N and KB, drawn as a NOR2 (NKA, NKB, PKA, PKB) into KX and an inverter (NKG, PKG) into KG, all at 0.30 um.
+CLKD_N comes from wikeep_kdly_1, three inverters skewed so that CLKD_N falls T_keeper after CLK rises and rises again early in the precharge.
+The first stage pulls down through a long NMOS and the second pulls up through a long PMOS, and their common length sets T_keeper.
+The last stage has two fingers of 0.96 um NMOS and 1.24 um PMOS for max_capacitance, eight CLKD_N pins and 300 um of wire (65 fF, with 52 fF of wire at the flow's 0.173 fF/um and 1.4 fF for each extracted CLKD_N pin).
+
+Layout
+------
+
+The stage generator (wikeep/layout/dmux.py) draws every multiplexer from its circuit description's groups: the leg strip, the clocked devices, the keeper group and the output inverter.
+Each keeper style has its own code for its group, and the conventional cell's layout and LEF came out unchanged when it moved to the generator.
+The conditional keeper group starts as the conventional one, with PK1 in PK0's place above the footer, and goes on with the NOR2, the inverter and PK2 between the keeper inverter and the output inverter.
+Each drain of that group is joined to the gate it drives twice, by a landing over the NMOS and one under the PMOS, so no Metal1 crosses between the strips there.
+That leaves one track between the strips free, and DYN runs on it from the keeper inverter to PK2's drain and on to a landing beside the output inverter.
+A 0.15 um keeper is too narrow for a contact, so its source and drain columns widen to one contact, Gat.d clear of the gate.
+The cell is 26.40 um wide against 21.60 um for the conventional cell, and the delay cell is 4.32 um at its chosen length.
+CLKD_N is a bar on the top track over the NOR2, and every pin of both cells takes a whole Via1 at all seven Metal2 track phases.
+
+Points
+------
+
+PK0, PK1 and PK2 share one length and W(PK1) + W(PK2) = W(PK0), so the held keeper keeps its full strength.
+At the conventional cell's 0.30/1.00 um the kit's least width of 0.15 um leaves one split, 0.15 plus 0.15 um.
+The study also redraws PK0 at the same W/L as 0.60/2.00 um in both cells, which allows PK1 of 0.15, 0.30 and 0.45 um.
+Each split is taken with the delay cell's long devices at 0.40, 0.50 and 0.60 um.
+Every point is drawn, extracted with ``signoff extract``, and run through the dmux16_cond and kdly benches at tt, ss and fs (``make split``, about 5 minutes of wall time on 8 cores).
+conv_tt_ps is the conventional cell's delay at tt with that point's PK0.
+tkeeper_ss_ps and recovery_ss_ps are the delay cell's at max_capacitance.
+
+.. include:: study_cond16.rst
+
+A point is admitted when both UGNMs at fs are at least 250 mV (the conventional cell's margin), ugnm_loss_mv is at most 10 mV and tkeeper_margin_ps is positive at tt, ss and fs, the cell evaluates at 500 MHz, and the delay cell meets kdly_tkeeper and our recovery row of 1000 ps at full load.
+The pick is the least delay at tt. Points within 1 % of it count as equal, and the one with the most T_keeper margin wins, because clock skew between a delay cell and its lanes eats that margin.
+
+Choice
+------
+
+The study picks PK0 at 0.30/1.00 um, split into PK1 and PK2 of 0.15 um each, and the delay cell's long devices at 0.60 um.
+The conventional cell therefore keeps its PK0, and its rows, views and Liberty are unchanged.
+PK2 is off until T_keeper has passed, so the delay does not move with T_keeper, and the longest of the three delays gives a least margin of 107.1 ps at tt, 198.1 ps at ss and 138.4 ps at fs.
+At 0.40 um the margin is negative at tt, and at 0.50 um it is 47.3 ps.
+At full load the chosen delay cell takes 796.6 ps to fall at ss, inside the 1000 ps of kdly_tkeeper.
+The held UGNM does not suffer from the split. ugnm_loss_mv is -4.7, 0.0 and -2.3 mV at tt, ss and fs, so the conditional cell holds as well as the conventional one or slightly better.
+
+Redrawing PK0 at 0.60/2.00 um costs the conventional cell 4.3 % of delay at tt (188.6 against 180.7 ps) through PK0's wider drain on DYN.
+With it, a PK1 of 0.15 um gives 184.7 ps, and wider PK1 are slower again, so the larger keeper buys the conditional cell nothing either.
+
+Against the conventional cell
+-----------------------------
+
+At tt the conditional cell takes 183.8 ps and 144.7 fJ a cycle against 180.7 ps and 127.7 fJ for the conventional cell, so 1.017 of its delay and 1.13 of its energy.
+Of the energy, 15.4 fJ is the one eighth of a fully loaded delay cell that the bench adds, and the cell's own 129.3 fJ is 1.01 of the conventional cell's.
+The survey's conditional keeper reached 0.85 of the delay and 0.70 of the energy of its conventional cell, with a keeper strong enough to fight the evaluation hard.
+Our keeper was sized long and weak (0.30/1.00 um), so there is little contention for the split to remove.
+Halving it during evaluation gains less than the DYN wiring that the split adds, 7.1 fF of extracted wire on DYN against 5.8 fF.

@@ -4,8 +4,8 @@ import pytest
 from wikeep import bench
 from wikeep.bench import (
     BISECTIONS, FMAX_PERIODS, FMAX_STEPS, OPERATION_CYCLES, SCAN_START, SCAN_STEP,
-    Clock, Context, Dmux, MeasurementError, driving_high, energy_per_cycle, fmax_search, operates,
-    slowest, tree_worst_leakage, ugnm_search,
+    Clock, Context, Dmux, MeasurementError, driving_high, energy_per_cycle, fmax_search, keeper_time,
+    operates, recovery_time, slowest, tkeeper_margin, tree_worst_leakage, ugnm_loss, ugnm_search,
 )
 from wikeep.spice import wave
 from wikeep.spice.run import MARK, SimulationError, read_table, read_values, simulate, subckt_ports
@@ -287,6 +287,73 @@ def test_slowest_both_orders():
 def test_slowest_empty():
     with pytest.raises(MeasurementError, match="no side state"):
         slowest({})
+
+
+# keeper-time delay
+
+def state(tkeeper, z90):
+    return {"tkeeper": tkeeper, "z90": z90}
+
+
+def test_tkeeper_margin_both_orders():
+    wide, narrow = ("leg0", state(330e-12, 260e-12)), ("leg0_d1", state(330e-12, 272e-12))
+    assert tkeeper_margin(dict([wide, narrow])) == ("leg0_d1", pytest.approx(58e-12))
+    assert tkeeper_margin(dict([narrow, wide])) == ("leg0_d1", pytest.approx(58e-12))
+
+
+@pytest.mark.parametrize("side", [{}, None])
+def test_tkeeper_margin_no_states(side):
+    with pytest.raises(MeasurementError, match="no side state"):
+        tkeeper_margin(side)
+
+
+def test_tkeeper_margin_just_below_zero():
+    name, margin = tkeeper_margin({"leg0": state(300e-12, 250e-12), "leg15_d1": state(299.9e-12, 300e-12)})
+    assert name == "leg15_d1"
+    assert margin < 0
+    assert margin == pytest.approx(-0.1e-12, abs=1e-16)
+
+
+def test_ugnm_loss_is_conventional_minus_conditional():
+    assert ugnm_loss(0.3875, 0.3700) == pytest.approx(0.0175)
+    assert ugnm_loss(0.3700, 0.3875) == pytest.approx(-0.0175)
+
+
+CLKD_FALL = CLOCK.rise(3) + 300e-12
+CLKD_RISE = CLOCK.fall(3) + 100e-12
+
+
+def delay_table(low=0.0, high=VDD):
+    """CLKD_N at VDD / 2 falling 330 ps after rising edge 3, and at 0.9 VDD rising 280 ps after falling edge 3."""
+    t = grid(CLOCK.fall(4))
+    points = [(0.0, high), (CLKD_FALL, high), (CLKD_FALL + 60e-12, low), (CLKD_RISE, low),
+              (CLKD_RISE + 200e-12, high), (t[-1], high)]
+    return {"time": t, "v(clkd_n_a)": trace(t, points)}
+
+
+def test_keeper_and_recovery_time():
+    table = delay_table()
+    assert keeper_time(table, CLOCK, 3, "v(clkd_n_a)", VDD) == pytest.approx(330e-12, abs=1e-15)
+    assert recovery_time(table, CLOCK, 3, "v(clkd_n_a)", VDD) == pytest.approx(280e-12, abs=1e-15)
+
+
+def test_keeper_time_clkd_n_never_falls():
+    with pytest.raises(MeasurementError, match="does not fall"):
+        keeper_time(delay_table(low=VDD), CLOCK, 3, "v(clkd_n_a)", VDD)
+
+
+def test_recovery_time_short_of_90_percent():
+    with pytest.raises(MeasurementError, match="does not rise"):
+        recovery_time(delay_table(high=0.899 * VDD), CLOCK, 3, "v(clkd_n_a)", VDD)
+
+
+def test_keeper_time_garbled_or_missing():
+    table = delay_table()
+    table["v(clkd_n_a)"][1000] = np.nan
+    with pytest.raises(MeasurementError, match="not a number"):
+        keeper_time(table, CLOCK, 3, "v(clkd_n_a)", VDD)
+    with pytest.raises(MeasurementError, match="no column v\\(clkd_n_b\\)"):
+        keeper_time(delay_table(), CLOCK, 3, "v(clkd_n_b)", VDD)
 
 
 # tree leakage
@@ -576,6 +643,19 @@ def test_main_without_signoff(monkeypatch, capsys):
     assert "SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD not set" in captured.err
 
 
+def test_main_kdly_that_never_falls(monkeypatch, capsys, tmp_path):
+    for name in SIGNOFF:
+        monkeypatch.delenv(name, raising=False)
+    netlist = tmp_path / "stuck.spice"
+    netlist.write_text(".subckt wikeep_kdly_1 CLK CLKD_N VDD VSS\nr1 CLKD_N VDD 1k\nr2 CLK VSS 1meg\n.ends\n")
+    argv = ["kdly", "--corner", "tt", "--netlist", str(netlist), "--extracted", str(tmp_path / "none"),
+            "--out", str(tmp_path / "out")]
+    assert bench.main(argv) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "v(clkd_n_a) does not fall after rising edge 3" in captured.err
+
+
 def test_main_unknown_corner(monkeypatch, capsys, tmp_path):
     for name in SIGNOFF:
         monkeypatch.delenv(name, raising=False)
@@ -601,6 +681,36 @@ def test_noise_vector():
     levels = DMUX.noise_vector(0.2)
     assert all(levels[f"RS{leg}"] == 0.2 for leg in LEGS)
     assert all(levels[f"D{leg}"] == "vdd" for leg in LEGS)
+
+
+def test_cell_lists():
+    assert bench.BENCHES["dmux16_conv"].cells == ["wikeep_dmux16_conv_1", "sg13g2_mux4_1"]
+    assert bench.BENCHES["dmux16_cond"].cells == [
+        "wikeep_dmux16_cond_1", "wikeep_kdly_1", "wikeep_dmux16_conv_1", "sg13g2_mux4_1"]
+    assert bench.BENCHES["kdly"].cells == ["wikeep_kdly_1"]
+
+
+def test_standalone_cell_missing(tmp_path):
+    netlist = tmp_path / "schematic.spice"
+    netlist.write_text(".subckt wikeep_kdly_1 CLK CLKD_N VDD VSS\n.ends\n")
+    with pytest.raises(MeasurementError, match="wikeep_dmux16_cond_1.spice is missing"):
+        bench.standalone_context(bench.BENCHES["dmux16_cond"], "tt", tmp_path / "out", tmp_path, [netlist])
+
+
+def test_dut_with_delay_cell(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt cond CLK CLKD_N RS0 D0 Z VDD VSS\n.ends\n"
+                       ".subckt wikeep_kdly_1 CLK CLKD_N VDD VSS\n.ends\n")
+    ctx = Context(tmp_path / "header.spice", netlist, tmp_path / "runs", VDD)
+    lines, sources = bench.dut(ctx, Dmux("cond", 1, delay="wikeep_kdly_1"), "a", {"RS0": "vdd", "D0": "vdd"})
+    assert lines[2:] == [
+        "ekd_a_vdd kd_a_vdd 0 vdd 0 1",
+        "ekd_a_clk kd_a_clk 0 clk 0 1",
+        "xkd_a kd_a_clk clkd_n_a kd_a_vdd 0 wikeep_kdly_1",
+        "xa clk clkd_n_a a_rs0 a_d0 z_a vdd 0 cond",
+        f"xload_a 0 z_a 0 0 {bench.LOAD}",
+    ]
+    assert sources == {"va_rs0": "a_rs0", "va_d0": "a_d0"}
 
 
 def test_side_states():

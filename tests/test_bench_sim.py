@@ -2,9 +2,11 @@ import re
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from wikeep import bench
+from wikeep.cells import kdly
 from wikeep.spice import run as spice
 from wikeep.spice import wave
 
@@ -12,12 +14,13 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
 EXTRACTED = ROOT / "build" / "extracted"
 DMUX = bench.BENCHES["dmux16_conv"]
+COND = bench.BENCHES["dmux16_cond"]
 
 
-def context(tmp_path_factory, corner):
-    for cell in (DMUX.cell, bench.MUX4):
+def context(tmp_path_factory, corner, setup=DMUX):
+    for cell in setup.cells:
         assert (EXTRACTED / f"{cell}.spice").is_file(), f"{cell} is not extracted; make test runs signoff extract first"
-    return bench.standalone_context(DMUX, corner, tmp_path_factory.mktemp(corner), EXTRACTED)
+    return bench.standalone_context(setup, corner, tmp_path_factory.mktemp(corner), EXTRACTED)
 
 
 @pytest.fixture(scope="module")
@@ -28,6 +31,11 @@ def tt(tmp_path_factory):
 @pytest.fixture(scope="module")
 def fs(tmp_path_factory):
     return context(tmp_path_factory, "fs")
+
+
+@pytest.fixture(scope="module")
+def tt_cond(tmp_path_factory):
+    return context(tmp_path_factory, "tt", COND)
 
 
 def rerun(ctx, label, new_label, analysis, measures):
@@ -120,6 +128,52 @@ def test_slowest_side_state_is_slower_than_the_delay_vector(tt):
     slow = bench.cycles(tt, DMUX, DMUX.vector(selected=0, unselected_d=True), "leg0_d1")
     assert slow["delay"] > delay["delay"] + 5e-12
     assert slow["z90"] > delay["z90"] + 5e-12
+
+
+def crossings(t, y, level, rising):
+    """Every time at which y passes level in one direction, placed linearly between the two samples."""
+    before, after = y[:-1], y[1:]
+    if rising:
+        hits = np.flatnonzero((before < level) & (after >= level))
+    else:
+        hits = np.flatnonzero((before >= level) & (after < level))
+    return t[hits] + (level - before[hits]) * (t[hits + 1] - t[hits]) / (after[hits] - before[hits])
+
+
+def test_keeper_time_and_z90_from_waveform(tt_cond):
+    figures = bench.cycles(tt_cond, COND, COND.delay_vector(), "keeper_time", kdly_share=True)
+    path = tt_cond.folder / "keeper_time" / "wave.txt"
+    names = path.read_text().split("\n", 1)[0].lower().split()
+    data = np.loadtxt(path, skiprows=1)
+    t, clk, clkd_n, z = (data[:, names.index(name)] for name in ("time", "v(clk)", "v(clkd_n_a)", "v(z_a)"))
+    vdd, k = tt_cond.vdd, bench.FIRST_ENERGY_CYCLE
+
+    # the bench measures from the ideal edge, so the simulated clock must pass VDD / 2 there
+    edge = crossings(t, clk, vdd / 2, rising=True)[k - 1]
+    assert edge == pytest.approx(bench.Clock(bench.PERIOD).rise(k), abs=1e-12)
+
+    fall = crossings(t, clkd_n, vdd / 2, rising=False)
+    high = crossings(t, z, 0.9 * vdd, rising=True)
+    assert figures["tkeeper"] == pytest.approx(fall[fall > edge][0] - edge, abs=1e-12)
+    assert figures["z90"] == pytest.approx(high[high > edge][0] - edge, abs=1e-12)
+
+
+def test_kdly_share_against_the_kdly_bench(tt_cond, tmp_path_factory):
+    figures = bench.cycles(tt_cond, COND, COND.delay_vector(), "kdly_share", kdly_share=True)
+    line = context(tmp_path_factory, "tt", bench.BENCHES["kdly"])
+    alone, _ = bench.measure_delay(line, bench.BENCHES["kdly"])
+    assert figures["kdly_fj"] == pytest.approx(alone["energy_fj"], rel=0.01)
+
+
+def test_max_capacitance_covers_eight_pins(tt_cond):
+    nodes = {pin: "0" for pin in COND.vector()}
+    nodes.update(CLK="0", CLKD_N="pin", Z="z")
+    body = ["vpin pin 0 pwl(0 0 1n 0 1.05n {vdd})", tt_cond.instance("a", COND.cell, nodes)]
+    control = ["tran 5p 3n", "meas tran charge integ i(vpin) from=0.9n to=3n", f"let farad = -charge / {tt_cond.vdd:g}",
+               "echo wikeep farad = $&farad"]
+    pin = tt_cond.run("clkd_n_pin", "CLKD_N pin capacitance, charge over swing", body, control).value("farad")
+    assert 0.2e-15 < pin < 3e-15
+    assert kdly.FANOUT * pin + kdly.WIRE_UM * kdly.WIRE_PF_PER_UM * 1e-12 <= kdly.MAX_CAPACITANCE_PF * 1e-12
 
 
 # noise margin, clock rate and leakage

@@ -75,7 +75,15 @@ def test_each_cell_of_the_list_gets_lanes(second_cell):
 
 
 def test_committed_config_lists_the_netlist_cells():
-    assert block.read_cells(ROOT / block.CONFIG) == [CELL]
+    names, others = block.planned(block.read_cells(ROOT / block.CONFIG))
+    assert names == [CELL]
+    assert others == ["wikeep_dmux16_cond_1", "wikeep_kdly_1"]
+
+
+def test_cells_without_a_lane_plan_are_named(monkeypatch):
+    monkeypatch.setitem(cells.CELLS, "wikeep_dmux8_conv_1", lambda: dmux_conv(8))
+    assert block.planned(["wikeep_dmux8_conv_1", CELL]) == ([CELL], ["wikeep_dmux8_conv_1"])
+    assert block.planned([CELL, "wikeep_dmux8_conv_1"]) == ([CELL], ["wikeep_dmux8_conv_1"])
 
 
 # lists that must fail

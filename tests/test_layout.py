@@ -9,7 +9,7 @@ import klayout.db as db
 import pytest
 
 from test_template import full_width_boxes, nm, template
-from wikeep import build, cells, tech
+from wikeep import build, cells, tech, verilog
 from wikeep.layout import dmux, lef, magic
 from wikeep.cells.dmux import dmux_conv
 from wikeep.layout.sticks import Diffusion, Gate, Layout, Rect, Strip
@@ -25,11 +25,12 @@ def snapshot(folder):
     return {path: (path.stat().st_mtime_ns, path.stat().st_size) for path in folder.rglob("*") if path.is_file()}
 
 
-@pytest.fixture(scope="module")
-def built(tmp_path_factory):
+@pytest.fixture(scope="module", params=sorted(cells.CELLS))
+def built(request, tmp_path_factory):
     root = tmp_path_factory.mktemp("layout")
     before = snapshot(ROOT / "views")
-    result = build.build_cell(NAME, root=root, build=root / "build")
+    result = build.build_cell(request.param, root=root, build=root / "build")
+    result["name"] = request.param
     result["root"] = root
     result["views_untouched"] = snapshot(ROOT / "views") == before
     return result
@@ -49,28 +50,31 @@ def drawn():
 
 def region(layout, layer):
     index = layout.find_layer(*tech.GDS_LAYERS[layer])
-    assert index is not None, f"the GDS of {NAME} has no layer {layer}"
+    assert index is not None, f"the GDS of {layout.top_cell().name} has no layer {layer}"
     return db.Region(layout.top_cell().begin_shapes_rec(index)).merged()
 
 
 # build into a scratch folder
 
 def test_build_folders(built):
-    root = built["root"]
-    expected = [
-        f"build/views/spice/{NAME}.spice", f"build/views/lef/{NAME}.lef", f"build/views/verilog/{NAME}.v",
-        f"build/gds/{NAME}.gds", f"build/mag/{NAME}.mag",
-    ]
-    for name in expected:
-        assert (root / name).is_file(), f"{name} was not written"
-    for key in ("schematic", "verilog", "lef", "gds", "mag"):
+    root, name = built["root"], built["name"]
+    expected = [f"build/views/spice/{name}.spice", f"build/views/lef/{name}.lef", f"build/gds/{name}.gds", f"build/mag/{name}.mag"]
+    keys = ["schematic", "lef", "gds", "mag"]
+    if verilog.described(cells.cell(name)):
+        expected.append(f"build/views/verilog/{name}.v")
+        keys.append("verilog")
+    else:
+        assert built["verilog"] is None and not (root / "build" / "views" / "verilog" / f"{name}.v").exists()
+    for path in expected:
+        assert (root / path).is_file(), f"{path} was not written"
+    for key in keys:
         assert built[key].is_relative_to(root), f"{key} went to {built[key]}"
     assert [path.name for path in root.iterdir()] == ["build"]
     assert built["views_untouched"], "build_cell into a scratch folder changed the repository's views/"
 
 
 def test_magic_drc(built):
-    log = built["mag"].parent / f"{NAME}.magic.log"
+    log = built["mag"].parent / f"{built['name']}.magic.log"
     assert built["magic_drc"] == 0, f"Magic reports {built['magic_drc']} DRC errors, see {log}"
 
 
@@ -92,7 +96,7 @@ def test_well_and_implant_exact(built, gds, layer):
 
 
 def test_boundary(built, gds):
-    assert gds.top_cell().name == NAME
+    assert gds.top_cell().name == built["name"]
     assert region(gds, "prBoundary").bbox() == db.Box(0, 0, nm(built["width"]), nm(tech.ROW_HEIGHT))
 
 
@@ -105,7 +109,7 @@ def test_labels_on_metal1(gds):
     index = gds.find_layer(*tech.GDS_LAYERS["Metal1.text"])
     assert index is not None, "the GDS has no Metal1 labels"
     labels = db.Texts(gds.top_cell().begin_shapes_rec(index))
-    assert {text.string for text in labels.each()} == set(cells.cell(NAME).ports)
+    assert {text.string for text in labels.each()} == set(cells.cell(gds.top_cell().name).ports)
     off = [text.string for text in labels.not_interacting(region(gds, "Metal1")).each()]
     assert not off, f"labels off Metal1: {off}"
 
@@ -114,6 +118,9 @@ def test_labels_on_metal1(gds):
 
 @pytest.mark.parametrize("key, folder", [("lef", "lef"), ("schematic", "spice"), ("verilog", "verilog")])
 def test_committed_view_current(built, key, folder):
+    if built[key] is None:
+        assert not (ROOT / "views" / folder / f"{built['name']}.v").exists(), f"views/{folder} holds a model that the build no longer writes"
+        return
     committed = ROOT / "views" / folder / built[key].name
     assert committed.is_file(), f"views/{folder}/{built[key].name} is missing, run `make views`"
     assert built[key].read_text() == committed.read_text(), f"views/{folder}/{built[key].name} is out of date, run `make views`"
@@ -200,7 +207,6 @@ def test_long_keeper_drawn():
 @pytest.mark.parametrize("name, width, message", [
     ("NRS0", 0.965, "0.965 um is over the 0.96 um a finger can take"),
     ("PPRE", 1.245, "1.245 um is over the 1.24 um a finger can take"),
-    ("PK0", 0.295, "needs 0.30 um for a contact"),
 ])
 def test_width_past_plan(name, width, message):
     cell = copy.deepcopy(cells.cell(NAME))
@@ -216,6 +222,21 @@ def test_width_at_plan_limit(name, width):
         if device.name == name or (name == "NRS0" and device.name.startswith(("NRS", "ND"))):
             device.width = width
     dmux.draw(cell)
+
+
+def test_narrow_keeper_columns_widen():
+    cell = copy.deepcopy(cells.cell(NAME))
+    cell.device("PK0").width = 0.15
+    drawn = dmux.draw(cell)
+    columns = [rect for rect in drawn.of("pdiff") if rect.net in ("DYN", "VDD") and rect.y1 == dmux.P_BOTTOM
+               and abs(rect.y2 - rect.y1 - dmux.CONTACT_HEIGHT) < 1e-9]
+    assert len(columns) >= 2
+
+
+def test_narrow_gate_too_close_to_widen():
+    items = [Diffusion(0.0, "A"), Gate(0.255, 0.15, "G", "M1"), Diffusion(0.51, "B")]
+    with pytest.raises(ValueError, match="too close to the 0.15 um gate"):
+        Strip("p", 2.06, items).draw(Layout("narrow", 1.0))
 
 
 def test_unequal_legs():

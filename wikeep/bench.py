@@ -12,6 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
+from .cells.kdly import FANOUT, MAX_CAPACITANCE_PF
 from .spice import run as spice
 from .spice import wave
 
@@ -34,6 +35,7 @@ FMAX_PERIODS = (0.2e-9, 4e-9)
 FMAX_STEPS = 10
 LOAD = "sg13_lv_nmos w=20u l=0.13u"
 MUX4 = "sg13g2_mux4_1"
+KDLY = "wikeep_kdly_1"
 
 
 class MeasurementError(RuntimeError):
@@ -61,10 +63,23 @@ class Clock:
 
 @dataclass(frozen=True)
 class Dmux:
-    """A domino RS/D multiplexer and its reference of five sg13g2_mux4_1."""
+    """A domino RS/D multiplexer and its reference of five sg13g2_mux4_1.
+
+    A cell with a CLKD_N pin names its delay cell, and one with a conditional keeper names the
+    conventional cell whose held UGNM it is compared with. held_levels gives the keeper's own nets
+    while it holds DYN high, as nodesets for the leakage state.
+    """
 
     cell: str
     legs: int
+    delay: str | None = None
+    companion: "Dmux | None" = None
+    held_levels: tuple = ()
+
+    @property
+    def cells(self):
+        names = [self.cell, self.delay, self.companion.cell if self.companion else None, MUX4]
+        return [name for name in names if name]
 
     def vector(self, selected=None, unselected_d=False, rs=None):
         levels = {}
@@ -94,8 +109,25 @@ class Dmux:
         return states
 
 
+@dataclass(frozen=True)
+class DelayLine:
+    """A keeper-time delay cell at its max_capacitance, beside a copy of it with no load."""
+
+    cell: str
+    load: float   # F
+
+    @property
+    def cells(self):
+        return [self.cell]
+
+
+CONVENTIONAL = Dmux("wikeep_dmux16_conv_1", 16)
+
 BENCHES = {
-    "dmux16_conv": Dmux("wikeep_dmux16_conv_1", 16),
+    "dmux16_conv": CONVENTIONAL,
+    "dmux16_cond": Dmux("wikeep_dmux16_cond_1", 16, delay=KDLY, companion=CONVENTIONAL,
+                        held_levels=(("kb", 0), ("kx", "vdd"), ("kg", 0))),
+    "kdly": DelayLine(KDLY, MAX_CAPACITANCE_PF * 1e-12),
 }
 
 
@@ -167,8 +199,23 @@ class Context:
         return table
 
 
+def delay_instance(ctx, cell, name, clock_node, output):
+    """A delay cell on gain-1 copies of VDD and CLK; returns lines, the supply copy and {clock copy: node}.
+
+    The copies keep the delay cell's current out of vvdd and vclk, which then carry only the cell
+    under test. The copies' own branch currents give the delay cell's energy where it is wanted.
+    """
+    supply, clock = f"{name}_vdd", f"{name}_clk"
+    lines = [f"e{supply} {supply} 0 vdd 0 1", f"e{clock} {clock} 0 {clock_node} 0 1",
+             ctx.instance(name, cell, {"CLK": clock, "CLKD_N": output, "VDD": supply})]
+    return lines, f"e{supply}", {f"e{clock}": clock}
+
+
 def dut(ctx, bench, name, levels, clock_node="clk"):
-    """A cell under test with its own input sources and the survey's load; returns lines and {source: node}."""
+    """A cell under test with its own input sources and the survey's load; returns lines and {source: node}.
+
+    A cell with CLKD_N gets a delay cell of its own on the same clock, driving that one pin.
+    """
     lines, sources, nodes = [], {}, {"CLK": clock_node, "Z": f"z_{name}"}
     for pin, value in levels.items():
         node = f"{name}_{pin.lower()}"
@@ -176,6 +223,9 @@ def dut(ctx, bench, name, levels, clock_node="clk"):
         lines.append(f"{source} {node} 0 {level(value)}")
         sources[source] = node
         nodes[pin] = node
+    if bench.delay:
+        nodes["CLKD_N"] = f"clkd_n_{name}"
+        lines += delay_instance(ctx, bench.delay, f"kd_{name}", clock_node, nodes["CLKD_N"])[0]
     lines.append(ctx.instance(name, bench.cell, nodes))
     lines.append(f"xload_{name} 0 z_{name} 0 0 {LOAD}")
     return lines, sources
@@ -278,6 +328,47 @@ def slowest(times):
     return name, times[name]
 
 
+def column(table, name):
+    if name not in table:
+        raise MeasurementError(f"the waveform has no column {name}")
+    values = np.asarray(table[name], dtype=float)
+    if not np.all(np.isfinite(values)):
+        raise MeasurementError(f"{name} holds a value that is not a number")
+    return values
+
+
+def keeper_time(table, clock, k, node, vdd):
+    """CLK rising (50 %) to CLKD_N falling (50 %) after rising edge k (s)."""
+    t = column(table, "time")
+    fall = wave.crossing(t, column(table, node), vdd / 2, "fall", clock.rise(k), clock.rise(k + 1))
+    if fall is None:
+        raise MeasurementError(f"{node} does not fall after rising edge {k} of CLK")
+    return fall - clock.rise(k)
+
+
+def recovery_time(table, clock, k, node, vdd):
+    """CLK falling (50 %) to CLKD_N rising through 90 % of VDD after falling edge k (s)."""
+    t = column(table, "time")
+    rise = wave.crossing(t, column(table, node), 0.9 * vdd, "rise", clock.fall(k), clock.fall(k + 1))
+    if rise is None:
+        raise MeasurementError(f"{node} does not rise to 0.9 VDD after falling edge {k} of CLK")
+    return rise - clock.fall(k)
+
+
+def tkeeper_margin(side):
+    """The least T_keeper minus CLK-to-Z-at-90 % over the side states, and the state that gives it."""
+    if not side:
+        raise MeasurementError("no side state was measured")
+    margins = {name: figures["tkeeper"] - figures["z90"] for name, figures in side.items()}
+    name = min(margins, key=lambda key: margins[key])
+    return name, margins[name]
+
+
+def ugnm_loss(conventional, conditional):
+    """Held UGNM that the conditional keeper gives up against the conventional cell (V)."""
+    return conventional - conditional
+
+
 def tree_worst_leakage(power, output):
     """Worst leakage of a 16:1 tree of five mux4 with binary selects, from one mux4's 64 states.
 
@@ -327,8 +418,8 @@ def held(ctx, bench, vn, label):
     return table, start, stop
 
 
-def held_peak(ctx, bench, vn):
-    table, start, stop = held(ctx, bench, vn, f"held_{vn * 1000:.3f}mV")
+def held_peak(ctx, bench, vn, prefix="held"):
+    table, start, stop = held(ctx, bench, vn, f"{prefix}_{vn * 1000:.3f}mV")
     return wave.peak(table["time"], table["v(z_a)"], start, stop)
 
 
@@ -352,12 +443,22 @@ def operation(ctx, bench, period):
     return operates(table, clock, OPERATION_CYCLES, ctx.vdd)
 
 
-def cycles(ctx, bench, levels, label):
-    """Six cycles at 500 MHz: delay and precharge in cycle 3, energy over cycles 3 to 6."""
+def cycles(ctx, bench, levels, label, kdly_share=False):
+    """Six cycles at 500 MHz: delay and precharge in cycle 3, energy over cycles 3 to 6.
+
+    A cell with CLKD_N also gives T_keeper of its own delay cell. With kdly_share a second delay
+    cell drives max_capacitance, and its energy per cycle comes back as kdly_fj.
+    """
     clock = Clock(PERIOD)
     lines, sources = dut(ctx, bench, "a", levels)
     sources = {"vclk": "clk", **sources}
     saves = ["v(z_a)", "v(xa.dyn)", "i(vvdd)", *probes(sources)]
+    if bench.delay:
+        saves.append("v(clkd_n_a)")
+    if kdly_share:
+        loaded, supply, copies = delay_instance(ctx, bench.delay, "kdly", "clk", "clkd_n_kdly")
+        lines += [*loaded, f"ckdly clkd_n_kdly 0 {MAX_CAPACITANCE_PF * 1e-12:.6g}"]
+        saves += [f"i({supply})", *probes(copies)]
     table = ctx.transient(label, f"{bench.cell} at 500 MHz, {label}", [f"vclk clk 0 {clock.pulse()}", *lines],
                           f"tran 10p {clock.fall(CYCLES):.6g}", saves)
     t, z, vdd = table["time"], table["v(z_a)"], ctx.vdd
@@ -370,9 +471,13 @@ def cycles(ctx, bench, levels, label):
         if rise is None or high is None or fall is None:
             raise MeasurementError(f"{label}: Z does not rise and fall in cycle {k}")
         figures.update(delay=rise - clock.rise(k), z90=high - clock.rise(k), precharge=fall - clock.fall(k))
-    energy, given = energy_per_cycle(table, "vvdd", sources, vdd, clock.fall(k - 1), clock.fall(CYCLES),
-                                     CYCLES - k + 1)
+    window = (clock.fall(k - 1), clock.fall(CYCLES), CYCLES - k + 1)
+    energy, given = energy_per_cycle(table, "vvdd", sources, vdd, *window)
     figures.update(energy_fj=energy, clock_fj=given["vclk"])
+    if bench.delay:
+        figures["tkeeper"] = keeper_time(table, clock, k, "v(clkd_n_a)", vdd)
+    if kdly_share:
+        figures["kdly_fj"] = energy_per_cycle(table, supply, copies, vdd, *window)[0]
     return figures
 
 
@@ -383,10 +488,18 @@ def leakage(ctx, bench):
     figure, and gets None and the reason.
     """
     lines, _ = dut(ctx, bench, "a", bench.noise_vector(0))
-    body = ["vclk clk 0 {vdd}", *lines, ".nodeset v(xa.dyn)={vdd} v(z_a)=0"]
+
+    # With DYN alone set, the conditional keeper's operating point went through gmin stepping and
+    # came out in the discharged state, so every net of the keeper loop is set.
+    held = " ".join(f"v(xa.{net})={level(value)}" for net, value in bench.held_levels)
+    body = ["vclk clk 0 {vdd}", *lines, f".nodeset v(xa.dyn)={{vdd}} v(z_a)=0 {held}".rstrip()]
     control = ["op", "let power = -v(vdd) * i(vvdd)", "let dyn = v(xa.dyn)", "let z = v(z_a)",
                "echo wikeep power = $&power", "echo wikeep dyn = $&dyn", "echo wikeep z = $&z"]
     run = ctx.run("leakage", f"{bench.cell} leakage, DYN held high", body, control)
+
+    # ngspice only warns about a nodeset on a net it does not know, and would then solve the wrong state
+    if "nodeset on non-existent node" in run.log.lower():
+        raise MeasurementError(f"{run.folder}: a nodeset names a net that {bench.cell} does not have")
     hold = run.value("dyn") / ctx.vdd
     if not holds_high(run.value("dyn"), run.value("z"), ctx.vdd):
         return None, hold, f"leakage not measured: DYN settles at {run.value('dyn'):.3f} V and Z at {run.value('z'):.3f} V"
@@ -454,18 +567,23 @@ def mux4_states(ctx):
 
 
 def measure(ctx, bench):
+    if isinstance(bench, DelayLine):
+        return measure_delay(ctx, bench)
     pool = ThreadPoolExecutor(max_workers=16)
     jobs = {
         "ugnm": pool.submit(ugnm_search, lambda vn: held_peak(ctx, bench, vn), ctx.vdd),
         "ugnm_500mhz": pool.submit(ugnm_search, lambda vn: noise_peak(ctx, bench, vn), ctx.vdd),
         "fmax": pool.submit(fmax_search, lambda period: operation(ctx, bench, period)[0]),
         "evaluates": pool.submit(operation, ctx, bench, PERIOD),
-        "delay": pool.submit(cycles, ctx, bench, bench.delay_vector(), "delay_vector"),
+        "delay": pool.submit(cycles, ctx, bench, bench.delay_vector(), "delay_vector", bool(bench.delay)),
         "idle": pool.submit(cycles, ctx, bench, bench.idle_vector(), "idle"),
         "leakage": pool.submit(leakage, ctx, bench),
         "reference": pool.submit(reference, ctx),
         "mux4_states": pool.submit(mux4_states, ctx),
     }
+    if bench.companion:
+        jobs["companion_ugnm"] = pool.submit(
+            ugnm_search, lambda vn: held_peak(ctx, bench.companion, vn, "companion_held"), ctx.vdd)
     sides = {}
     for name, levels in bench.side_states():
         if levels == bench.delay_vector():
@@ -478,6 +596,10 @@ def measure(ctx, bench):
 
     ok, why = result["evaluates"]
     delay, ref = result["delay"], result["reference"]
+
+    # an eighth of a fully loaded delay cell
+    share = delay["kdly_fj"] / FANOUT if bench.delay else 0.0
+    energy = delay["energy_fj"] + share
     _, ref_delay = slowest({"rise": ref["rise"], "fall": ref["fall"]})
     ref_leakage = tree_worst_leakage(*result["mux4_states"])
     slow_name, slow_delay = slowest({name: figures["delay"] for name, figures in side.items()})
@@ -493,10 +615,10 @@ def measure(ctx, bench):
         "slowest_delay_ps": slow_delay * 1e12,
         "slowest_z90_ps": slow_z90 * 1e12,
         "delay_ratio": delay["delay"] / ref_delay,
-        "energy_fj": delay["energy_fj"],
-        "energy_idle_fj": result["idle"]["energy_fj"],
+        "energy_fj": energy,
+        "energy_idle_fj": result["idle"]["energy_fj"] + share,
         "clock_energy_fj": delay["clock_fj"],
-        "energy_ratio": delay["energy_fj"] / ref["energy_fj"],
+        "energy_ratio": energy / ref["energy_fj"],
         "ref_delay_rise_ps": ref["rise"] * 1e12,
         "ref_delay_fall_ps": ref["fall"] * 1e12,
         "ref_energy_fj": ref["energy_fj"],
@@ -508,11 +630,43 @@ def measure(ctx, bench):
         figures["leakage_nw"] = power * 1e9
         figures["leakage_ratio"] = power / ref_leakage
     notes = [f"slowest side state: {slow_name}"] + ([why_not] if why_not else [])
+
+    if bench.delay:
+        margin_name, margin = tkeeper_margin(side)
+        figures.update(tkeeper_ps=delay["tkeeper"] * 1e12, tkeeper_margin_ps=margin * 1e12, kdly_share_fj=share)
+        notes.append(f"least tkeeper margin: {margin_name}")
+    if bench.companion:
+        conventional = result["companion_ugnm"]
+        figures.update(conv_ugnm_mv=conventional * 1e3, ugnm_loss_mv=ugnm_loss(conventional, result["ugnm"]) * 1e3)
     if not ok:
         notes.append(f"fails at 500 MHz: {why}")
     if not result["fmax"]:
         notes.append(f"no period from {FMAX_PERIODS[0] * 1e9:g} to {FMAX_PERIODS[1] * 1e9:g} ns passed")
     return figures, notes
+
+
+def measure_delay(ctx, line):
+    """T_keeper, recovery and energy at max_capacitance, with a copy of the cell at no load beside it."""
+    clock = Clock(PERIOD)
+    noload, _, _ = delay_instance(ctx, line.cell, "b", "clk", "clkd_n_b")
+    body = [f"vclk clk 0 {clock.pulse()}", ctx.instance("a", line.cell, {"CLK": "clk", "CLKD_N": "clkd_n_a"}),
+            f"cload clkd_n_a 0 {line.load:.6g}", *noload]
+    saves = ["v(clk)", "i(vclk)", "i(vvdd)", "v(clkd_n_a)", "v(clkd_n_b)"]
+    table = ctx.transient("cycles", f"{line.cell} at 500 MHz, {line.load * 1e15:.0f} fF and no load", body,
+                          f"tran 10p {clock.fall(CYCLES):.6g}", saves)
+
+    vdd, k = ctx.vdd, FIRST_ENERGY_CYCLE
+    energy, given = energy_per_cycle(table, "vvdd", {"vclk": "clk"}, vdd, clock.fall(k - 1), clock.fall(CYCLES),
+                                     CYCLES - k + 1)
+    figures = {
+        "tkeeper_ps": keeper_time(table, clock, k, "v(clkd_n_a)", vdd) * 1e12,
+        "recovery_ps": recovery_time(table, clock, k, "v(clkd_n_a)", vdd) * 1e12,
+        "energy_fj": energy,
+        "clock_energy_fj": given["vclk"],
+        "tkeeper_noload_ps": keeper_time(table, clock, k, "v(clkd_n_b)", vdd) * 1e12,
+        "recovery_noload_ps": recovery_time(table, clock, k, "v(clkd_n_b)", vdd) * 1e12,
+    }
+    return figures, [f"load {line.load * 1e15:.0f} fF on CLKD_N"]
 
 
 def corner(name):
@@ -532,19 +686,32 @@ def context_from_environment():
                    Path(os.environ["SIGNOFF_DIR"]) / "runs", float(os.environ["SIGNOFF_VDD"]))
 
 
-def standalone_context(bench, corner_name, out, extracted):
+def standalone_context(bench, corner_name, out, extracted, netlists=()):
+    """A context on the extracted netlist of every cell in the bench's list.
+
+    A cell defined in one of netlists is taken from there instead, whole file included (a
+    schematic netlist, for example, while a layout is still being drawn).
+    """
     entry = corner(corner_name)
+    parts, given = [], set()
+    for path in map(Path, netlists):
+        if not path.is_file():
+            raise MeasurementError(f"{path} is missing")
+        parts.append(path.read_text())
+        given |= set(spice.subckt_ports(path))
+    for cell in bench.cells:
+        if cell in given:
+            continue
+        path = Path(extracted) / f"{cell}.spice"
+        if not path.is_file():
+            raise MeasurementError(f"{path} is missing; run signoff extract first")
+        parts.append(path.read_text())
+
     out = Path(out) / corner_name
     out.mkdir(parents=True, exist_ok=True)
     header = out / "header.spice"
     header.write_text(spice.kit_header(entry["process"], entry["vdd"], entry["temp"]))
     netlist = out / "cells.spice"
-    parts = []
-    for cell in (bench.cell, MUX4):
-        path = Path(extracted) / f"{cell}.spice"
-        if not path.is_file():
-            raise MeasurementError(f"{path} is missing; run signoff extract first")
-        parts.append(path.read_text())
     netlist.write_text("\n".join(parts))
     return Context(header, netlist, out / "runs", float(entry["vdd"]))
 
@@ -555,11 +722,15 @@ def main(argv=None):
     parser.add_argument("--corner", help="run outside signoff at this corner of the specification")
     parser.add_argument("--out", default=str(ROOT / "build" / "bench"))
     parser.add_argument("--extracted", default=str(ROOT / "build" / "extracted"))
+    parser.add_argument("--netlist", action="append", default=[],
+                        help="with --corner, take the cells that this file defines from it instead of --extracted")
     args = parser.parse_args(argv)
+    if args.netlist and not args.corner:
+        parser.error("--netlist needs --corner")
     bench = BENCHES[args.bench]
     try:
         if args.corner:
-            ctx = standalone_context(bench, args.corner, Path(args.out) / args.bench, args.extracted)
+            ctx = standalone_context(bench, args.corner, Path(args.out) / args.bench, args.extracted, args.netlist)
         else:
             ctx = context_from_environment()
         figures, notes = measure(ctx, bench)

@@ -35,6 +35,19 @@ def lane_pins(name):
     return wanted
 
 
+def planned(names):
+    """The cells of the list that have a lane plan, and the others."""
+    lanes, others = [], []
+    for name in names:
+        try:
+            lane_pins(name)
+        except ValueError:
+            others.append(name)
+        else:
+            lanes.append(name)
+    return lanes, others
+
+
 def read_cells(config):
     """The [library] cells of signoff's configuration."""
     with open(config, "rb") as handle:
@@ -219,7 +232,9 @@ def main(argv=None):
     args = parser.parse_args(argv)
     if args.report:
         return report()
-    names = read_cells(ROOT / args.config)
+    names, others = planned(read_cells(ROOT / args.config))
+    if others:
+        print(f"no lane plan yet, so not in the block: {', '.join(others)}")
     text = verilog(names, args.config)
     built = ROOT / BUILT
     built.parent.mkdir(parents=True, exist_ok=True)

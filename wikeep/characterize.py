@@ -964,7 +964,10 @@ def main(argv=None):
     parser.add_argument("--out", default=str(ROOT / "build" / "views" / "lib"))
     parser.add_argument("--commit", action="store_true", help="also copy the Liberty files into views/lib")
     args = parser.parse_args(argv)
-    names = args.cells or sorted(cells.CELLS)
+    names = args.cells or cells.CHARACTERISED
+    others = sorted(set(cells.CELLS) - set(names))
+    if not args.cells and others:
+        print(f"no characterisation plan yet: {', '.join(others)}")
     try:
         for corner in args.corner or CORNERS:
             start = resource.getrusage(resource.RUSAGE_CHILDREN)

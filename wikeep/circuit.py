@@ -31,13 +31,24 @@ class Cell:
     precharge: str = ""
     legal: str = ""               # allowed inputs, for signoff; one-hot RS in the multiplexers
     devices: list = field(default_factory=list)
+    plan: str = "domino"          # the layout generator that draws it: domino stage or delay line
+    groups: dict = field(default_factory=dict)   # a domino stage's device groups, by name
+    keeper: str = ""              # a domino stage's keeper style, which picks how its keeper group is drawn
 
     @property
     def ports(self):
         return self.inputs + self.outputs + ["VDD", "VSS"]
 
-    def add(self, name, kind, drain, gate, source, width, length=0.13):
+    def add(self, name, kind, drain, gate, source, width, length=0.13, group=None):
         self.devices.append(Device(name, kind, drain, gate, source, width, length))
+        if group:
+            self.groups.setdefault(group, []).append(name)
+
+    def group(self, name):
+        """The devices of one group, in the order they were added."""
+        if name not in self.groups:
+            raise KeyError(f"{self.name} has no device group {name}")
+        return [self.device(device) for device in self.groups[name]]
 
     def device(self, name):
         for device in self.devices:
@@ -68,6 +79,11 @@ class Cell:
                     raise ValueError(f"{self.name}/{device.name}: bad net name {net!r}")
             if not (0.15 <= device.width <= 50) or not (0.13 <= device.length <= 10):
                 raise ValueError(f"{self.name}/{device.name}: size w={device.width} l={device.length} is out of range")
+        grouped = [name for names in self.groups.values() for name in names]
+        if len(grouped) != len(set(grouped)):
+            raise ValueError(f"{self.name}: a device is in two groups")
+        if self.groups and set(grouped) != seen:
+            raise ValueError(f"{self.name}: devices {sorted(seen - set(grouped))} are in no group")
         nets = self.nets()
         for port in self.ports:
             if port not in nets:

@@ -273,6 +273,14 @@ def misuse(cell, pin, legal):
     return lines
 
 
+def described(cell):
+    """Whether this writer has a model for the cell: footed domino cells whose inputs are all data.
+
+    The keeper-time delay and the cells that take its CLKD_N get their models with their Liberty.
+    """
+    return bool(cell.precharge) and "CLKD_N" not in cell.inputs + cell.outputs
+
+
 def verilog(cell, timing=None):
     """Behavioural model of one footed domino cell, with path delays when timing is given."""
     check_ports(cell)

@@ -1,8 +1,14 @@
-from .dmux import dmux_conv
+from .dmux import dmux_cond as conditional, dmux_conv as conventional
+from .kdly import kdly as delay_line
 
 CELLS = {
-    "wikeep_dmux16_conv_1": lambda: dmux_conv(16),
+    "wikeep_dmux16_conv_1": lambda: conventional(16),
+    "wikeep_dmux16_cond_1": lambda: conditional(16),
+    "wikeep_kdly_1": delay_line,
 }
+
+# cells that the characteriser and the block take; the others are drawn and signed off as drawn cells only
+CHARACTERISED = ["wikeep_dmux16_conv_1"]
 
 
 def cell(name):

@@ -55,30 +55,79 @@ def at_most_one(names):
     return " & ".join(part for part in parts if part)
 
 
-def dmux_conv(legs=16, sizes=CONV16):
-    name = f"wikeep_dmux{legs}_conv_1"
-    inputs = ["CLK"] + [f"RS{leg}" for leg in range(legs)] + [f"D{leg}" for leg in range(legs)]
+@dataclass(frozen=True)
+class Split:
+    """The conditional keeper: PK0 of the conventional cell split into PK1 (gate KB) and PK2 (gate KG).
+
+    PK1 and PK2 take PK0's length, and their widths add up to PK0's. The gate of PK2 is the OR of
+    CLKD_N and KB, drawn as a NOR2 (NKA, NKB, PKA, PKB) and an inverter (NKG, PKG).
+    """
+
+    pk1: float = 0.15
+    gate_n: float = 0.30
+    gate_p: float = 0.30
+
+
+COND16 = Split()
+
+
+def stage(name, inputs, legs, sizes, keeper):
+    """The common domino stage of section "Common domino stage" of the architecture, by groups."""
     cell = Cell(name, inputs, ["Z"], {"Z": function(legs)}, precharge="!CLK",
-                legal=at_most_one([f"RS{leg}" for leg in range(legs)]))
+                legal=at_most_one([f"RS{leg}" for leg in range(legs)]), keeper=keeper)
 
     # legs, RS next to DYN
     for leg in range(legs):
-        cell.add(f"NRS{leg}", "nmos", "DYN", f"RS{leg}", f"X{leg}", sizes.leg)
-        cell.add(f"ND{leg}", "nmos", f"X{leg}", f"D{leg}", "FOOT", sizes.leg)
+        cell.add(f"NRS{leg}", "nmos", "DYN", f"RS{leg}", f"X{leg}", sizes.leg, group="legs")
+        cell.add(f"ND{leg}", "nmos", f"X{leg}", f"D{leg}", "FOOT", sizes.leg, group="legs")
 
     # clocked devices
     for finger in range(sizes.footer_fingers):
-        cell.add(f"NFOOT{finger}", "nmos", "FOOT", "CLK", "VSS", sizes.footer_finger)
-    cell.add("PPRE", "pmos", "DYN", "CLK", "VDD", sizes.precharge)
+        cell.add(f"NFOOT{finger}", "nmos", "FOOT", "CLK", "VSS", sizes.footer_finger, group="clocked")
+    cell.add("PPRE", "pmos", "DYN", "CLK", "VDD", sizes.precharge, group="clocked")
+    return cell
 
-    # keeper loop
-    cell.add("PK0", "pmos", "DYN", "KB", "VDD", sizes.keeper_width, sizes.keeper_length)
-    cell.add("NKI", "nmos", "KB", "DYN", "VSS", sizes.keeper_inv_n)
-    cell.add("PKI", "pmos", "KB", "DYN", "VDD", sizes.keeper_inv_p)
 
-    # skewed output inverter
+def output(cell, sizes):
+    """The skewed output inverter, two fingers of each kind."""
     for finger in range(2):
-        cell.add(f"NOUT{finger}", "nmos", "Z", "DYN", "VSS", sizes.output_n_finger)
+        cell.add(f"NOUT{finger}", "nmos", "Z", "DYN", "VSS", sizes.output_n_finger, group="output")
     for finger in range(2):
-        cell.add(f"POUT{finger}", "pmos", "Z", "DYN", "VDD", sizes.output_p_finger)
+        cell.add(f"POUT{finger}", "pmos", "Z", "DYN", "VDD", sizes.output_p_finger, group="output")
     return cell.check()
+
+
+def keeper_inverter(cell, sizes):
+    cell.add("NKI", "nmos", "KB", "DYN", "VSS", sizes.keeper_inv_n, group="keeper")
+    cell.add("PKI", "pmos", "KB", "DYN", "VDD", sizes.keeper_inv_p, group="keeper")
+
+
+def data_inputs(legs):
+    return [f"RS{leg}" for leg in range(legs)] + [f"D{leg}" for leg in range(legs)]
+
+
+def dmux_conv(legs=16, sizes=CONV16):
+    cell = stage(f"wikeep_dmux{legs}_conv_1", ["CLK"] + data_inputs(legs), legs, sizes, "conventional")
+    cell.add("PK0", "pmos", "DYN", "KB", "VDD", sizes.keeper_width, sizes.keeper_length, group="keeper")
+    keeper_inverter(cell, sizes)
+    return output(cell, sizes)
+
+
+def dmux_cond(legs=16, sizes=CONV16, split=COND16):
+    """The conditional keeper of section II.B of the survey: PK2 helps only once CLKD_N has fallen."""
+    pk2 = round(sizes.keeper_width - split.pk1, 3)
+    if pk2 < 0.15 - 1e-9 or split.pk1 < 0.15 - 1e-9:
+        raise ValueError(f"PK0 of {sizes.keeper_width} um cannot split into PK1 of {split.pk1} um and a PK2 of at least 0.15 um")
+    cell = stage(f"wikeep_dmux{legs}_cond_1", ["CLK", "CLKD_N"] + data_inputs(legs), legs, sizes, "conditional")
+    cell.add("PK1", "pmos", "DYN", "KB", "VDD", split.pk1, sizes.keeper_length, group="keeper")
+    keeper_inverter(cell, sizes)
+
+    # KG = CLKD_N | KB: a NOR2 into KX, then an inverter
+    cell.add("NKB", "nmos", "KX", "KB", "VSS", split.gate_n, group="keeper")
+    cell.add("NKA", "nmos", "KX", "CLKD_N", "VSS", split.gate_n, group="keeper")
+    cell.add("PKB", "pmos", "KY", "KB", "VDD", split.gate_p, group="keeper")
+    cell.add("PKA", "pmos", "KX", "CLKD_N", "KY", split.gate_p, group="keeper")
+    cell.add("NKG", "nmos", "KG", "KX", "VSS", split.gate_n, group="keeper")
+    cell.add("PKG", "pmos", "KG", "KX", "VDD", split.gate_p, group="keeper")
+    cell.add("PK2", "pmos", "DYN", "KG", "VDD", pk2, sizes.keeper_length, group="keeper")
+    return output(cell, sizes)

@@ -1,12 +1,14 @@
-"""Placement plan of the footed domino multiplexers.
+"""Stage generator of the footed domino multiplexers.
 
 The legs form one NMOS strip as tall as the row allows under the NWell. FOOT contacts low
 and DYN high, each joined by a Metal1 trunk over the diffusion. The footer sits at the right
 end of the strip, under the precharge device, so the clock stays local to the right end.
-RS and D pins are Metal1 bars on four tracks above the legs.
+RS and D pins are Metal1 bars on four tracks above the legs. The keeper group follows the
+footer and is drawn by the keeper style's own code; the output inverter closes the cell.
 """
 
 import math
+from dataclasses import dataclass, field
 
 from .. import tech
 from ..tech import rule, snap
@@ -33,9 +35,23 @@ HALF_PIN = tech.PIN_HEIGHT / 2
 HALF_PAD = PAD / 2
 COVER = HALF_CONT + END_CAP
 HALF_KB_WIRE = 0.075
+CONTACT_HEIGHT = 2 * (rule("Cnt.c") + HALF_CONT)
+
+
+def narrow(width):
+    """Extra room between a gate too narrow for a contact and its columns, which widen to one."""
+    return rule("Gat.d") + rule("Cnt.c") - rule("Cnt.f") if width < CONTACT_HEIGHT - 1e-9 else 0.0
 
 # clock poly under the first pin track, clear of both diffusions
 CLK_BAR = (N_TOP + rule("Gat.d"), P_BOTTOM - rule("Gat.c") - rule("Gat.b"))
+
+# the conditional keeper's wiring levels between the strips: landings over the NMOS, a through
+# track, and landings under the PMOS that keep M1.b to the VDD stubs above
+N_LANDING = N_BOTTOM + 0.30 + rule("Cnt.e") + HALF_CONT
+THROUGH = 1.42
+P_LANDING = P_BOTTOM + rule("Cnt.c") + HALF_CONT - COVER - rule("M1.b") - HALF_CONT
+OUT_LANDING = PIN_TRACKS[0] - HALF_PIN - rule("M1.b") - HALF_CONT
+OUT_ENTRY = HALF_PAD + rule("Gat.b") + HALF_GATE - CONT_TO_GATE
 
 
 def stub(layout, x, y1, y2, net, wide=False):
@@ -48,10 +64,29 @@ def cover(layout, x, y, net):
     return layout.metal(x - COVER, y - HALF_CONT, x + COVER, y + HALF_CONT, net)
 
 
+def landing(layout, x, y, net):
+    """A poly landing with its contact and Metal1 over it."""
+    layout.pad(x, y, net)
+    cover(layout, x, y, net)
+
+
+def keeper_names(cell):
+    """The long keeper devices: PMOS of the keeper group from DYN to VDD."""
+    return [device.name for device in cell.group("keeper")
+            if device.kind == "pmos" and {device.drain, device.source} == {"DYN", "VDD"}]
+
+
 def check_sizes(cell, size):
+    for name in ("legs", "clocked", "keeper", "output"):
+        cell.group(name)
+    keepers = keeper_names(cell)
+    if not keepers:
+        raise ValueError(f"{cell.name}: the keeper group holds no keeper PMOS from DYN to VDD")
     for device in cell.devices:
-        if device.name != "PK0" and abs(device.length - rule("Gat.a")) > 1e-9:
+        if device.name not in keepers and abs(device.length - rule("Gat.a")) > 1e-9:
             raise ValueError(f"{cell.name}/{device.name}: the generator draws L = {rule('Gat.a')} only, except for the keeper")
+    if len({size[name].length for name in keepers}) != 1:
+        raise ValueError(f"{cell.name}: the keeper devices {', '.join(keepers)} must share one length")
     for device in cell.devices:
         top = (N_BOTTOM if device.kind == "nmos" else P_BOTTOM) + device.width
         if top > (N_TOP if device.kind == "nmos" else P_TOP) + 1e-9:
@@ -60,9 +95,6 @@ def check_sizes(cell, size):
     for name in ("NRS0", "NFOOT0"):
         if size[name].width < MID + HALF_CONT + rule("Cnt.c") - N_BOTTOM - 1e-9:
             raise ValueError(f"{cell.name}/{name}: legs and footer need {MID + HALF_CONT + rule('Cnt.c') - N_BOTTOM:.2f} um for two contact rows")
-    contact_height = 2 * (rule("Cnt.c") + HALF_CONT)
-    if size["PK0"].width < contact_height - 1e-9:
-        raise ValueError(f"{cell.name}/PK0: the DYN column it shares with the precharge needs {contact_height:.2f} um for a contact")
     legs = [device for device in cell.devices if device.name.startswith(("NRS", "ND"))]
     if len({device.width for device in legs}) != 1:
         raise ValueError(f"{cell.name}: every leg device must have the same width")
@@ -75,101 +107,301 @@ def check_sizes(cell, size):
             raise ValueError(f"{cell.name}: the output inverter is drawn as two equal {prefix} fingers")
 
 
+@dataclass
+class Stage:
+    """Shapes and the positions that one group hands to the next."""
+
+    cell: object
+    size: dict
+    shapes: Layout
+    legs: int
+    gates: list = field(default_factory=list)          # leg gates: (x, net, pin track)
+    dyn_columns: list = field(default_factory=list)
+    foot_columns: list = field(default_factory=list)
+    strips_n: list = field(default_factory=list)
+    strips_p: list = field(default_factory=list)
+    footer_gates: list = field(default_factory=list)
+    footer_columns: list = field(default_factory=list)
+    x: dict = field(default_factory=dict)               # named columns and gates of the groups
+
+
+# leg strip: DYN | RSa | Xa | Da | FOOT | Db | Xb | RSb | DYN ...
+def place_legs(stage):
+    leg_width = stage.size["NRS0"].width
+    x = LEFT_COLUMN
+    items = [Diffusion(x, "DYN", anchor="high")]
+    stage.dyn_columns.append(x)
+    for pair in range(stage.legs // 2):
+        a, b = 2 * pair, 2 * pair + 1
+        x += CONT_TO_GATE
+        items.append(Gate(x, leg_width, f"RS{a}", f"NRS{a}")); stage.gates.append((x, f"RS{a}", 0))
+        x += LEG_GAP
+        items.append(Gate(x, leg_width, f"D{a}", f"ND{a}")); stage.gates.append((x, f"D{a}", 2))
+        x += CONT_TO_GATE
+        items.append(Diffusion(x, "FOOT", rows=2)); stage.foot_columns.append(x)
+        x += CONT_TO_GATE
+        items.append(Gate(x, leg_width, f"D{b}", f"ND{b}")); stage.gates.append((x, f"D{b}", 1))
+        x += LEG_GAP
+        items.append(Gate(x, leg_width, f"RS{b}", f"NRS{b}")); stage.gates.append((x, f"RS{b}", 3))
+        x += CONT_TO_GATE
+        items.append(Diffusion(x, "DYN", anchor="high")); stage.dyn_columns.append(x)
+    return Strip("n", N_BOTTOM, items)
+
+
+# footer: FOOT | CLK | VSS | CLK | FOOT ..., the first FOOT column takes the trunk
+def place_footer(stage):
+    footer = sorted((device for device in stage.cell.devices if device.name.startswith("NFOOT")), key=lambda d: int(d.name[5:]))
+    column = stage.dyn_columns[-1] + BREAK
+    items = [Diffusion(column, "FOOT", rows=2)]
+    stage.footer_columns.append((column, "FOOT"))
+    for index, device in enumerate(footer):
+        column += CONT_TO_GATE
+        items.append(Gate(column, device.width, "CLK", device.name)); stage.footer_gates.append(column)
+        column += CONT_TO_GATE
+        net = "VSS" if index % 2 == 0 else "FOOT"
+        items.append(Diffusion(column, net, rows=2 if net == "FOOT" else 1)); stage.footer_columns.append((column, net))
+    return items
+
+
+class KeeperLoop:
+    """The precharge strip with one keeper PMOS, and the keeper inverter beside it.
+
+    VDD | PPRE | DYN | keeper | VDD | PKI | KB over the footer, with the keeper's gate taken up
+    over the keeper inverter in poly to a landing on the KB column.
+    """
+
+    def __init__(self, stage, keeper):
+        self.stage = stage
+        self.keeper_name = keeper
+
+    def place(self, footer_items):
+        stage, size = self.stage, self.stage.size
+        keeper_length = size[self.keeper_name].length
+        stretch = keeper_length - rule("Gat.a") + 2 * narrow(size[self.keeper_name].width)
+
+        # keeper inverter shares the footer's last VSS column, or starts its own strip
+        last_column, last_net = stage.footer_columns[-1]
+        if last_net == "VSS":
+            ground = last_column
+            n_keep = None
+        else:
+            ground = last_column + BREAK
+            n_keep = [Diffusion(ground, "VSS")]
+        self.ground, self.n_keep = ground, n_keep
+
+        # precharge and keeper above the footer, aligned on the keeper inverter; the precharge
+        # VDD stub must clear the last RS pin, which can push the keeper inverter right
+        track3_end = stage.gates[-1][0] + PIN_LENGTH / 2
+        kinv = max(ground + CONT_TO_GATE, track3_end + rule("M1.b") + HALF_WIRE + 5 * CONT_TO_GATE + stretch)
+        vdd_c = kinv - CONT_TO_GATE
+        keeper = vdd_c - CONT_TO_GATE - stretch / 2
+        dyn_b = keeper - CONT_TO_GATE - stretch / 2
+        pre = dyn_b - CONT_TO_GATE
+        vdd_a = pre - CONT_TO_GATE
+        kb = kinv + WIDE_GAP
+        stage.x.update(kinv=kinv, keeper=keeper, dyn_b=dyn_b, pre=pre, vdd_a=vdd_a, kb=kb)
+
+        keeper_inverter = [Gate(kinv, size["NKI"].width, "DYN", "NKI"), Diffusion(kb, "KB")]
+        if n_keep is None:
+            stage.strips_n.append(Strip("n", N_BOTTOM, footer_items + keeper_inverter))
+        else:
+            stage.strips_n += [Strip("n", N_BOTTOM, footer_items), Strip("n", N_BOTTOM, n_keep + keeper_inverter)]
+        stage.strips_p.append(Strip("p", P_BOTTOM, [
+            Diffusion(vdd_a, "VDD", rows=2, anchor="high"), Gate(pre, size["PPRE"].width, "CLK", "PPRE"),
+            Diffusion(dyn_b, "DYN"), Gate(keeper, size[self.keeper_name].width, "KB", self.keeper_name, keeper_length),
+            Diffusion(vdd_c, "VDD", anchor="high"), Gate(kinv, size["PKI"].width, "DYN", "PKI"),
+            Diffusion(kb, "KB"),
+        ]))
+        return kb
+
+    def grounds(self):
+        return [self.ground] if self.n_keep is not None else []
+
+    def kb_wire(self, p_top):
+        return max(p_top["PKI"] + rule("Gat.c") + rule("Gat.b"), max(p_top[self.keeper_name], p_top["PKI"]) + rule("Gat.d")) + HALF_KB_WIRE
+
+    def route_kb(self, p_top, reach=None):
+        """Keeper gate up over the keeper inverter to a landing on the KB column.
+
+        With reach, KB goes on in poly to that x, and the KB column keeps its Metal1 to the PMOS
+        side, so its NMOS contact is joined elsewhere.
+        """
+        shapes, x = self.stage.shapes, self.stage.x
+        keeper, kb = x["keeper"], x["kb"]
+        keeper_length = self.stage.size[self.keeper_name].length
+        kb_wire = self.kb_wire(p_top)
+        shapes.gate(keeper, P_BOTTOM - rule("Gat.c"), kb_wire + HALF_KB_WIRE, "KB", keeper_length)
+        shapes.add("poly", keeper - keeper_length / 2, kb_wire - HALF_KB_WIRE, reach or kb, kb_wire + HALF_KB_WIRE, "KB")
+        shapes.pad(kb, kb_wire, "KB")
+        if reach is None:
+            stub(shapes, kb, LOW - COVER, kb_wire + COVER, "KB")
+        else:
+            stub(shapes, kb, P_BOTTOM + rule("Cnt.c") + HALF_CONT - COVER, kb_wire + COVER, "KB")
+        return kb_wire
+
+
+class Conventional(KeeperLoop):
+    """PK0 alone, and the keeper inverter's gate bridged in poly to the output inverter."""
+
+    def __init__(self, stage):
+        super().__init__(stage, "PK0")
+
+    def route(self, p_top):
+        self.route_kb(p_top)
+
+    def output_dyn(self, out_b, bridge):
+        kinv = self.stage.x["kinv"]
+        self.stage.shapes.add("poly", kinv - HALF_GATE, bridge, out_b + HALF_GATE, bridge + 0.15, "DYN")
+
+
+class Conditional(KeeperLoop):
+    """PK1 in the keeper loop, then the NOR2 and inverter that make KG = CLKD_N | KB, then PK2.
+
+    Every drain is joined from the NMOS side and the PMOS side to the gate it drives, so no
+    Metal1 crosses between the strips and DYN runs through on one track to PK2 and the output.
+    """
+
+    def __init__(self, stage):
+        super().__init__(stage, "PK1")
+
+    def place(self, footer_items):
+        kb = super().place(footer_items)
+        stage, size = self.stage, self.stage.size
+        stretch = size["PK2"].length - rule("Gat.a") + 2 * narrow(size["PK2"].width)
+
+        # NOR2 and inverter: VSS | KB | KX | CLKD_N | VSS | KX | KG over VDD | KB | KY | CLKD_N | KX, VDD | KX | KG
+        first = kb + BREAK
+        nor_b = first + CONT_TO_GATE
+        kx = nor_b + WIDE_GAP
+        nor_a = kx + CONT_TO_GATE
+        kx_p = nor_a + CONT_TO_GATE
+        vdd_i = kx_p + BREAK
+        inv = vdd_i + CONT_TO_GATE
+        kg = inv + WIDE_GAP
+        stage.strips_n.append(Strip("n", N_BOTTOM, [
+            Diffusion(first, "VSS"), Gate(nor_b, size["NKB"].width, "KB", "NKB"), Diffusion(kx, "KX"),
+            Gate(nor_a, size["NKA"].width, "CLKD_N", "NKA"), Diffusion(kx_p, "VSS"),
+            Gate(inv, size["NKG"].width, "KX", "NKG"), Diffusion(kg, "KG"),
+        ]))
+        stage.strips_p.append(Strip("p", P_BOTTOM, [
+            Diffusion(first, "VDD", anchor="high"), Gate(nor_b, size["PKB"].width, "KB", "PKB"),
+            Diffusion(kx, "KY", cut=False), Gate(nor_a, size["PKA"].width, "CLKD_N", "PKA"), Diffusion(kx_p, "KX"),
+        ]))
+        stage.strips_p.append(Strip("p", P_BOTTOM, [
+            Diffusion(vdd_i, "VDD", anchor="high"), Gate(inv, size["PKG"].width, "KX", "PKG"), Diffusion(kg, "KG"),
+        ]))
+
+        # PK2: VDD | KG | DYN
+        vdd_k = kg + BREAK
+        pk2 = vdd_k + CONT_TO_GATE + stretch / 2
+        dyn_k = pk2 + CONT_TO_GATE + stretch / 2
+        stage.strips_p.append(Strip("p", P_BOTTOM, [
+            Diffusion(vdd_k, "VDD", anchor="high"), Gate(pk2, size["PK2"].width, "KG", "PK2", size["PK2"].length),
+            Diffusion(dyn_k, "DYN"),
+        ]))
+        stage.x.update(first=first, nor_b=nor_b, kx=kx, nor_a=nor_a, kx_p=kx_p, vdd_i=vdd_i, inv=inv, kg=kg,
+                       vdd_k=vdd_k, pk2=pk2, dyn_k=dyn_k)
+        return dyn_k
+
+    def join(self, column, gate, net, side):
+        """A drain column to a landing on the gate it drives, over the NMOS or under the PMOS."""
+        shapes = self.stage.shapes
+        if side == "n":
+            level = N_LANDING
+            stub(shapes, column, LOW - COVER, level + HALF_CONT, net)
+        else:
+            level = P_LANDING
+            stub(shapes, column, level - HALF_CONT, P_BOTTOM + rule("Cnt.c") + HALF_CONT + COVER, net)
+        shapes.metal(column - HALF_WIRE, level - HALF_CONT, gate, level + HALF_CONT, net)
+        landing(shapes, gate, level, net)
+
+    def route(self, p_top):
+        shapes, x, size = self.stage.shapes, self.stage.x, self.stage.size
+        cap = rule("Gat.c")
+        p_contact = P_BOTTOM + rule("Cnt.c") + HALF_CONT
+        kb_wire = self.route_kb(p_top, reach=x["nor_b"] + HALF_GATE)
+
+        # gates of the NOR2 and the inverter; KB's gate line meets the keeper's poly on top
+        shapes.gate(x["nor_b"], N_BOTTOM - cap, kb_wire + HALF_KB_WIRE, "KB")
+        shapes.gate(x["nor_a"], N_BOTTOM - cap, PIN_TRACKS[3] + HALF_PAD, "CLKD_N")
+        shapes.gate(x["inv"], N_BOTTOM - cap, p_top["PKG"] + cap, "KX")
+
+        # KB: keeper inverter's NMOS drain to a landing on the NOR2's KB gate
+        self.join(x["kb"], x["nor_b"], "KB", "n")
+
+        # KX: NMOS drain and PMOS drain each to a landing on the inverter's gate
+        self.join(x["kx"], x["inv"], "KX", "n")
+        self.join(x["kx_p"], x["inv"], "KX", "p")
+
+        # KG: the inverter's drains to landings on PK2's gate, which reaches down past the PMOS
+        shapes.gate(x["pk2"], N_LANDING - HALF_PAD, p_top["PK2"] + cap, "KG", size["PK2"].length)
+        self.join(x["kg"], x["pk2"], "KG", "n")
+        self.join(x["kg"], x["pk2"], "KG", "p")
+
+        # CLKD_N: landing above the NOR2's PMOS, pin between the VDD stubs
+        track = PIN_TRACKS[3]
+        shapes.pad(x["nor_a"], track, "CLKD_N")
+        left = x["first"] + HALF_WIRE + rule("M1.b")
+        shapes.pin("CLKD_N", left, track - HALF_PIN, left + PIN_LENGTH, track + HALF_PIN, "INPUT")
+
+        # DYN: down from the keeper inverter's landing to the through track, up into PK2's drain
+        kinv, dyn_k = x["kinv"], x["dyn_k"]
+        shapes.metal(kinv - COVER, THROUGH - HALF_WIRE, kinv + COVER, PIN_TRACKS[0] + HALF_WIRE, "DYN")
+        shapes.metal(kinv - HALF_WIRE, THROUGH - HALF_WIRE, dyn_k + HALF_WIRE, THROUGH + HALF_WIRE, "DYN")
+        stub(shapes, dyn_k, OUT_LANDING - HALF_CONT, p_contact + COVER, "DYN")
+
+    def grounds(self):
+        return super().grounds() + [self.stage.x["first"], self.stage.x["kx_p"]]
+
+    def output_dyn(self, out_b, bridge):
+        """The output inverter takes DYN at a landing left of its first gate, under the Z pin."""
+        shapes, x = self.stage.shapes, self.stage.x
+        entry = x["vdd_e"] - OUT_ENTRY
+        shapes.add("poly", entry - HALF_GATE, bridge, out_b + HALF_GATE, bridge + 0.15, "DYN")
+        shapes.add("poly", entry - HALF_PAD, bridge, entry + HALF_PAD, OUT_LANDING, "DYN")
+        landing(shapes, entry, OUT_LANDING, "DYN")
+        shapes.metal(x["dyn_k"] - HALF_WIRE, OUT_LANDING - HALF_CONT, entry, OUT_LANDING + HALF_CONT, "DYN")
+
+
+KEEPERS = {"conventional": Conventional, "conditional": Conditional}
+
+
 def draw(cell):
     legs = sum(1 for name in cell.inputs if name.startswith("RS"))
     if legs % 2:
         raise ValueError(f"{cell.name}: the leg strip pairs legs, {legs} is odd")
+    if cell.keeper not in KEEPERS:
+        raise ValueError(f"{cell.name}: no keeper group drawing for the keeper style {cell.keeper!r}")
     size = {device.name: device for device in cell.devices}
     check_sizes(cell, size)
     leg_width = size["NRS0"].width
-    footer = sorted((device for device in cell.devices if device.name.startswith("NFOOT")), key=lambda d: int(d.name[5:]))
-    keeper_length = size["PK0"].length
-    stretch = keeper_length - rule("Gat.a")
-
     shapes = Layout(cell.name, 0.0, ports=cell.ports)
+    stage = Stage(cell, size, shapes, legs)
     cap = rule("Gat.c")
     poly_bottom = N_BOTTOM - cap
 
-    # legs: DYN | RSa | Xa | Da | FOOT | Db | Xb | RSb | DYN ...
-    x = LEFT_COLUMN
-    items = [Diffusion(x, "DYN", anchor="high")]
-    gates = []
-    foot_columns, dyn_columns = [], [x]
-    for pair in range(legs // 2):
-        a, b = 2 * pair, 2 * pair + 1
-        x += CONT_TO_GATE
-        items.append(Gate(x, leg_width, f"RS{a}", f"NRS{a}")); gates.append((x, f"RS{a}", 0))
-        x += LEG_GAP
-        items.append(Gate(x, leg_width, f"D{a}", f"ND{a}")); gates.append((x, f"D{a}", 2))
-        x += CONT_TO_GATE
-        items.append(Diffusion(x, "FOOT", rows=2)); foot_columns.append(x)
-        x += CONT_TO_GATE
-        items.append(Gate(x, leg_width, f"D{b}", f"ND{b}")); gates.append((x, f"D{b}", 1))
-        x += LEG_GAP
-        items.append(Gate(x, leg_width, f"RS{b}", f"NRS{b}")); gates.append((x, f"RS{b}", 3))
-        x += CONT_TO_GATE
-        items.append(Diffusion(x, "DYN", anchor="high")); dyn_columns.append(x)
-    chain = Strip("n", N_BOTTOM, items)
-    last_dyn = dyn_columns[-1]
-
-    # footer: FOOT | CLK | VSS | CLK | FOOT ..., the first FOOT column takes the trunk
-    column = last_dyn + BREAK
-    footer_items = [Diffusion(column, "FOOT", rows=2)]
-    footer_gates, footer_columns = [], [(column, "FOOT")]
-    for index, device in enumerate(footer):
-        column += CONT_TO_GATE
-        footer_items.append(Gate(column, device.width, "CLK", device.name)); footer_gates.append(column)
-        column += CONT_TO_GATE
-        net = "VSS" if index % 2 == 0 else "FOOT"
-        footer_items.append(Diffusion(column, net, rows=2 if net == "FOOT" else 1)); footer_columns.append((column, net))
-
-    # keeper inverter shares the footer's last VSS column, or starts its own strip
-    last_column, last_net = footer_columns[-1]
-    if last_net == "VSS":
-        ground = last_column
-        n_keep = None
-    else:
-        ground = last_column + BREAK
-        n_keep = [Diffusion(ground, "VSS")]
-
-    # precharge and keeper above the footer, aligned on the keeper inverter; the precharge
-    # VDD stub must clear the last RS pin, which can push the keeper inverter right
-    track3_end = gates[-1][0] + PIN_LENGTH / 2
-    kinv = max(ground + CONT_TO_GATE, track3_end + rule("M1.b") + HALF_WIRE + 5 * CONT_TO_GATE + stretch)
-    vdd_c = kinv - CONT_TO_GATE
-    keeper = vdd_c - CONT_TO_GATE - stretch / 2
-    dyn_b = keeper - CONT_TO_GATE - stretch / 2
-    pre = dyn_b - CONT_TO_GATE
-    vdd_a = pre - CONT_TO_GATE
-    kb = kinv + WIDE_GAP
+    # groups left to right
+    chain = place_legs(stage)
+    footer_items = place_footer(stage)
+    keeper = KEEPERS[cell.keeper](stage)
+    last = keeper.place(footer_items)
+    pre, dyn_b, kinv = stage.x["pre"], stage.x["dyn_b"], stage.x["kinv"]
 
     # clock landings on the footer gates left of the DYN riser, or one on the poly bar
     limit = min(dyn_b - HALF_WIRE - rule("M1.b") - COVER, pre - HALF_GATE - rule("Gat.b") - HALF_PAD)
-    pads = [gate for gate in footer_gates if gate <= limit + 1e-9]
+    pads = [gate for gate in stage.footer_gates if gate <= limit + 1e-9]
     if not pads:
-        if limit - HALF_PAD < gates[-1][0] + HALF_GATE + rule("Gat.b") - 1e-9:
+        if limit - HALF_PAD < stage.gates[-1][0] + HALF_GATE + rule("Gat.b") - 1e-9:
             raise ValueError(f"{cell.name}: no room for the CLK landing between the legs and the precharge")
         pads = [snap(limit)]
 
-    keeper_inverter = [Gate(kinv, size["NKI"].width, "DYN", "NKI"), Diffusion(kb, "KB")]
-    if n_keep is None:
-        strips_n = [Strip("n", N_BOTTOM, footer_items + keeper_inverter)]
-    else:
-        strips_n = [Strip("n", N_BOTTOM, footer_items), Strip("n", N_BOTTOM, n_keep + keeper_inverter)]
-
-    p_keep = Strip("p", P_BOTTOM, [
-        Diffusion(vdd_a, "VDD", rows=2, anchor="high"), Gate(pre, size["PPRE"].width, "CLK", "PPRE"),
-        Diffusion(dyn_b, "DYN"), Gate(keeper, size["PK0"].width, "KB", "PK0", keeper_length),
-        Diffusion(vdd_c, "VDD", anchor="high"), Gate(kinv, size["PKI"].width, "DYN", "PKI"),
-        Diffusion(kb, "KB"),
-    ])
-
     # output inverter
-    vdd_e = kb + BREAK
+    vdd_e = last + BREAK
     out_a = vdd_e + CONT_TO_GATE
     z = out_a + CONT_TO_GATE
     out_b = z + CONT_TO_GATE
     vdd_g = out_b + CONT_TO_GATE
+    stage.x.update(vdd_e=vdd_e, out_a=out_a, z=z, out_b=out_b, vdd_g=vdd_g)
     p_out = Strip("p", P_BOTTOM, [
         Diffusion(vdd_e, "VDD", rows=2, anchor="high"), Gate(out_a, size["POUT0"].width, "DYN", "POUT0"),
         Diffusion(z, "Z", rows=3), Gate(out_b, size["POUT1"].width, "DYN", "POUT1"),
@@ -184,47 +416,49 @@ def draw(cell):
     width = math.ceil((vdd_g + 0.30) / tech.SITE_WIDTH - 1e-9) * tech.SITE_WIDTH
     shapes.width = snap(width)
     row(shapes)
-    strips = [chain, *strips_n, p_keep, p_out, n_out]
+    strips = [chain, *stage.strips_n, stage.strips_p[0], p_out, n_out, *stage.strips_p[1:]]
     for strip in strips:
         strip.draw(shapes)
-    p_top = {item.device: P_BOTTOM + item.width for strip in (p_keep, p_out) for item in strip.items if isinstance(item, Gate)}
-    n_top = {item.device: N_BOTTOM + item.width for strip in strips_n + [n_out] for item in strip.items if isinstance(item, Gate)}
+    p_strips = stage.strips_p + [p_out]
+    n_strips = stage.strips_n + [n_out]
+    p_top = {item.device: P_BOTTOM + item.width for strip in p_strips for item in strip.items if isinstance(item, Gate)}
+    n_top = {item.device: N_BOTTOM + item.width for strip in n_strips for item in strip.items if isinstance(item, Gate)}
 
     # leg gates and their pins
-    for gate, name, track in gates:
+    for gate, name, track in stage.gates:
         y = PIN_TRACKS[track]
         shapes.gate(gate, poly_bottom, y + PAD / 2, name)
         shapes.pad(gate, y, name)
         shapes.pin(name, gate - PIN_LENGTH / 2, y - HALF_PIN, gate + PIN_LENGTH / 2, y + HALF_PIN, "INPUT")
 
     # FOOT trunk low over the legs, on to the footer's first column
-    first_foot = footer_columns[0][0]
-    shapes.metal(foot_columns[0] - COVER, LOW - HALF_CONT, first_foot + COVER, LOW + HALF_CONT, "FOOT")
-    for column in foot_columns:
+    first_foot = stage.footer_columns[0][0]
+    shapes.metal(stage.foot_columns[0] - COVER, LOW - HALF_CONT, first_foot + COVER, LOW + HALF_CONT, "FOOT")
+    for column in stage.foot_columns:
         stub(shapes, column, LOW, MID, "FOOT")
         cover(shapes, column, MID, "FOOT")
 
     # DYN trunk above it, on over the footer to the precharge column
     leg_contact = N_BOTTOM + leg_width - rule("Cnt.c") - HALF_CONT
-    shapes.metal(dyn_columns[0] - COVER, DYN_WIRE - HALF_WIRE, dyn_b + HALF_WIRE, DYN_WIRE + HALF_WIRE, "DYN")
-    for column in dyn_columns:
+    shapes.metal(stage.dyn_columns[0] - COVER, DYN_WIRE - HALF_WIRE, dyn_b + HALF_WIRE, DYN_WIRE + HALF_WIRE, "DYN")
+    for column in stage.dyn_columns:
         shapes.metal(column - COVER, leg_contact - HALF_CONT, column + COVER, DYN_WIRE + HALF_WIRE, "DYN")
 
     # footer: FOOT strap at the middle row, VSS stubs to the rail
-    foot_nets = [c for c, net in footer_columns if net == "FOOT"]
+    foot_nets = [c for c, net in stage.footer_columns if net == "FOOT"]
     shapes.metal(foot_nets[0] - COVER, MID - HALF_CONT, foot_nets[-1] + COVER, MID + HALF_CONT, "FOOT")
     for column in foot_nets:
         cover(shapes, column, LOW, "FOOT")
         stub(shapes, column, LOW, MID, "FOOT")
-    grounds = [c for c, net in footer_columns if net == "VSS"] + ([ground] if n_keep is not None else [])
+    grounds = [c for c, net in stage.footer_columns if net == "VSS"] + keeper.grounds()
     for column in grounds:
         stub(shapes, column, -tech.RAIL_HALF, LOW + HALF_CONT, "VSS", wide=True)
 
     # clock: footer gates up to a poly bar, the precharge gate down to it, pads under the CLK pin
-    bar_left = min(footer_gates[0] - HALF_GATE, pre - HALF_GATE, min(pads) - HALF_PAD)
-    bar_right = max(footer_gates[-1], pre) + HALF_GATE
+    bar_left = min(stage.footer_gates[0] - HALF_GATE, pre - HALF_GATE, min(pads) - HALF_PAD)
+    bar_right = max(stage.footer_gates[-1], pre) + HALF_GATE
     shapes.add("poly", bar_left, CLK_BAR[0], bar_right, CLK_BAR[1], "CLK")
-    for gate in footer_gates:
+    for gate in stage.footer_gates:
         shapes.gate(gate, poly_bottom, CLK_BAR[1], "CLK")
     shapes.gate(pre, CLK_BAR[0], p_top["PPRE"] + cap, "CLK")
     clk_track = PIN_TRACKS[0]
@@ -240,19 +474,15 @@ def draw(cell):
     stub(shapes, dyn_b, DYN_WIRE - HALF_WIRE, p_contact + COVER, "DYN")
     shapes.metal(dyn_b - HALF_WIRE, dyn_track - HALF_WIRE, kinv + COVER, dyn_track + HALF_WIRE, "DYN")
 
-    # keeper gate: up over the keeper inverter to a landing on the KB column
-    kb_wire = max(p_top["PKI"] + cap + rule("Gat.b"), max(p_top["PK0"], p_top["PKI"]) + rule("Gat.d")) + HALF_KB_WIRE
-    shapes.gate(keeper, P_BOTTOM - cap, kb_wire + HALF_KB_WIRE, "KB", keeper_length)
-    shapes.add("poly", keeper - keeper_length / 2, kb_wire - HALF_KB_WIRE, kb, kb_wire + HALF_KB_WIRE, "KB")
-    shapes.pad(kb, kb_wire, "KB")
-    stub(shapes, kb, LOW - COVER, kb_wire + COVER, "KB")
+    # keeper group's own wiring
+    keeper.route(p_top)
 
     # inverter gates, joined under the straps
     for gate, n_name, p_name in ((kinv, "NKI", "PKI"), (out_a, "NOUT0", "POUT0"), (out_b, "NOUT1", "POUT1")):
         shapes.gate(gate, poly_bottom, p_top[p_name] + cap, "DYN")
     shapes.pad(kinv, dyn_track, "DYN")
     bridge = max(n_top["NKI"], n_top["NOUT0"], n_top["NOUT1"]) + 0.12
-    shapes.add("poly", kinv - HALF_GATE, bridge, out_b + HALF_GATE, bridge + 0.15, "DYN")
+    keeper.output_dyn(out_b, bridge)
 
     # output
     z_rows = p_out.contact_rows(p_out.items[2], size["POUT0"].width)
@@ -262,10 +492,11 @@ def draw(cell):
 
     # supply stubs
     rail_top = tech.ROW_HEIGHT - tech.RAIL_HALF
-    for strip in (p_keep, p_out):
+    for strip in p_strips:
         for item in strip.items:
             if isinstance(item, Diffusion) and item.net == "VDD":
-                rows = strip.contact_rows(item, min(g.width for g in strip.neighbours(strip.items.index(item))))
+                index = strip.items.index(item)
+                rows = strip.contact_rows(item, strip.height(index))
                 stub(shapes, item.x, min(rows) - COVER, rail_top, "VDD")
     for column in (vdd_e, vdd_g):
         stub(shapes, column, -tech.RAIL_HALF, LOW + HALF_CONT, "VSS", wide=True)

@@ -152,6 +152,14 @@ class Strip:
             low = min(g.width for g in gates)
             layout.add(diff, x1, y0, x2, y0 + low, item.net)
 
+            # a column beside a gate too narrow for its contact widens to it, Gat.d clear of the gate
+            height = self.height(index)
+            if height > low + 1e-9:
+                for gate in gates:
+                    if gate.width < height - 1e-9 and abs(gate.x - item.x) < gate.half + rule("Gat.d") + edge - 1e-9:
+                        raise ValueError(f"column {item.net} at {item.x} is too close to the {gate.width} um gate at {gate.x} to widen for its contact")
+                layout.add(diff, item.x - edge, y0, item.x + edge, y0 + height, item.net)
+
             # shoulder next to a wider gate, long enough for Act.c
             for gate in gates:
                 if gate.width > low + 1e-9:
@@ -160,8 +168,16 @@ class Strip:
                     else:
                         layout.add(diff, max(x1, x2 - rule("Act.c")), y0, x2, y0 + gate.width, item.net)
             if item.cut:
-                for y in self.contact_rows(item, low):
+                for y in self.contact_rows(item, height):
                     layout.contact(cont, item.x, y, item.net)
+
+    def height(self, index):
+        """Height of a source or drain column: its narrower gate's width, or one contact's if that is more."""
+        item = self.items[index]
+        low = min(g.width for g in self.neighbours(index))
+        if item.cut:
+            return max(low, 2 * (rule("Cnt.c") + HALF_CONT))
+        return low
 
     def contact_rows(self, item, height):
         pitch = rule("Cnt.a") + rule("Cnt.b")
