@@ -248,6 +248,136 @@ In the slowest side state at tt that reads 7 % slower than after a 1 ns precharg
 The delay goal (0.3), the energy goal (1.5) and the area goal (20.64 um against 22.08 um drawn) are missed, and are listed in signoff/pending.
 Against the reference's rising delay alone, the delay ratio at tt would be 0.457.
 
+The conditional cell and the delay cell were run in ``signoff run signoff/wikeep.toml`` by ``bash .ci/run`` on a fresh clone at commit e6697b0, with the split that the keeper split study picked (doc/study.rst).
+In the same run the conventional cell printed every figure of the table above unchanged.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14
+
+   * - Figure
+     - tt
+     - ss
+     - fs
+   * - ugnm_mv
+     - 392.2
+     - 346.1
+     - 264.8
+   * - conv_ugnm_mv
+     - 387.5
+     - 346.1
+     - 262.5
+   * - ugnm_loss_mv
+     - -4.7
+     - 0.0
+     - -2.3
+   * - ugnm_500mhz_mv
+     - 420.3
+     - 404.7
+     - 300.0
+   * - evaluates_500mhz
+     - 1
+     - 1
+     - 1
+   * - fmax_mhz
+     - 995
+     - 640
+     - 1049
+   * - delay_ps
+     - 183.8
+     - 292.7
+     - 164.8
+   * - precharge_ps
+     - 370.5
+     - 585.8
+     - 342.7
+   * - slowest_z90_ps
+     - 267.4
+     - 410.4
+     - 250.7
+   * - tkeeper_ps
+     - 374.5
+     - 608.6
+     - 389.1
+   * - tkeeper_margin_ps
+     - 107.1
+     - 198.1
+     - 138.4
+   * - delay_ratio
+     - 0.390
+     - 0.392
+     - 0.396
+   * - energy_fj
+     - 145.6
+     - 113.7
+     - 183.3
+   * - kdly_share_fj
+     - 16.5
+     - 13.1
+     - 20.3
+   * - energy_idle_fj
+     - 38.4
+     - 30.2
+     - 47.6
+   * - energy_ratio
+     - 2.74
+     - 2.72
+     - 2.73
+   * - leakage_nw
+     - 0.64
+     - 4.22
+     - 77.4
+   * - leakage_ratio
+     - 0.304
+     - 0.257
+     - 0.728
+   * - runs
+     - 55
+     - 53
+     - 52
+   * - CPU seconds
+     - 41.7
+     - 43.9
+     - 39.3
+
+Every binding row passes, and the least T_keeper margin comes from leg0_d1 at every corner.
+The conditional cell holds as well as the conventional one, so ugnm_loss_mv is zero or negative.
+Its idle energy is 38.4 fJ a cycle at tt against 13.0 fJ, because KX and KG switch in every cycle in which DYN stays high, and the delay cell's share comes on top.
+
+The delay cell at max_capacitance (65 fF):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14
+
+   * - Figure
+     - tt
+     - ss
+     - fs
+   * - tkeeper_ps
+     - 496.9
+     - 807.0
+     - 496.1
+   * - recovery_ps
+     - 334.3
+     - 501.5
+     - 326.8
+   * - energy_fj
+     - 131.9
+     - 104.6
+     - 162.6
+   * - tkeeper_noload_ps
+     - 370.1
+     - 601.1
+     - 386.0
+   * - recovery_noload_ps
+     - 145.2
+     - 211.7
+     - 135.0
+
+kdly_tkeeper (at most 1000 ps) and our row kdly_recovery (at most 1000 ps) pass at every corner.
+Of the 131.9 fJ at tt, 93.6 fJ is the load's C VDD^2 and 38.3 fJ the cell's own.
+
 Checks of the bench
 -------------------
 

@@ -6,8 +6,9 @@ We budget CPU time, because it does not depend on how many cores the CI machine 
 Last measured run
 -----------------
 
-The figures below come from ``bash .ci/run`` on a fresh clone of main with HOME empty, on the 8-core development machine, at commit e8ca7a4, which adds the routed block.
-Only wikeep_dmux16_conv_1 is built, with its bench at tt, ss and fs, its Liberty at tt, ss and ff, and 32 lanes of it in the block.
+The figures below come from ``bash .ci/run`` on a fresh clone of main with HOME empty, on the 8-core development machine, at commit e6697b0.
+Three cells are drawn: wikeep_dmux16_conv_1 with its Liberty at tt, ss and ff and 32 lanes in the block, and wikeep_dmux16_cond_1 and wikeep_kdly_1, which have no Liberty or lanes yet.
+The benches dmux16_conv, dmux16_cond and kdly run at tt, ss and fs.
 
 .. list-table::
    :header-rows: 1
@@ -18,46 +19,40 @@ Only wikeep_dmux16_conv_1 is built, with its bench at tt, ss and fs, its Liberty
      - Wall (s)
    * - install and ``make test``
      - 5
-     - 272.4
-     - 189.7
-   * - layout and extraction (``make extract``)
+     - 211.9
+     - 148.6
+   * - layout and extraction (``make extract``, three cells)
      - 2
-     - 5.0
-     - 2.8
-   * - Liberty (``make char``, three corners)
+     - 6.2
+     - 3.5
+   * - Liberty (``make char``, one cell at three corners)
      - 22
-     - 232.9
-     - 96.8
+     - 189.3
+     - 87.8
    * - routed block (``make block``)
      - 8
-     - 975.8
-     - 326.8
-   * - ``signoff run`` (drawn checks, logic, liberty, arcs, the bench at three corners, four faults, the routed block)
+     - 840.4
+     - 297.4
+   * - ``signoff run`` (drawn checks, logic, liberty, arcs, three benches at three corners, five faults, the routed block)
      - 42
-     - 706.5
-     - 138.4
+     - 837.7
+     - 137.0
    * - total
      - 90
-     - 2192.6
-     - 754.5
+     - 2085.5
+     - 674.3
 
 The apt step is not timed. The block's own sign-off (10 CPU minutes) has no stage yet.
+The whole of CI comes to 34.8 CPU minutes. Only the block stage is over its line, by 6 CPU minutes (library:budget:block_stage in signoff/pending): 815.7 s of flow CPU, 660.4 s of it in detailed routing and 115.4 s in global routing.
 
-The block stage is 16.3 CPU minutes against its 8, so it is over by about 8 minutes.
-Of its 941 s of flow CPU, detailed routing took 690 s and global routing 194 s, and the other steps together under a minute.
-Both routing steps run the detailed router's pin access, which costs about 2 CPU minutes each on this block, most of it for the kit's cells.
-The core also holds more than planned, because the flow adds a tie cell for each latch reset and a buffer on each port (doc/block.rst).
-The stages skip the flow's metrics reports, which spent about 30 s each in report_power, and only the final report keeps them.
-The flow ran 8 threads here. A run with 2 threads on the work tree, before the placement density was set in the configuration, took 838 s of flow CPU, so the thread count changes the figure by about a tenth.
-The whole of CI still comes to 36.5 CPU minutes, well inside the 90.
+The test stage ran 759 tests in 125 s of wall time.
+signoff's report.json gives the wall seconds of each check: arcs 85.2, routed 73.7, logic 65.4, faults 50.8, spec 48.8, liberty 37.8, abutment 22.2, drc 8.8, pex 2.0, lvs 1.9, original 0.8, lef 0.3, rebuilt 0.2.
+The dmux16_cond bench takes 39 to 44 CPU seconds a corner against 26 to 29 for dmux16_conv, most of it the conventional cell's held UGNM search that ugnm_loss_mv needs, and the kdly bench under half a second.
+The spec check runs the three benches once, and the faults check runs the two multiplexer benches again for the three faults planted in a circuit description.
+The new cells' logic, liberty and arcs items fail at once for want of a Verilog model and Liberty, so they add little time now. Once they have views, those checks grow with the cells' pins.
 
-The test stage ran 612 tests.
-tests/test_block.py and tests/test_antenna.py, added with the block, take under 2 s together.
-
-signoff's report.json gives the wall seconds of each check in this run: arcs 100.9, logic 85.3, routed 68.6, liberty 42.0, faults 36.6, spec 26.9, abutment 8.0, drc 7.6, pex 2.2, lvs 1.8, and the rest under 1 s each.
-The routed check is new. It runs the kit's DRC deck and LVS on the whole block.
-Run alone (``signoff run --only arcs`` and ``--only logic`` on the work tree of 021229f), the arcs check took 186 CPU seconds (59.5 s of wall time) and the logic check 85 CPU seconds (49.0 s).
-The bench runs nine times, once for the spec check and once for each corner of the two keeper-gate fault entries.
+At the measured 0.59 wall minutes per CPU minute on two cores (b5e1ae9), this run would take about 21 minutes on two cores.
+The projection for nine cells in the table of the architecture's section "Budgets" (110 to 120 CPU minutes) does not change with this run, because the delay cell and the conditional cell's views are still to come.
 
 The walk for signoff's ``vectors`` key
 --------------------------------------

@@ -261,10 +261,10 @@ Choice
 ------
 
 The study picks PK0 at 0.30/1.00 um, split into PK1 and PK2 of 0.15 um each, and the delay cell's long devices at 0.60 um.
-The conventional cell therefore keeps its PK0, and its rows, views and Liberty are unchanged.
+The conventional cell therefore keeps its PK0, and its layout, views, Liberty and bench figures are unchanged.
 PK2 is off until T_keeper has passed, so the delay does not move with T_keeper, and the longest of the three delays gives a least margin of 107.1 ps at tt, 198.1 ps at ss and 138.4 ps at fs.
 At 0.40 um the margin is negative at tt, and at 0.50 um it is 47.3 ps.
-At full load the chosen delay cell takes 796.6 ps to fall at ss, inside the 1000 ps of kdly_tkeeper.
+At full load the chosen delay cell takes 807.0 ps to fall at ss, inside the 1000 ps of kdly_tkeeper, and 501.5 ps to rise to 90 %.
 The held UGNM does not suffer from the split. ugnm_loss_mv is -4.7, 0.0 and -2.3 mV at tt, ss and fs, so the conditional cell holds as well as the conventional one or slightly better.
 
 Redrawing PK0 at 0.60/2.00 um costs the conventional cell 4.3 % of delay at tt (188.6 against 180.7 ps) through PK0's wider drain on DYN.
@@ -273,8 +273,8 @@ With it, a PK1 of 0.15 um gives 184.7 ps, and wider PK1 are slower again, so the
 Against the conventional cell
 -----------------------------
 
-At tt the conditional cell takes 183.8 ps and 144.7 fJ a cycle against 180.7 ps and 127.7 fJ for the conventional cell, so 1.017 of its delay and 1.13 of its energy.
-Of the energy, 15.4 fJ is the one eighth of a fully loaded delay cell that the bench adds, and the cell's own 129.3 fJ is 1.01 of the conventional cell's.
+At tt the conditional cell takes 183.8 ps and 145.6 fJ a cycle against 180.7 ps and 127.7 fJ for the conventional cell, so 1.017 of its delay and 1.14 of its energy (the CI run at e6697b0, doc/bench.rst).
+Of the energy, 16.5 fJ is the one eighth of a fully loaded delay cell that the bench adds, and the cell's own 129.1 fJ is 1.01 of the conventional cell's.
 The survey's conditional keeper reached 0.85 of the delay and 0.70 of the energy of its conventional cell, with a keeper strong enough to fight the evaluation hard.
 Our keeper was sized long and weak (0.30/1.00 um), so there is little contention for the split to remove.
 Halving it during evaluation gains less than the DYN wiring that the split adds, 7.1 fF of extracted wire on DYN against 5.8 fF.

@@ -276,3 +276,33 @@ def test_spacing_of_nets(drawn, layer, rule):
     close = [f"{a.net} {a.box} and {b.net} {b.box}" for a, b in combinations(drawn.of(layer), 2)
              if a.net != b.net and spacing(a.box, b.box) < limit]
     assert not close, f"{rule} broken between " + "; ".join(close)
+
+
+# the conditional keeper group
+
+COND = "wikeep_dmux16_cond_1"
+
+
+@pytest.mark.parametrize("width, legal", [(0.30, True), (0.305, False)])
+def test_conditional_nmos_under_the_landings(width, legal):
+    cell = copy.deepcopy(cells.cell(COND))
+    cell.device("NKG").width = width
+    if legal:
+        dmux.draw(cell)
+    else:
+        with pytest.raises(ValueError, match="that the landings above it leave"):
+            dmux.draw(cell)
+
+
+def test_keepers_share_one_length():
+    cell = copy.deepcopy(cells.cell(COND))
+    cell.device("PK2").length = 1.005
+    with pytest.raises(ValueError, match="must share one length"):
+        dmux.draw(cell)
+
+
+def test_unknown_keeper_style():
+    cell = copy.deepcopy(cells.cell(COND))
+    cell.keeper = "nokeeper"
+    with pytest.raises(ValueError, match="no keeper group drawing"):
+        dmux.draw(cell)

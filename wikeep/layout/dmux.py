@@ -37,21 +37,22 @@ COVER = HALF_CONT + END_CAP
 HALF_KB_WIRE = 0.075
 CONTACT_HEIGHT = 2 * (rule("Cnt.c") + HALF_CONT)
 
-
-def narrow(width):
-    """Extra room between a gate too narrow for a contact and its columns, which widen to one."""
-    return rule("Gat.d") + rule("Cnt.c") - rule("Cnt.f") if width < CONTACT_HEIGHT - 1e-9 else 0.0
-
 # clock poly under the first pin track, clear of both diffusions
 CLK_BAR = (N_TOP + rule("Gat.d"), P_BOTTOM - rule("Gat.c") - rule("Gat.b"))
 
-# the conditional keeper's wiring levels between the strips: landings over the NMOS, a through
-# track, and landings under the PMOS that keep M1.b to the VDD stubs above
-N_LANDING = N_BOTTOM + 0.30 + rule("Cnt.e") + HALF_CONT
+# the conditional keeper's wiring levels between the strips: landings over its 0.30 um NMOS, a
+# through track, and landings under the PMOS that keep M1.b to the VDD stubs above
+GATE_N_MAX = CONTACT_HEIGHT
+N_LANDING = N_BOTTOM + GATE_N_MAX + rule("Cnt.e") + HALF_CONT
 THROUGH = 1.42
 P_LANDING = P_BOTTOM + rule("Cnt.c") + HALF_CONT - COVER - rule("M1.b") - HALF_CONT
 OUT_LANDING = PIN_TRACKS[0] - HALF_PIN - rule("M1.b") - HALF_CONT
 OUT_ENTRY = HALF_PAD + rule("Gat.b") + HALF_GATE - CONT_TO_GATE
+
+
+def narrow(width):
+    """Extra room between a gate too narrow for a contact and its columns, which widen to one."""
+    return rule("Gat.d") + rule("Cnt.c") - rule("Cnt.f") if width < CONTACT_HEIGHT - 1e-9 else 0.0
 
 
 def stub(layout, x, y1, y2, net, wide=False):
@@ -267,6 +268,9 @@ class Conditional(KeeperLoop):
     def place(self, footer_items):
         kb = super().place(footer_items)
         stage, size = self.stage, self.stage.size
+        for name in ("NKA", "NKB", "NKG"):
+            if size[name].width > GATE_N_MAX + 1e-9:
+                raise ValueError(f"{stage.cell.name}/{name}: {size[name].width} um is over the {GATE_N_MAX:.2f} um that the landings above it leave")
         stretch = size["PK2"].length - rule("Gat.a") + 2 * narrow(size["PK2"].width)
 
         # NOR2 and inverter: VSS | KB | KX | CLKD_N | VSS | KX | KG over VDD | KB | KY | CLKD_N | KX, VDD | KX | KG
