@@ -45,7 +45,7 @@ def test_magic_drc(drawn):
     assert drawn["magic_drc"] == 0, f"Magic reports {drawn['magic_drc']} DRC errors, see {log}"
 
 
-# a narrow device beside a wide one in a shared column, where Strip alone leaves an Act.b notch
+# a narrow device beside a wide one in a shared column, which Strip widens without an Act.b notch
 @pytest.mark.parametrize("sizes", [
     dict(slow_n=0.20, fast_p=1.24, fast_n=0.96, slow_p=0.20, drive_n=0.30, drive_p=0.30),
     dict(length=0.75, slow_n=0.50, fast_p=1.09, fast_n=0.78, slow_p=0.175),

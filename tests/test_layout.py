@@ -306,3 +306,12 @@ def test_unknown_keeper_style():
     cell.keeper = "nokeeper"
     with pytest.raises(ValueError, match="no keeper group drawing"):
         dmux.draw(cell)
+
+
+def test_widened_column_reaches_the_wider_gate():
+    items = [Diffusion(0.0, "A"), Gate(0.30, 0.15, "G", "M0"), Diffusion(0.60, "B"), Gate(1.10, 0.60, "H", "M1"),
+             Diffusion(1.40, "C")]
+    drawn = Layout("notch", 2.0)
+    Strip("n", 0.48, items).draw(drawn)
+    reach = [rect for rect in drawn.of("ndiff") if rect.net == "B" and rect.x1 == 0.75 and rect.x2 == 1.035]
+    assert [round(rect.y2 - rect.y1, 3) for rect in reach] == [0.30]

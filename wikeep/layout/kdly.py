@@ -100,32 +100,9 @@ def rows_down(top, floor):
     return int((top - EDGE - COVER - floor) / CONT_ROW + 1e-6) + 1
 
 
-def fill(strip, layout):
-    """Diffusion from a column widened for its contact to the shoulder of the wider gate beside it.
-
-    Strip widens such a column around its contact only and draws the shoulder Act.c long, so a
-    column longer than both together leaves an Act.b notch. Ours often are, because each gate
-    line is spaced for the longer of its two devices.
-    """
-    layer = "ndiff" if strip.kind == "n" else "pdiff"
-    for index, item in enumerate(strip.items):
-        gates = strip.neighbours(index)
-        if not isinstance(item, Diffusion) or len(gates) < 2:
-            continue
-        narrow, wide = sorted(gates, key=lambda g: g.width)
-        if narrow.width >= CONTACT_HEIGHT - 1e-9 or wide.width <= narrow.width + 1e-9:
-            continue
-        height = strip.y0 + min(wide.width, CONTACT_HEIGHT)
-        if wide.x > item.x and item.x + EDGE < wide.x - wide.half:
-            layout.add(layer, item.x + EDGE, strip.y0, wide.x - wide.half, height, item.net)
-        elif wide.x < item.x and wide.x + wide.half < item.x - EDGE:
-            layout.add(layer, wide.x + wide.half, strip.y0, item.x - EDGE, height, item.net)
-
-
 def place(layout, kind, y0, items):
     strip = Strip(kind, y0, items)
     strip.draw(layout)
-    fill(strip, layout)
 
 
 def hang(layout, items):

@@ -160,6 +160,15 @@ class Strip:
                         raise ValueError(f"column {item.net} at {item.x} is too close to the {gate.width} um gate at {gate.x} to widen for its contact")
                 layout.add(diff, item.x - edge, y0, item.x + edge, y0 + height, item.net)
 
+                # and reaches a wider gate at its width, so a long column leaves no Act.b notch
+                for gate in gates:
+                    if gate.width > low + 1e-9:
+                        top = y0 + min(gate.width, height)
+                        if gate.x > item.x and item.x + edge < gate.x - gate.half:
+                            layout.add(diff, item.x + edge, y0, gate.x - gate.half, top, item.net)
+                        elif gate.x < item.x and gate.x + gate.half < item.x - edge:
+                            layout.add(diff, gate.x + gate.half, y0, item.x - edge, top, item.net)
+
             # shoulder next to a wider gate, long enough for Act.c
             for gate in gates:
                 if gate.width > low + 1e-9:
