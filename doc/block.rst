@@ -7,7 +7,9 @@ While CLK is high the 32 lanes evaluate, and each lane's Z is captured by a latc
 Every RS and D is therefore launched at the CLK fall that opens its latch, which meets the monotonic-input rule of the Liberty by construction.
 
 ``python -m wikeep.block`` writes the structural netlist from the cell list of signoff/wikeep.toml.
-It deals the 32 lanes round the list, so a new 16-input cell gets lanes without editing the netlist, and it stops with an error on a cell for which it has no lane plan yet (the narrower multiplexers need the dor8 trees).
+It deals the 32 lanes round the list's lane cells, so a new 16-input cell gets lanes without editing the netlist, and it stops with an error on a cell for which it has no lane plan yet (the narrower multiplexers need the dor8 trees).
+The lanes of the conditional cell are grouped eight at a time in lane order, and each group gets a wikeep_kdly_1 of its own (kdly_0 and kdly_1), whose CLK is on the block's CLK and whose CLKD_N net (clkd_n_0, clkd_n_1) goes to the eight lanes alone.
+A list with the conditional cell and no delay cell is an error.
 The committed copy is block/busmux/busmux.v, and signoff's rebuilt check compares it with the one that ``make block`` writes into build/block.
 
 .. list-table::
@@ -22,9 +24,15 @@ The committed copy is block/busmux/busmux.v, and signoff's rebuilt check compare
    * - data latches
      - sg13g2_dllrq_1
      - 512
-   * - lanes
+   * - lanes, even
      - wikeep_dmux16_conv_1
-     - 32
+     - 16
+   * - lanes, odd
+     - wikeep_dmux16_cond_1
+     - 16
+   * - keeper-time delay cells
+     - wikeep_kdly_1
+     - 2
    * - output latches
      - sg13g2_dlhq_1 (GATE on CLK)
      - 32
@@ -39,7 +47,10 @@ Our committed LEF and Liberty (typ, slow and fast) and the GDS of ``make cells``
 Our cells are in DONT_USE_CELLS, so that ABC does not build their truth tables.
 The platform's tapcell script only cuts rows, because the kit's cells and ours carry their own ties.
 FILL_CELLS holds sg13g2_fill_1 and sg13g2_fill_2 only, with no decap cells.
-The die is 220 um square and the core 20 um inside it (the floorplan snaps it to 179.5 by 173.9 um), and the clock is 500 MHz (block/busmux/busmux.sdc).
+The die is 254 um square and the core 20 um inside it, and the clock is 500 MHz (block/busmux/busmux.sdc).
+The placer keeps the platform's target density of 0.65.
+A hook before the floorplan (block/busmux/dont_touch.tcl) marks every CLKD_N net dont_touch, so that no repair step buffers or resizes it, because either would move T_keeper off the delay cell's tables.
+The final report reads the flags back.
 The flow's own ``make lvs`` is not used, since it fails as installed.
 
 The stages skip their metrics reports and only the final report runs them, because report_power spends about 30 s of CPU on this block.
@@ -49,6 +60,13 @@ After the flow, ``python -m wikeep.block --report`` prints the CPU time of every
 It also runs OpenSTA at typ on the final netlist and fails if ``report_checks -rise_from [get_clocks CLK]`` finds any path to an RS or D pin, or if the CLK fall does not reach all 1,024 of them with a setup and a hold check (so that an unconstrained netlist cannot pass).
 The SDC leaves out the hold multicycle line of the README for that reason, because an exception that matches no path fails the timing sign-off.
 tests/test_block.py runs the same check on the generated netlist, and shows that a rising-edge flip-flop in place of one latch is found.
+
+Two checks guard the delay cells.
+Each CLKD_N net's routed capacitance, its wire from the flow's SPEF and its pins from the Liberty, must stay within the delay cell's max_capacitance of 0.065 pF, because T_keeper beyond it is off the tables.
+And each delay cell's CLK must arrive within 107.1 ps of every one of its lanes' CLK, on both edges, in OpenSTA at typ with the parasitics read.
+That limit is the least tkeeper_margin of the conditional cell at tt (bench dmux16_cond in the CI run at e6697b0), since a delay cell whose clock comes early by more than that lets PK2 turn on during an evaluation.
+The delay cell's arcs are edge arcs from a clock pin, so TritonCTS balances its CLK with the lanes'.
+The report runs OpenSTA on a netlist that the final report writes with the antenna diodes kept, because the SPEF names them.
 
 Results
 -------

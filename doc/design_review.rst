@@ -5,7 +5,7 @@ This table follows each finding of the "Design review of the wikeep architecture
 A finding that nothing covers yet names the row of signoff/pending that keeps it open.
 
 At this landing we have the row template and wikeep_dmux16_conv_1 (schematic, layout, LEF, Liberty at tt, ss and ff, and a Verilog model with delays and limits from the typ Liberty and $error on misuse), signoff's drawn and model checks on that cell, and the bench dmux16_conv with its static reference of five sg13g2_mux4_1.
-The routed block busmux (doc/block.rst) is placed and routed on every landing with 32 lanes of that cell. wikeep_dmux16_cond_1 and wikeep_kdly_1 are drawn, signed off as drawn cells and benched, but have no Liberty, Verilog model or lanes yet. No variable-threshold cell is built yet, and the block has no timing sign-off of its own yet, so the findings about those parts are still open.
+wikeep_dmux16_cond_1 and wikeep_kdly_1 follow the same path, with CLKD_N driven by the extracted delay cell in every deck. The routed block busmux (doc/block.rst) is placed and routed on every landing with 16 lanes of each multiplexer and a delay cell for every eight conditional lanes. No variable-threshold cell is built yet, and the block has no timing sign-off of its own yet, so the findings about those parts are still open.
 The characteriser and its figures are described in doc/liberty.rst.
 The bench figures quoted below are described in doc/bench.rst, which names the run that made them.
 
@@ -131,17 +131,22 @@ On the walk that ``python -m wikeep.vectors`` writes, signoff's logic check pass
 That run took 10,848 CPU s, because the arcs check simulates the walk from its first step for every state it draws, so the walk is not in signoff/wikeep.toml and CI runs signoff's own walk.
 The items that its own walk cannot pass stand as 'tool:' rows under wikeep:arcs, with the walk's figures in their reasons.
 
-Rows 23 to 26 of the review of the conditional-keeper plan
+Rows 23 to 28 of the review of the conditional-keeper plan
 ----------------------------------------------------------
 
 Row 23 asks that the delay cell's energy not be counted into the conditional cell's supply and clock.
 The dmux16_cond bench powers each wikeep_kdly_1 from a gain-1 copy of VDD and clocks it from a gain-1 copy of CLK, so vvdd and vclk carry only the cell under test, and it adds one eighth of a fully loaded delay cell to energy_fj (doc/bench.rst).
-The Liberty and signoff's fixture come with the conditional cell's views.
+The characteriser feeds the delay cell the same way in every deck of the conditional cell, and signoff's entry for the cell declares CLKD_N as no signal (bias open) and adds the delay cell on gain-1 copies as its fixture, so logic and arcs simulate the pair as the Liberty describes it.
+test_conditional_energy_and_clock_pin_are_its_own checks that the conditional cell's CLK capacitance and energy differ from the conventional cell's by less than half of the delay cell's own (doc/liberty.rst).
 
 Row 24 sets max_capacitance at eight CLKD_N pins and about 300 um of wire, which wikeep/cells/kdly.py puts at 65 fF. test_max_capacitance_covers_eight_pins measures the extracted CLKD_N pin at 1.40 fF at tt, so eight pins and the wire take 63.1 fF; the first value of 60 fF, which allowed 1 fF a pin, failed that test.
 The kdly bench takes T_keeper and the recovery at that load, and the least T_keeper of the margin row is taken with one pin and no wire.
 Spec row kdly_tkeeper and our row kdly_recovery are met at tt, ss and fs (doc/bench.rst).
-The block's checks of CLKD_N come with the cells' lanes.
+The delay cell's Liberty tables end at that load. The block marks each CLKD_N net dont_touch, and its report fails when a net's routed capacitance passes max_capacitance (doc/block.rst).
+
+Row 27 asks for edge arcs from CLK on the delay cell, so that TritonCTS takes its CLK as a sink. Its Liberty has a rising_edge and a falling_edge arc from CLK, a clock pin, and the block report fails when a delay cell's CLK arrives more than 107.1 ps (the least tkeeper_margin at tt) from any of its lanes' CLK.
+
+Row 28 asks that each delay cell's lanes stay near it. With the core sized for 0.67, the placer alone keeps both CLKD_N nets of the block within max_capacitance, so no placement hook is needed yet, and the report's capacitance check would show when one is (doc/block.rst).
 
 Row 25 keeps one length for PK0, PK1 and PK2 and the width rule W(PK1) + W(PK2) = W(PK0).
 test_extracted_cells_keep_the_width_rule in tests/test_split.py reads both extracted netlists and checks the sum and the length, and the split study (doc/study.rst) sizes PK1 on delay and the UGNMs.

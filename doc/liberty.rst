@@ -260,6 +260,108 @@ signoff's arcs check, on a walk with every D high in places (see below), measure
 The figures are those of the committed Liberty files, written by ``python -m wikeep.characterize --commit``.
 CI's liberty stage runs the characteriser again, and signoff's rebuilt check holds the committed files to that run.
 
+The conditional cell and its delay cell
+---------------------------------------
+
+wikeep_dmux16_cond_1 has every arc, constraint and table of the conventional cell, taken the same way.
+Its CLKD_N must come from a wikeep_kdly_1 on the same CLK net, at most eight cells to one delay cell, so CLKD_N gets a direction and a capacitance and no arc.
+A table taken with CLKD_N as a free input would describe either a conventional cell (CLKD_N low early) or half a keeper (CLKD_N never falling), and neither is what a block places.
+Every deck of the conditional cell therefore holds the extracted delay cell, fed by a gain-1 copy of CLK and powered from a gain-1 copy of VDD (voltage-controlled sources such as ``ekd_vdd kd_vdd 0 vdd 0 1``).
+The copies draw no current from the counted sources, so the cell's energy, leakage and CLK capacitance are its own.
+CLKD_N's own capacitance is taken in a deck where a source drives it in place of the delay cell.
+
+The delay cell's CLKD_N is CLK inverted and delayed by T_keeper.
+Its two arcs are edge arcs from CLK, which is a clock pin, so that TritonCTS takes the delay cell's CLK as a clock sink and balances it with the CLK pins of the lanes it serves.
+A combinational arc would leave the delay cell at the clock root, ahead of its lanes by the tree's insertion delay.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - Arc
+     - Liberty form
+     - Table
+   * - CLK rising to CLKD_N falling (T_keeper)
+     - rising_edge, cell_fall and fall_transition
+     - CLK slew 0.0186 to 0.6408 ns by load 0.001, 0.008, 0.02, 0.04 and 0.065 pF
+   * - CLK falling to CLKD_N rising
+     - falling_edge, cell_rise and rise_transition
+     - the same 5 by 5 grid
+   * - energy of a clock cycle
+     - internal_power of CLKD_N from CLK, rise_power and fall_power
+     - the same 5 by 5 grid
+   * - leakage
+     - leakage_power with when
+     - CLK low and CLK high
+
+max_capacitance of CLKD_N is 0.065 pF, eight CLKD_N pins and about 300 um of wire, and the load index ends there.
+Each grid run starts with CLK settled low, raises it at 0.8 ns and drops it at 3.3 ns, and gives both edges and the supply charge of each half cycle.
+The delay cell is a static circuit, so no side state or history enters its tables.
+
+The figures below come from the committed Liberty files (``python -m wikeep.characterize`` on the work tree of the change that adds the two cells).
+The conventional cell's figures at the same points are in the table of the previous section.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - conditional: CLK to Z evaluation at the centre (ps)
+     - 257.8
+     - 397.0
+     - 175.6
+   * - conditional: CLK to Z precharge at the centre (ps)
+     - 493.4
+     - 752.1
+     - 336.4
+   * - conditional: RS0 to Z late arrival at the centre (ps)
+     - 258.4
+     - 380.2
+     - 189.9
+   * - conditional: RS0 setup, sharp edges (ps)
+     - -30.5
+     - -42.8
+     - -22.3
+   * - conditional: CLK and CLKD_N capacitance (fF)
+     - 9.02, 1.22
+     - 8.57, 1.35
+     - 9.51, 1.45
+   * - conditional: energy of a cycle at 18.6 ps and 1 fF (fJ)
+     - 62.7
+     - 50.5
+     - 78.1
+   * - delay: T_keeper at 18.6 ps and 1 fF (ps)
+     - 371.6
+     - 606.0
+     - 250.4
+   * - delay: T_keeper at 174 ps and 65 fF (ps)
+     - 546.5
+     - 857.3
+     - 377.5
+   * - delay: CLK falling to CLKD_N rising at 174 ps and 65 fF (ps)
+     - 279.9
+     - 402.4
+     - 198.4
+   * - delay: CLK capacitance (fF)
+     - 3.81
+     - 3.63
+     - 4.02
+   * - delay: energy of a cycle at 18.6 ps and 1 fF (fJ)
+     - 33.9
+     - 26.2
+     - 45.7
+
+The conditional cell's CLK capacitance lies within 2.2 % of the conventional cell's at every corner, and its energy 1.2 to 1.5 fJ above it, so neither carries the delay cell's 3.6 to 4.0 fF and 26 to 46 fJ.
+test_conditional_energy_and_clock_pin_are_its_own in tests/test_characterize_sim.py holds both differences below half of the delay cell's figure.
+The CLKD_N capacitance is checked against the extracted netlist by test_clkd_n_capacitance_against_gate_areas.
+Its two gates (NKA and PKA, 0.30 by 0.13 um) and its wires give a fixed part of 0.83 fF (wires and gate overlaps) and at most 2.12 fF with the whole oxide capacitance of both channels, and 1.22 fF lies between.
+test_conditional_clock_table_against_dense_run repeats the evaluation table's first entry in a deck of its own, with the delay cell, on a 0.2 ps step, and checks that CLKD_N falls only after Z has risen.
+
+A characteriser run of the conditional cell takes 283 runs at tt and ff and 289 at ss, with about 71 s of ngspice CPU time each, and one of the delay cell 28 runs and 2 to 3 s.
+
 Runs and CPU time
 -----------------
 

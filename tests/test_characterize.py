@@ -516,3 +516,185 @@ def test_margin_takes_the_nearer_limit(z_peak, dyn_least):
 def test_margin_not_a_number(z_peak, dyn_least):
     with pytest.raises(CharacterisationError):
         ch.margin(z_peak, dyn_least, VDD)
+
+
+# the conditional cell with its delay cell in the deck
+
+COND = "wikeep_dmux16_cond_1"
+KDLY = "wikeep_kdly_1"
+
+
+def conditional_characteriser(tmp_path, with_delay=True, delay=KDLY):
+    cell = ch.Cell(COND, 2, 10.0, "CLK & (RS0&D0 | RS1&D1)", delay=delay, held=(("kb", 0), ("kx", 1)))
+    header = tmp_path / "header.spice"
+    header.write_text("* header\n.param vdd=1.2\n")
+    netlist = tmp_path / "cells.spice"
+    text = f".subckt {COND} CLK CLKD_N RS0 RS1 D0 D1 Z VDD VSS\n.ends\n"
+    if with_delay:
+        text += f".subckt {KDLY} CLK CLKD_N VDD VSS\n.ends\n"
+    netlist.write_text(text)
+    ctx = bench.Context(header, netlist, tmp_path / "runs", VDD)
+    return ch.Characteriser(ctx, cell, "tt")
+
+
+def test_conditional_deck_holds_its_delay_cell(tmp_path):
+    runner = conditional_characteriser(tmp_path)
+    body = runner.sources(runner.evaluation_point("p", runner.cell.state(0, True), *ch.CENTRE).waves)
+    assert "ekd_vdd kd_vdd 0 vdd 0 1" in body
+    assert "ekd_clk kd_clk 0 clk 0 1" in body
+    assert f"xkd kd_clk clkd_n kd_vdd 0 {KDLY}" in body
+    dut, = [line for line in body if line.startswith("xdut ")]
+    assert dut.split()[1:3] == ["clk", "clkd_n"]
+    assert not any(line.startswith("vclkd_n") for line in body)
+
+
+def test_conditional_deck_without_delay_netlist_fails(tmp_path):
+    runner = conditional_characteriser(tmp_path, with_delay=False)
+    with pytest.raises(bench.MeasurementError, match=f"no subcircuit {KDLY}"):
+        runner.sources(runner.evaluation_point("p", runner.cell.state(0, True), *ch.CENTRE).waves)
+
+
+def test_conditional_cell_without_delay_cell_fails(tmp_path):
+    runner = conditional_characteriser(tmp_path, delay=None)
+    with pytest.raises(bench.MeasurementError, match="no node for port CLKD_N"):
+        runner.sources(runner.evaluation_point("p", runner.cell.state(0, True), *ch.CENTRE).waves)
+
+
+def test_clkd_n_capacitance_takes_a_deck_of_its_own(tmp_path, monkeypatch):
+    runner = conditional_characteriser(tmp_path)
+    values = {f"{pin}_clk{clock}.{name}": 1e-15 for pin in ("clk", "clkd_n") for clock in (0, 1) for name in ("qa", "qb")}
+    decks = fake_run(monkeypatch, runner, values)
+    runner.capacitance(["CLK", "CLKD_N"])
+    labels = {label: body for label, body, _ in decks}
+    assert sorted(labels) == ["capacitance", "capacitance_clkd_n"]
+    assert any(line.startswith("xkd ") for line in labels["capacitance"])
+    assert not any(line.startswith("xkd ") for line in labels["capacitance_clkd_n"])
+    assert any(line.startswith("vclkd_n clkd_n 0 pwl(") for line in labels["capacitance_clkd_n"])
+
+
+def test_leakage_sets_the_held_keeper_nets(tmp_path, monkeypatch):
+    runner = conditional_characteriser(tmp_path)
+    decks = fake_run(monkeypatch, runner, {})
+    with pytest.raises(spice.SimulationError):
+        runner.leakage()
+    (_, body, _), = decks
+    assert f"xkd kd_clk clkd_n kd_vdd 0 {KDLY}" in body
+    assert body[-1] == ".nodeset v(xdut.dyn)=1.2 v(z)=0 v(xdut.kb)=0 v(xdut.kx)=1.2"
+
+
+def test_sweep_waveform_without_a_source_fails(tmp_path, monkeypatch):
+    runner = make_characteriser(tmp_path)
+    fake_run(monkeypatch, runner, {})
+    swept = points(runner)
+    swept[1].waves["CLKD_N"] = ch.steady(0.0)
+    with pytest.raises(CharacterisationError, match="CLKD_N, which has no source"):
+        runner.sweep("demo", "two points", swept)
+
+
+def test_cell_view_of_the_conditional_cell():
+    cell = ch.cell_view(COND, ROOT / "views" / "lef")
+    assert cell.delay == KDLY and cell.legs == 16
+    assert dict(cell.held) == {"kb": 0.0, "kx": 1, "kg": 0.0}
+    assert "CLKD_N" not in cell.inputs
+
+
+def test_cell_view_of_the_delay_cell():
+    cell = ch.cell_view(KDLY, ROOT / "views" / "lef")
+    assert isinstance(cell, ch.DelayCell)
+    assert cell.inputs == ["CLK"] and cell.function == "!CLK"
+
+
+def test_conditional_cell_without_a_bench_fails(monkeypatch):
+    monkeypatch.setattr(bench, "BENCHES", {"dmux16_conv": bench.CONVENTIONAL})
+    with pytest.raises(CharacterisationError, match="no bench of it names its delay cell"):
+        ch.cell_view(COND, ROOT / "views" / "lef")
+
+
+def test_committed_entries_give_the_fixture():
+    entries = build.cell_entries([COND]).splitlines()
+    assert 'bias = {CLKD_N = "open"}' in entries
+    start = entries.index('fixture = """')
+    fixture = entries[start + 1:entries.index('"""', start + 1)]
+    assert fixture == ["ekd_vdd kd_vdd VSS VDD VSS 1", "ekd_clk kd_clk VSS CLK VSS 1",
+                       f"xkd kd_clk CLKD_N kd_vdd VSS {KDLY}"]
+    ports = (ROOT / "views" / "spice" / f"{KDLY}.spice").read_text().splitlines()[1].split()
+    assert ports == [".subckt", KDLY, "CLK", "CLKD_N", "VDD", "VSS"]
+
+
+def test_fixture_of_a_cell_without_delay_bench_fails(monkeypatch):
+    monkeypatch.setattr(bench, "BENCHES", {"dmux16_conv": bench.CONVENTIONAL})
+    with pytest.raises(ValueError, match="no bench of it names its delay cell"):
+        build.cell_entries([COND])
+
+
+# the delay cell
+
+def delay_characteriser(tmp_path):
+    cell = ch.DelayCell(KDLY, 16.0, "!CLK")
+    header = tmp_path / "header.spice"
+    header.write_text("* header\n.param vdd=1.2\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(f".subckt {KDLY} CLK CLKD_N VDD VSS\n.ends\n")
+    ctx = bench.Context(header, netlist, tmp_path / "runs", VDD)
+    return ch.DelayCharacteriser(ctx, cell, "tt")
+
+
+@pytest.mark.parametrize("slew", [ch.CLOCK_SLEWS[0], ch.CLOCK_SLEWS[-1]])
+def test_delay_cycle_point_fits_its_timeline(tmp_path, slew):
+    point = delay_characteriser(tmp_path).cycle_point("p", slew, ch.DELAY_LOADS[-1])
+    clock = point.waves["CLK"]
+    ch.pwl_text(clock)
+    assert (clock[1][0] + clock[2][0]) / 2 == pytest.approx(ch.DELAY_RISE)
+    assert (clock[3][0] + clock[4][0]) / 2 == pytest.approx(ch.DELAY_FALL)
+    assert clock[4][0] < point.stop
+    assert "targ v(clkd_n)" in point.measures["fall"] and "fall=1" in point.measures["fall"].split("targ")[1]
+    assert "rise=1" in point.measures["fall"].split("targ")[0]
+
+
+def test_delay_load_index_reaches_max_capacitance():
+    assert ch.DELAY_LOADS[-1] == cells.kdly.MAX_CAPACITANCE_PF
+    assert list(ch.DELAY_LOADS) == sorted(ch.DELAY_LOADS)
+
+
+@pytest.mark.parametrize("low, high, fails", [
+    (VDD * 0.91, VDD * 0.09, False),
+    (VDD * 0.89, 0.0, True),
+    (VDD, VDD * 0.11, True),
+])
+def test_delay_leakage_checks_the_settled_output(tmp_path, monkeypatch, low, high, fails):
+    runner = delay_characteriser(tmp_path)
+    fake_run(monkeypatch, runner, {"low.out": low, "high.out": high, "low.power": 1e-10, "high.power": 2e-10})
+    if fails:
+        with pytest.raises(CharacterisationError, match="CLKD_N settles"):
+            runner.leakage()
+    else:
+        assert runner.leakage() == {"low": 1e-10, "high": 2e-10}
+
+
+def test_delay_energy_takes_the_load_on_the_rise_only():
+    grid = {(i, j): {"qfall": -10e-15, "qrise": -20e-15} for i in range(5) for j in range(5)}
+    result = ch.DelayResult(grid, {"rise": 1e-15, "fall": 1e-15}, {"low": 0.0, "high": 0.0})
+    fall, rise = ch.delay_energy(result, VDD)
+    assert fall[0, 4] == pytest.approx(10e-15 * VDD)
+    assert rise[0, 4] == pytest.approx(20e-15 * VDD - ch.DELAY_LOADS[4] * 1e-12 * VDD ** 2)
+    assert rise[0, 0] > rise[0, 4]
+
+
+def test_delay_energy_less_leakage():
+    grid = {(i, j): {"qfall": -10e-15, "qrise": -20e-15} for i in range(5) for j in range(5)}
+    result = ch.DelayResult(grid, {"rise": 1e-15, "fall": 1e-15}, {"low": 1e-6, "high": 2e-6})
+    fall, _ = ch.delay_energy(result, VDD)
+    assert fall[0, 0] == pytest.approx(10e-15 * VDD - 2e-6 * (ch.DELAY_FALL - ch.DELAY_RISE))
+
+
+def test_templates_are_merged_once():
+    views = [ch.liberty.Library("tt", VDD, 25, ch.TEMPLATES, [], 0.6),
+             ch.liberty.Library("tt", VDD, 25, ch.DELAY_TEMPLATES + ch.TEMPLATES[:1], [], 0.6)]
+    assert ch.templates(views) == ch.TEMPLATES + ch.DELAY_TEMPLATES
+
+
+def test_templates_of_one_name_that_differ_fail():
+    other = ch.liberty.Template(ch.DELAY_5.name, "input_net_transition", (0.1, 0.2), "total_output_net_capacitance", (0.01, 0.02))
+    views = [ch.liberty.Library("tt", VDD, 25, [ch.DELAY_5], [], 0.6), ch.liberty.Library("tt", VDD, 25, [other], [], 0.6)]
+    with pytest.raises(CharacterisationError, match="two templates named"):
+        ch.templates(views)

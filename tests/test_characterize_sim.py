@@ -221,9 +221,10 @@ def test_planted_middle_pins_get_their_own_tables(tmp_path):
 
 # run count
 
+@pytest.mark.parametrize("name", [NAME, "wikeep_dmux16_cond_1"])
 @pytest.mark.parametrize("corner", ch.CORNERS)
-def test_run_count_within_budget(corner):
-    path = CHARACTERISED / NAME / corner / "summary.json"
+def test_run_count_within_budget(name, corner):
+    path = CHARACTERISED / name / corner / "summary.json"
     assert path.is_file(), f"{path} is missing; CI's liberty stage (make char) writes it"
     summary = json.loads(path.read_text())
     budget = ch.RUN_BUDGET[summary["legs"]] * (1 + ch.RUN_BUDGET_SLACK)
@@ -266,3 +267,129 @@ def test_setup_works_at_the_table_and_not_30_pct_short(tmp_path):
     measured, z_peak, dyn_least = setup_waveforms(runner, pin, input_slew, clock_slew, short, "short")
     assert measured == pytest.approx(short, abs=0.5e-12)
     assert z_peak > ch.Z_LOW or dyn_least < ch.DYN_HIGH
+
+
+# the conditional cell, with CLKD_N from its delay cell
+
+COND = "wikeep_dmux16_cond_1"
+KDLY = "wikeep_kdly_1"
+
+
+def conditional(folder, corner="tt"):
+    for name in (COND, KDLY):
+        assert (EXTRACTED / f"{name}.spice").is_file(), "the cells are not extracted; make test runs signoff extract first"
+    target = ch.cell_view(COND, ROOT / "views" / "lef")
+    ctx, _ = ch.corner_context(target, corner, folder, EXTRACTED)
+    return ch.Characteriser(ctx, target, corner)
+
+
+def cell_table(corner, name, output, related, kind, slew, load):
+    arcs = liberty.find_cell(committed(corner), name)
+    for pin in arcs.get_groups("pin"):
+        if liberty.unquote(pin.args[0]) != output:
+            continue
+        for arc in pin.get_groups("timing"):
+            if liberty.unquote(arc["related_pin"]) == related:
+                for group in arc.get_groups(kind):
+                    return liberty.table_at(group, slew, load) * 1e-9
+    raise AssertionError(f"no {related} to {output} {kind} table in {name}")
+
+
+def test_conditional_clock_table_against_dense_run(tmp_path):
+    """The evaluation table of the conditional cell against a deck written here, on a 0.2 ps step."""
+    runner = conditional(tmp_path)
+    slew, load = 0.0186, 0.001
+    point = runner.evaluation_point("w", runner.cell.state(0, True), slew, load)
+    vdd = runner.ctx.vdd
+    nodes = {pin: pin.lower() for pin in runner.cell.inputs}
+    body = [f"v{pin.lower()} {pin.lower()} 0 pwl({ch.pwl_text(point.waves[pin])})" for pin in runner.cell.inputs]
+    body += ["ecopy_vdd copy_vdd 0 vdd 0 1", "ecopy_clk copy_clk 0 clk 0 1",
+             runner.ctx.instance("line", KDLY, {"CLK": "copy_clk", "CLKD_N": "delayed", "VDD": "copy_vdd"}),
+             runner.ctx.instance("dut", COND, {**nodes, "CLKD_N": "delayed", "Z": "z"}),
+             f"cload z 0 {load * 1e-12:.6g}"]
+    table = runner.ctx.transient("dense_wave", "dense waveform", body, f"tran 0.2p {ch.EVALUATION_STOP:.6g}",
+                                 ["v(clk)", "v(z)", "v(delayed)"])
+    t, z, clk, delayed = table["time"], table["v(z)"], table["v(clk)"], table["v(delayed)"]
+    start = ch.EVALUATION_RISE - ch.ramp_length(slew)
+    clock_edge = wave.crossing(t, clk, vdd / 2, "rise", start, ch.EVALUATION_STOP)
+    z50 = wave.crossing(t, z, vdd / 2, "rise", start, ch.EVALUATION_STOP)
+    keeper = wave.crossing(t, delayed, vdd / 2, "fall", start, ch.EVALUATION_STOP)
+
+    # CLKD_N falls after Z has risen, as in a block
+    assert z50 < keeper
+    assert ch.within(cell_table("tt", COND, "Z", "CLK", "cell_rise", slew, load), z50 - clock_edge, 2.0, 1.0)
+
+
+def test_conditional_energy_and_clock_pin_are_its_own():
+    """The delay cell's CLK charge and energy stay out of the conditional cell's Liberty."""
+    library = committed("tt")
+
+    def clock_capacitance(name):
+        pins = {liberty.unquote(pin.args[0]): pin for pin in liberty.find_cell(library, name).get_groups("pin")}
+        return float(pins["CLK"]["capacitance"])
+
+    def energy(name, output, load):
+        pins = {liberty.unquote(pin.args[0]): pin for pin in liberty.find_cell(library, name).get_groups("pin")}
+        power, = pins[output].get_groups("internal_power")
+        return sum(liberty.table_at(power.get_groups(kind)[0], 0.174, load) for kind in ("rise_power", "fall_power"))
+
+    line = clock_capacitance(KDLY)
+    assert abs(clock_capacitance(COND) - clock_capacitance(NAME)) < line / 2
+    cycle = energy(KDLY, "CLKD_N", 0.001)
+    assert abs(energy(COND, "Z", 0.039) - energy(NAME, "Z", 0.039)) < cycle / 2
+
+
+# CLKD_N capacitance against the gates and wires of the extracted netlist
+
+MODELS = Path("ihp-sg13g2") / "libs.tech" / "ngspice" / "models" / "sg13g2_moslv_parm.lib"
+DEVICE = re.compile(r"^X\S+ (\S+) (\S+) (\S+) \S+ (sg13_lv_[np]mos) .*\bw=([0-9.]+)u l=([0-9.]+)u")
+WIRE = re.compile(r"^C\S+ (\S+) (\S+) ([0-9.eE+-]+)$")
+
+
+def oxide(device):
+    """Gate oxide thickness and overlap length (m) of an extracted device, from the kit's model cards."""
+    import os
+
+    text = (Path(os.environ["PDK_ROOT"]) / MODELS).read_text()
+    kind = "nmos" if device.endswith("nmos") else "pmos"
+    tox = float(re.search(rf"toxo\s*=\s*'([0-9.e+-]+)\*sg13g2_lv_{kind}_toxo'", text).group(1))
+    lov, shrink = re.search(rf"lov\s*=\s*'([0-9.e+-]+) -\(\(1-pre_layout\)\*([0-9.e+-]+) ?\)", text[text.index(f"sg13g2_lv_{kind}_toxo"):]).groups()
+    # the extracted devices carry pre_layout=0
+    return tox, float(lov) - float(shrink)
+
+
+def test_clkd_n_capacitance_against_gate_areas():
+    """The charge over swing lies between the fixed part (wires and gate overlaps) and that plus
+    the whole oxide capacitance of the channels. Twice or half the figure would fall outside."""
+    text = (EXTRACTED / f"{COND}.spice").read_text().splitlines()
+    epsilon = 3.9 * 8.854e-12
+    channel = overlap = wires = 0.0
+    gates = 0
+    for line in text:
+        found = DEVICE.match(line)
+        if found and found.group(2) == "CLKD_N":
+            tox, lov = oxide(found.group(4))
+            width, length = float(found.group(5)) * 1e-6, float(found.group(6)) * 1e-6
+            channel += epsilon / tox * width * length
+            overlap += epsilon / tox * width * 2 * lov
+            gates += 1
+        found = WIRE.match(line)
+        if found and "CLKD_N" in found.group(1, 2):
+            wires += float(found.group(3))
+    assert gates == 2 and wires > 0
+    low, high = wires + overlap, wires + overlap + channel
+
+    arcs = liberty.find_cell(committed("tt"), COND)
+    pins = {liberty.unquote(pin.args[0]): pin for pin in arcs.get_groups("pin")}
+    measured = float(pins["CLKD_N"]["capacitance"]) * 1e-12
+    assert low < measured < high, f"{measured * 1e15:.3f} fF outside {low * 1e15:.3f} to {high * 1e15:.3f} fF"
+    assert 2 * measured > high and measured / 2 < low
+    assert not pins["CLKD_N"].get_groups("timing")
+
+
+@pytest.mark.parametrize("corner", ch.CORNERS)
+def test_delay_run_count_within_budget(corner):
+    path = CHARACTERISED / KDLY / corner / "summary.json"
+    assert path.is_file(), f"{path} is missing; CI's liberty stage (make char) writes it"
+    runs = json.loads(path.read_text())["runs"]
+    assert 0 < runs <= ch.DELAY_RUN_BUDGET, f"{runs} runs at {corner}, budget {ch.DELAY_RUN_BUDGET}"

@@ -1,3 +1,4 @@
+import copy
 import dataclasses
 import re
 import shutil
@@ -6,9 +7,9 @@ from pathlib import Path
 
 import pytest
 
-from wikeep import build, liberty
+from wikeep import build, cells, liberty
 from wikeep.cells import cell
-from wikeep.verilog import verilog, write
+from wikeep.verilog import described, verilog, write
 
 NAME = "wikeep_dmux16_conv_1"
 ROOT = Path(__file__).resolve().parent.parent
@@ -237,6 +238,12 @@ def verilator_run(binary, case, *options):
     return subprocess.run([binary, f"+case={case}", *options], capture_output=True, text=True, timeout=60)
 
 
+def assert_passed(result):
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert "Error" not in result.stdout + result.stderr
+    assert "FAIL" not in result.stdout and "done" in result.stdout
+
+
 def icarus_run(simulation, case):
     return subprocess.run([tool("vvp"), "-n", simulation, f"+case={case}"], capture_output=True, text=True, timeout=60)
 
@@ -244,9 +251,7 @@ def icarus_run(simulation, case):
 @pytest.mark.parametrize("start", STARTS)
 def test_verilator_late_arrival_passes(verilated, start):
     result = verilator_run(verilated, "late", *start)
-    assert result.returncode == 0, result.stdout + result.stderr
-    assert "Error" not in result.stdout + result.stderr
-    assert "FAIL" not in result.stdout and "done" in result.stdout
+    assert_passed(result)
 
 
 @pytest.mark.parametrize("start", STARTS)
@@ -370,3 +375,273 @@ def test_committed_specify_lies_in_the_tables():
             assert low - 0.0005 <= float(text) <= high + 0.0005, (line, low, high)
             checked += 1
     assert checked == 2 + 32 + 32 + 32
+
+
+# the conditional cell and the delay line that drives its CLKD_N
+
+COND = "wikeep_dmux16_cond_1"
+LINE = "wikeep_kdly_1"
+VERILOG_CASES = CASES / "verilog"
+LINE_TIMING = {"source": "a test", "delays": {"CLK": {"cell_rise": 0.3, "cell_fall": 0.5}}, "setups": {}, "holds": {}}
+ROSE = "CLKD_N did not rise while CLK was low"
+FALLEN = "CLKD_N did not fall while CLK was high"
+# messages of each case of cond_tb.v (a line stuck, tied or floating misses both edges)
+COND_CASES = {
+    "stuck1": (ROSE, FALLEN), "stuck0": (ROSE, FALLEN), "tied": (ROSE, FALLEN), "floating": (ROSE, FALLEN),
+    "late": (FALLEN,), "early": (ROSE,), "drop": (FELL,), "two_rs": (ILLEGAL,),
+}
+
+
+def test_every_cell_has_a_model():
+    assert all(described(cell(name)) for name in cells.CELLS)
+
+
+def test_delay_line_model():
+    text = verilog(cell(LINE))
+    assert "  assign CLKD_N = ~CLK;" in text
+    assert "specify" not in text and "$error" not in text and "reg" not in text
+    assert specify_of(verilog(cell(LINE), LINE_TIMING)) == ["    (CLK => CLKD_N) = (0.300, 0.500);"]
+
+
+def kdly_liberty(root, change=None):
+    text = (VERILOG_CASES / "kdly.lib").read_text()
+    folder = root / "views" / "lib"
+    folder.mkdir(parents=True)
+    (folder / liberty.file_name("tt")).write_text(change(text) if change else text)
+    return root
+
+
+def without_arc(text, timing_type):
+    """The Liberty text without the timing group of one timing type."""
+    pattern = r"      timing \(\) \{\n[^}]*?timing_type : " + timing_type + r";.*?\n      \}\n"
+    changed = re.sub(pattern, "", text, count=1, flags=re.S)
+    assert changed != text
+    return changed
+
+
+def test_delay_line_specify_from_the_liberty(tmp_path):
+    timing = build.timing(LINE, kdly_liberty(tmp_path))
+    assert specify_of(verilog(cell(LINE), timing)) == ["    (CLK => CLKD_N) = (0.280, 0.520);"]
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: without_arc(without_arc(text, "rising_edge"), "falling_edge"), "CLKD_N has no delay table"),
+    (lambda text: text.replace("pin (CLKD_N)", "pin (CLKD)"), "0 pins named CLKD_N"),
+    (lambda text: without_arc(text, "rising_edge"), "no falling delay from CLK to CLKD_N"),
+    (lambda text: without_arc(text, "falling_edge"), "no rising delay from CLK to CLKD_N"),
+])
+def test_garbled_delay_line_liberty_fails(tmp_path, change, message):
+    with pytest.raises(ValueError, match=message):
+        verilog(cell(LINE), build.timing(LINE, kdly_liberty(tmp_path, change)))
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda timing: timing["delays"].pop("CLK"), "no delay from CLK to CLKD_N"),
+    (lambda timing: timing["delays"]["CLK"].pop("cell_fall"), "no falling delay"),
+    (lambda timing: timing["delays"].update(D0={"cell_rise": 0.2}), "delay from D0 to CLKD_N"),
+    (lambda timing: timing["delays"]["CLK"].update(cell_rise=-0.1), "negative"),
+    (lambda timing: timing["setups"].update(CLK=("CLK", 0.1)), "setup on CLK"),
+])
+def test_garbled_delay_line_timing_fails(change, message):
+    timing = copy.deepcopy(LINE_TIMING)
+    change(timing)
+    with pytest.raises(ValueError, match=message):
+        verilog(cell(LINE), timing)
+
+
+@pytest.mark.parametrize("changes", [
+    {"precharge": "!CLK"},
+    {"inputs": ["CLK", "RS0"]},
+    {"function": {"CLKD_N": "CLK ^ CLK"}},
+])
+def test_garbled_delay_line_cell_fails(changes):
+    with pytest.raises(ValueError):
+        verilog(dataclasses.replace(cell(LINE), **changes))
+
+
+def test_cond_model_is_the_conventional_one_with_the_protocol():
+    """With the conventional cell's timing, the two models differ in CLKD_N and its check alone."""
+    timing = build.timing(NAME)
+    conditional = verilog(cell(COND), timing)
+    start = conditional.index("  // CLKD_N must fall")
+    stop = conditional.index("`endif", start)
+    rest = (conditional[:start] + conditional[stop:]).replace(COND, NAME).split()
+    assert [word for word in rest if word != "CLKD_N,"] == verilog(cell(NAME), timing).split()
+    assert "CLKD_N" not in "".join(specify_of(conditional))
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda timing: timing["delays"].update(CLKD_N={"cell_rise": 0.1, "cell_fall": 0.1}), "delay from CLKD_N to Z"),
+    (lambda timing: timing["setups"].update(CLKD_N=("CLK", 0.0)), "setup on CLKD_N"),
+    (lambda timing: timing["holds"].update(CLKD_N=("CLK", 0.0)), "hold on CLKD_N"),
+])
+def test_cond_timing_with_clkd_n_fails(change, message):
+    timing = build.timing(NAME)
+    change(timing)
+    with pytest.raises(ValueError, match=message):
+        verilog(cell(COND), timing)
+
+
+def test_cond_function_with_clkd_n_fails():
+    with pytest.raises(ValueError, match="CLKD_N only gates the keeper"):
+        verilog(dataclasses.replace(cell(COND), function={"Z": "CLK & RS0 & D0 & CLKD_N"}))
+
+
+@pytest.mark.parametrize("name", [NAME, COND, LINE])
+def test_verilator_lint(tmp_path, name):
+    model = write(cell(name), tmp_path, LINE_TIMING if name == LINE else build.timing(NAME))
+    result = subprocess.run([tool("verilator"), "--lint-only", "--timing", str(model)], capture_output=True, text=True)
+    assert result.returncode == 0 and "%Warning" not in result.stderr, result.stderr
+
+
+@pytest.mark.parametrize("name", [COND, LINE])
+def test_yosys_reads_new_models(tmp_path, name):
+    model = write(cell(name), tmp_path, LINE_TIMING if name == LINE else build.timing(NAME))
+    script = f"read_verilog {model}; hierarchy -check -top {name}; proc; check -assert"
+    subprocess.run([tool("yosys"), "-q", "-p", script], check=True, capture_output=True, text=True)
+
+
+@pytest.fixture(scope="module")
+def built_models(tmp_path_factory):
+    """The two models as python -m wikeep.build writes them."""
+    folder = tmp_path_factory.mktemp("models")
+    return [write(cell(name), folder, build.timing(name)) for name in (LINE, COND)]
+
+
+@pytest.fixture(scope="module")
+def delayed_models(tmp_path_factory):
+    """The two models with path delays, for Icarus with -gspecify."""
+    folder = tmp_path_factory.mktemp("delayed")
+    return [write(cell(LINE), folder, LINE_TIMING), write(cell(COND), folder, build.timing(NAME))]
+
+
+def verilate(folder, top, sources):
+    subprocess.run([tool("verilator"), "--binary", "--timing", "--top-module", top, "-Mdir", str(folder),
+                    "-o", top, *map(str, sources)],
+                   check=True, capture_output=True, text=True)
+    return folder / top
+
+
+def icarus_build(folder, sources, *options):
+    simulation = folder / "simulation.vvp"
+    subprocess.run([tool("iverilog"), "-g2012", *options, "-o", simulation, *sources],
+                   check=True, capture_output=True, text=True)
+    return simulation
+
+
+@pytest.fixture(scope="module")
+def cond_verilated(tmp_path_factory, built_models):
+    return verilate(tmp_path_factory.mktemp("cond_verilator"), "cond_tb", [VERILOG_CASES / "cond_tb.v", *built_models])
+
+
+@pytest.fixture(scope="module", params=["zero delay", "specify"])
+def cond_icarus(request, tmp_path_factory, built_models, delayed_models):
+    folder = tmp_path_factory.mktemp("cond_icarus")
+    if request.param == "specify":
+        return icarus_build(folder, [VERILOG_CASES / "cond_tb.v", *delayed_models], "-gspecify")
+    return icarus_build(folder, [VERILOG_CASES / "cond_tb.v", *built_models])
+
+
+@pytest.mark.parametrize("start", STARTS)
+def test_verilator_cond_with_delay_line_passes(cond_verilated, start):
+    result = verilator_run(cond_verilated, "good", *start)
+    assert_passed(result)
+
+
+@pytest.mark.parametrize("case", COND_CASES)
+def test_verilator_cond_misuse_fails(cond_verilated, case):
+    """Verilator stops at the first $error."""
+    result = verilator_run(cond_verilated, case)
+    output = result.stdout + result.stderr
+    assert result.returncode != 0, output
+    errors = [line for line in output.splitlines() if "Assertion failed" in line]
+    assert len(errors) == 1 and any(message in errors[0] for message in COND_CASES[case]), output
+    assert "done" not in result.stdout
+
+
+def test_icarus_cond_with_delay_line_passes(cond_icarus):
+    result = icarus_run(cond_icarus, "good")
+    assert result.returncode == 0
+    assert "ERROR" not in result.stdout + result.stderr
+    assert "FAIL" not in result.stdout and "done" in result.stdout
+
+
+@pytest.mark.parametrize("case", COND_CASES)
+def test_icarus_cond_misuse_fails(cond_icarus, case):
+    """Icarus prints every $error and goes on, with Z as evaluated."""
+    result = icarus_run(cond_icarus, case)
+    errors = [line for line in result.stdout.splitlines() if line.startswith("ERROR")]
+    found = {message for message in COND_CASES[case] for line in errors if message in line}
+    assert found == set(COND_CASES[case]), result.stdout
+    assert all(any(message in line for message in COND_CASES[case]) for line in errors), result.stdout
+    assert "FAIL" not in result.stdout and "done" in result.stdout
+
+
+def test_unknown_cond_case_fails(cond_icarus):
+    assert "FAIL: unknown case" in icarus_run(cond_icarus, "nokit").stdout
+
+
+def delays_printed(output):
+    match = re.search(r"^fall ([\d.]+) rise ([\d.]+)$", output, re.M)
+    assert match, output
+    return float(match[1]), float(match[2])
+
+
+def test_verilator_delay_line_inverts(tmp_path, built_models):
+    binary = verilate(tmp_path, "kdly_tb", [VERILOG_CASES / "kdly_tb.v", built_models[0]])
+    result = subprocess.run([binary], capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0 and "FAIL" not in result.stdout, result.stdout + result.stderr
+    assert delays_printed(result.stdout) == (0, 0)
+
+
+@pytest.mark.parametrize("delayed", [False, True])
+def test_icarus_delay_line_inverts(tmp_path, built_models, delayed_models, delayed):
+    options = ["-gspecify"] if delayed else []
+    model = delayed_models[0] if delayed else built_models[0]
+    simulation = icarus_build(tmp_path, [VERILOG_CASES / "kdly_tb.v", model], *options)
+    result = subprocess.run([tool("vvp"), "-n", simulation], capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0 and "FAIL" not in result.stdout, result.stdout
+    assert delays_printed(result.stdout) == ((0.5, 0.3) if delayed else (0, 0))
+
+
+@pytest.mark.parametrize("name, count", [(COND, 2 + 32 + 32 + 32), (LINE, 2)])
+def test_new_specify_lies_in_the_tables(name, count):
+    """Each delay and limit that the build writes lies inside its table of the committed typ Liberty."""
+    library = liberty.read(ROOT / "views" / "lib" / liberty.file_name("tt"))
+    found = liberty.find_cell(library, name)
+    assert found is not None, f"{name} is not in the typ Liberty"
+    ranges = {}
+    for pin in found.get_groups("pin"):
+        for arc in pin.get_groups("timing"):
+            for group in arc.groups:
+                values = [float(value) for row in group.get_array("values") for value in row]
+                key = (liberty.unquote(pin.args[0]), liberty.unquote(arc["related_pin"]),
+                       liberty.unquote(arc["timing_type"]), group.group_name)
+                assert key not in ranges, f"two {key} tables"
+                ranges[key] = (min(values), max(values))
+
+    def table(pin, related, kind, timing_type=None):
+        keys = [key for key in ranges if key[:2] == (pin, related) and key[3] == kind
+                and timing_type in (None, key[2])]
+        assert len(keys) == 1, (pin, related, kind, keys)
+        return ranges[keys[0]]
+
+    checked = 0
+    for line in specify_of(verilog(cell(name), build.timing(name))):
+        path = re.fullmatch(r"    \((\w+) => (\w+)\) = \(?([-\d.]+)(?:, ([-\d.]+))?\)?;", line)
+        setup = re.fullmatch(r"    \$setup\(negedge (\w+), posedge CLK, ([-\d.]+)\);", line)
+        hold = re.fullmatch(r"    \$hold\(negedge CLK, negedge (\w+), ([-\d.]+)\);", line)
+        if path:
+            pairs = [(table(path[2], path[1], "cell_rise"), path[3])]
+            if path[4]:
+                pairs.append((table(path[2], path[1], "cell_fall"), path[4]))
+        elif setup:
+            pairs = [(table(setup[1], "CLK", "fall_constraint", "setup_rising"), setup[2])]
+        elif hold:
+            pairs = [(table(hold[1], "CLK", "fall_constraint", "hold_falling"), hold[2])]
+        else:
+            raise AssertionError(f"cannot read {line!r}")
+        for (low, high), text in pairs:
+            assert low - 0.0005 <= float(text) <= high + 0.0005, (line, low, high)
+            checked += 1
+    assert checked == count

@@ -18,6 +18,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import bench, cells, lefread, liberty
+from .cells import kdly
 from .bench import MeasurementError
 from .spice import run as spice
 
@@ -152,6 +153,8 @@ class Cell:
     legs: int
     area: float
     function: str
+    delay: str | None = None           # the delay cell that drives CLKD_N
+    held: tuple = ()                   # keeper nets while DYN is held high, as (net, level)
 
     @property
     def inputs(self):
@@ -183,11 +186,23 @@ class Characteriser:
 
     # decks
 
+    def driven(self, waves):
+        """The pins with a source: every input, and CLKD_N where a waveform is given for it."""
+        return self.cell.inputs + (["CLKD_N"] if "CLKD_N" in waves else [])
+
     def sources(self, waves):
-        """Input sources at their first waveform, the cell and the load on Z."""
-        nodes = {pin: pin.lower() for pin in self.cell.inputs}
+        """Input sources at their first waveform, the cell and the load on Z.
+
+        A cell with CLKD_N gets its delay cell on gain-1 copies of CLK and VDD, as a block uses it,
+        unless the waves drive CLKD_N themselves.
+        """
+        pins = self.driven(waves)
+        nodes = {pin: pin.lower() for pin in pins}
         nodes["Z"] = "z"
-        body = [f"v{pin.lower()} {pin.lower()} 0 pwl({pwl_text(waves[pin])})" for pin in self.cell.inputs]
+        body = [f"v{pin.lower()} {pin.lower()} 0 pwl({pwl_text(waves[pin])})" for pin in pins]
+        if self.cell.delay and "CLKD_N" not in waves:
+            nodes["CLKD_N"] = "clkd_n"
+            body += bench.delay_instance(self.ctx, self.cell.delay, "kd", "clk", "clkd_n")[0]
         return body + [self.ctx.instance("dut", self.cell.name, nodes), "cload z 0 1f"]
 
     def sweep(self, label, title, points):
@@ -195,14 +210,17 @@ class Characteriser:
         if not points:
             raise CharacterisationError(f"{label}: a sweep with no points")
         vdd = self.ctx.vdd
+        pins = self.driven(points[0].waves)
         for point in points:
-            missing = [pin for pin in self.cell.inputs if pin not in point.waves]
-            if missing:
-                raise CharacterisationError(f"{label}/{point.name}: no waveform for {' '.join(missing)}")
+            missing = [pin for pin in pins if pin not in point.waves]
+            extra = [pin for pin in point.waves if pin not in pins]
+            if missing or extra:
+                raise CharacterisationError(f"{label}/{point.name}: no waveform for {' '.join(missing)}" if missing
+                                            else f"{label}/{point.name}: a waveform for {' '.join(extra)}, which has no source")
         body = self.sources(points[0].waves)
         control = []
         for point in points:
-            control += [f"alter @v{pin.lower()}[pwl] = [ {pwl_text(point.waves[pin])} ]" for pin in self.cell.inputs]
+            control += [f"alter @v{pin.lower()}[pwl] = [ {pwl_text(point.waves[pin])} ]" for pin in pins]
             control += [f"alter cload c = {point.load:.6g}", f"tran {point.step or step_for(point.load):.6g} {point.stop:.6g}"]
             for name, text in point.measures.items():
                 control += [f"meas tran {name} {text}", f"echo wikeep {point.name}.{name} = $&{name}"]
@@ -500,7 +518,14 @@ class Characteriser:
                     "qb": f"integ i({src}) from=0.6e-9 to=1.1e-9",
                 }
                 points.append(Point(f"{pin.lower()}_clk{clock}", waves, 1e-15, 1.1e-9, measures))
-        values = self.sweep("capacitance", "charge over swing of each listed pin", points)
+
+        # CLKD_N takes a source of its own in place of the delay cell, so it runs in a deck of its own
+        values = {}
+        for own in (False, True):
+            part = [point for point in points if ("CLKD_N" in point.waves) == own]
+            if part:
+                label = "capacitance_clkd_n" if own else "capacitance"
+                values.update(self.sweep(label, "charge over swing of each listed pin", part))
         result = {}
         for pin in pins:
             rise, fall = [], []
@@ -546,9 +571,13 @@ class Characteriser:
         nodes = {p: p.lower() for p in self.cell.inputs}
         nodes["Z"] = "z"
         body = [f"v{p.lower()} {p.lower()} 0 0" for p in self.cell.inputs]
+        if self.cell.delay:
+            nodes["CLKD_N"] = "clkd_n"
+            body += bench.delay_instance(self.ctx, self.cell.delay, "kd", "clk", "clkd_n")[0]
+        # a held state has two settled solutions; a leg that is on leaves only DYN low
+        held = "".join(f" v(xdut.{net})={vdd * level:.6g}" for net, level in self.cell.held)
         body += [self.ctx.instance("dut", self.cell.name, nodes), "cload z 0 1f",
-                 # a held state has two settled solutions; a leg that is on leaves only DYN low
-                 f".nodeset v(xdut.dyn)={vdd:.6g} v(z)=0"]
+                 f".nodeset v(xdut.dyn)={vdd:.6g} v(z)=0{held}"]
         control, names = [], []
         for group, states in groups.items():
             for index, (clock, state) in enumerate(states):
@@ -722,7 +751,7 @@ def characterise(ch, pool):
     clock_job = pool.submit(clock_part)
     late_job = pool.submit(late_part)
     setup_job = pool.submit(setup_part)
-    capacitance_job = pool.submit(ch.capacitance, ["CLK"] + ends)
+    capacitance_job = pool.submit(ch.capacitance, ["CLK"] + (["CLKD_N"] if cell.delay else []) + ends)
     leakage_job = pool.submit(ch.leakage)
     energy_job = pool.submit(ch.energy_grid)
     clock_state, clock_grids, clock_side = clock_job.result()
@@ -879,6 +908,9 @@ def library(cell, corner, vdd, temperature, result):
     rise_energy, fall_energy = energy_tables(result, vdd)
     clock_cap = result.capacitance["CLK"]
     pins = [liberty.Pin("CLK", "input", mean(clock_cap.values()) * pf, clock_cap["rise"] * pf, clock_cap["fall"] * pf, clock=True)]
+    if cell.delay:
+        delayed = result.capacitance["CLKD_N"]
+        pins.append(liberty.Pin("CLKD_N", "input", mean(delayed.values()) * pf, delayed["rise"] * pf, delayed["fall"] * pf))
     pins += data_pins
     pins.append(liberty.Pin(
         "Z", "output", function=cell.function, max_capacitance=LOADS[-1], timing=z_arcs,
@@ -890,9 +922,172 @@ def library(cell, corner, vdd, temperature, result):
     for group, values in result.leakage.items():
         when, about = whens[group]
         states.append(liberty.LeakageState(when, mean(values) * pw, f"{about}; mean of {len(values)} states with no, every other and every unselected D high"))
-    view = liberty.CellView(cell.name, cell.area, mean(state.value for state in states), states, pins,
-                            about=f"{cell.name}: one-hot RS (at most one RS high), inputs rise only while CLK is high")
+    about = f"{cell.name}: one-hot RS (at most one RS high), inputs rise only while CLK is high"
+    if cell.delay:
+        about += (f"; CLKD_N comes from a {cell.delay} on the same CLK net, at most {kdly.FANOUT} cells to one, "
+                  f"and the tables were taken so")
+    view = liberty.CellView(cell.name, cell.area, mean(state.value for state in states), states, pins, about=about)
     return liberty.Library(corner, vdd, temperature, TEMPLATES, [view], max_transition=CLOCK_SLEWS[-1])
+
+
+# the keeper-time delay
+
+DELAY_LOADS = (0.001, 0.008, 0.02, 0.04, kdly.MAX_CAPACITANCE_PF)   # pF, up to max_capacitance
+DELAY_RISE = 0.8e-9                # a cycle run starts with CLK settled low; CLK rises here (50 %)
+DELAY_FALL = 3.3e-9                # and falls here
+DELAY_STOP = 6.0e-9
+DELAY_OUTPUT = "CLKD_N"
+
+
+@dataclass
+class DelayCell:
+    """What the characteriser needs of a keeper-time delay cell."""
+
+    name: str
+    area: float
+    function: str
+    inputs: list = field(default_factory=lambda: ["CLK"])
+
+
+@dataclass
+class DelayResult:
+    grid: dict              # (i, j) -> {"fall", "fslew", "rise", "rslew", "qfall", "qrise"}
+    capacitance: dict       # {"rise", "fall"} of CLK (F)
+    leakage: dict           # "low" and "high" (CLK) -> W
+
+
+class DelayCharacteriser(Characteriser):
+    """CLK to CLKD_N of a delay cell over CLK slew and CLKD_N load."""
+
+    def driven(self, waves):
+        return list(self.cell.inputs)
+
+    def sources(self, waves):
+        nodes = {"CLK": "clk", DELAY_OUTPUT: "clkd_n"}
+        return [f"vclk clk 0 pwl({pwl_text(waves['CLK'])})", self.ctx.instance("dut", self.cell.name, nodes),
+                "cload clkd_n 0 1f"]
+
+    def cycle_point(self, name, slew, load):
+        """CLK rising from a settled low, then falling: both CLKD_N edges and the supply charge of each half."""
+        vdd, length = self.ctx.vdd, ramp_length(slew)
+        clock = [(0.0, 0.0), (DELAY_RISE - length / 2, 0.0), (DELAY_RISE + length / 2, vdd),
+                 (DELAY_FALL - length / 2, vdd), (DELAY_FALL + length / 2, 0.0), (1.0, 0.0)]
+        half, low, high = vdd / 2, 0.2 * vdd, 0.8 * vdd
+        after_rise, after_fall = DELAY_RISE - length, DELAY_FALL - length
+        rise_from, fall_from = DELAY_RISE - length / 2, DELAY_FALL - length / 2
+        measures = {
+            "fall": f"trig v(clk) val={half:.6g} td={after_rise:.6g} rise=1 targ v(clkd_n) val={half:.6g} td={after_rise:.6g} fall=1",
+            "fslew": f"trig v(clkd_n) val={high:.6g} td={after_rise:.6g} fall=1 targ v(clkd_n) val={low:.6g} td={after_rise:.6g} fall=1",
+            "rise": f"trig v(clk) val={half:.6g} td={after_fall:.6g} fall=1 targ v(clkd_n) val={half:.6g} td={after_fall:.6g} rise=1",
+            "rslew": f"trig v(clkd_n) val={low:.6g} td={after_fall:.6g} rise=1 targ v(clkd_n) val={high:.6g} td={after_fall:.6g} rise=1",
+            "qfall": f"integ i(vvdd) from={rise_from:.6g} to={fall_from:.6g}",
+            "qrise": f"integ i(vvdd) from={fall_from:.6g} to={DELAY_STOP:.6g}",
+        }
+        return Point(name, {"CLK": clock}, load * 1e-12, DELAY_STOP, measures)
+
+    def grid(self):
+        index = [(i, j) for i in range(len(CLOCK_SLEWS)) for j in range(len(DELAY_LOADS))]
+        points = [self.cycle_point(f"s{i}_c{j}", CLOCK_SLEWS[i], DELAY_LOADS[j]) for i, j in index]
+        values = self.sweep("cycles", "CLK to CLKD_N over the grid", points)
+        return {(i, j): values[f"s{i}_c{j}"] for i, j in index}
+
+    def clock_capacitance(self):
+        """Charge over swing of the CLK source, rising and falling (F).
+
+        Each window runs until CLKD_N has settled, because NS1 is long and X1 moves well after
+        the CLK ramp, which couples back into CLK through the first stage's gates.
+        """
+        point = self.cycle_point("p", LATE_CLOCK_SLEW, DELAY_LOADS[0])
+        middle = (DELAY_RISE + DELAY_FALL) / 2
+        point.measures = {"qa": f"integ i(vclk) from=0 to={middle:.6g}",
+                          "qb": f"integ i(vclk) from={middle:.6g} to={DELAY_STOP:.6g}"}
+        values = self.sweep("capacitance", "charge over swing of CLK", [point])["p"]
+        vdd = self.ctx.vdd
+        return {"rise": -values["qa"] / vdd, "fall": values["qb"] / vdd}
+
+    def leakage(self):
+        """Power from VDD and CLK with CLK settled low and settled high (W)."""
+        vdd = self.ctx.vdd
+        body = ["vclk clk 0 0", self.ctx.instance("dut", self.cell.name, {"CLK": "clk", DELAY_OUTPUT: "clkd_n"}),
+                "cload clkd_n 0 1f"]
+        control = []
+        for state, level in (("low", 0.0), ("high", vdd)):
+            control += [f"alter vclk dc = {level:.6g}", "op",
+                        "let power = -v(vdd) * i(vvdd) - v(clk) * i(vclk)",
+                        f"echo wikeep {state}.power = $&power", f"echo wikeep {state}.out = $&v(clkd_n)", "destroy all"]
+        with self.lock:
+            self.analyses += 2
+        run = self.ctx.run("leakage", f"{self.cell.name} leakage with CLK low and high", body, control)
+        result = {}
+        for state, expected in (("low", vdd), ("high", 0.0)):
+            out = run.value(f"{state}.out")
+            if abs(out - expected) > Z_LOW * vdd:
+                raise CharacterisationError(f"leakage with CLK {state}: CLKD_N settles at {out:.3f} V")
+            result[state] = run.value(f"{state}.power")
+        return result
+
+
+def characterise_delay(ch, pool):
+    grid = pool.submit(ch.grid)
+    capacitance = pool.submit(ch.clock_capacitance)
+    leakage = pool.submit(ch.leakage)
+    return DelayResult(grid.result(), capacitance.result(), leakage.result())
+
+
+DELAY_TABLE = liberty.Template("delay_kdly_5x5", "input_net_transition", CLOCK_SLEWS, "total_output_net_capacitance",
+                               DELAY_LOADS)
+DELAY_POWER = liberty.Template("energy_kdly_5x5", "input_transition_time", CLOCK_SLEWS, "total_output_net_capacitance",
+                               DELAY_LOADS, group="power_lut_template")
+DELAY_TEMPLATES = [DELAY_TABLE, DELAY_POWER]
+
+
+def delay_energy(result, vdd):
+    """Internal energy (J) of CLKD_N's fall and rise: supply charge times VDD, less leakage and the load's CV2."""
+    fall, rise = {}, {}
+    for i, slew in enumerate(CLOCK_SLEWS):
+        length = ramp_length(slew)
+        high_time = DELAY_FALL - DELAY_RISE
+        low_time = DELAY_STOP - (DELAY_FALL - length / 2)
+        for j, load in enumerate(DELAY_LOADS):
+            values = result.grid[i, j]
+            fall[i, j] = -values["qfall"] * vdd - result.leakage["high"] * high_time
+            rise[i, j] = -values["qrise"] * vdd - result.leakage["low"] * low_time - load * 1e-12 * vdd ** 2
+    return fall, rise
+
+
+def delay_library(cell, corner, vdd, temperature, result):
+    """The Liberty view of a delay cell at one corner.
+
+    The arcs are edge arcs from a clock pin, so that the clock tree takes the delay cell's CLK as
+    a sink and balances it with the CLK pins of the cells it serves.
+    """
+    ns, pf, pj, pw = 1e9, 1e12, 1e12, 1e12
+    grid = result.grid
+    arcs = [
+        liberty.Arc("CLK", "rising_edge", [
+            ("cell_fall", table(DELAY_TABLE, {k: v["fall"] for k, v in grid.items()}, ns)),
+            ("fall_transition", table(DELAY_TABLE, {k: v["fslew"] for k, v in grid.items()}, ns)),
+        ], about="T_keeper: CLK rising to CLKD_N falling"),
+        liberty.Arc("CLK", "falling_edge", [
+            ("cell_rise", table(DELAY_TABLE, {k: v["rise"] for k, v in grid.items()}, ns)),
+            ("rise_transition", table(DELAY_TABLE, {k: v["rslew"] for k, v in grid.items()}, ns)),
+        ], about="CLK falling to CLKD_N rising"),
+    ]
+    fall_energy, rise_energy = delay_energy(result, vdd)
+    capacitance = result.capacitance
+    pins = [
+        liberty.Pin("CLK", "input", mean(capacitance.values()) * pf, capacitance["rise"] * pf, capacitance["fall"] * pf, clock=True),
+        liberty.Pin(DELAY_OUTPUT, "output", function=cell.function, max_capacitance=DELAY_LOADS[-1], timing=arcs,
+                    internal_power=[liberty.Power("CLK", [("rise_power", table(DELAY_POWER, rise_energy, pj)),
+                                                          ("fall_power", table(DELAY_POWER, fall_energy, pj))],
+                                                  about="supply energy less leakage and the load's CV2")]),
+    ]
+    states = [liberty.LeakageState("!CLK", result.leakage["low"] * pw, "CLK low, CLKD_N high"),
+              liberty.LeakageState("CLK", result.leakage["high"] * pw, "CLK high, CLKD_N low")]
+    about = (f"{cell.name}: CLKD_N is CLK inverted and delayed by T_keeper, for at most {kdly.FANOUT} conditional cells "
+             f"on the same CLK net; max_capacitance is their pins and about {kdly.WIRE_UM} um of wire")
+    view = liberty.CellView(cell.name, cell.area, mean(state.value for state in states), states, pins, about=about)
+    return liberty.Library(corner, vdd, temperature, DELAY_TEMPLATES, [view], max_transition=CLOCK_SLEWS[-1])
 
 
 # command line
@@ -902,13 +1097,28 @@ def cell_view(name, lef_folder):
     macro = lefread.read_lef(Path(lef_folder) / f"{name}.lef").get(name)
     if macro is None or macro.size is None:
         raise CharacterisationError(f"{lef_folder}/{name}.lef has no size for {name}")
+    area = round(macro.size[0] * macro.size[1], 6)
+    if circuit.plan == "delay":
+        if circuit.inputs != ["CLK"] or circuit.outputs != [DELAY_OUTPUT]:
+            raise CharacterisationError(f"{name}: a delay cell takes CLK and gives {DELAY_OUTPUT}, "
+                                        f"not {circuit.inputs} and {circuit.outputs}")
+        return DelayCell(name, area, circuit.function[DELAY_OUTPUT])
     legs = sum(1 for pin in circuit.inputs if pin.startswith("RS"))
     if legs < 2:
         raise CharacterisationError(f"{name} has {legs} RS inputs; the characteriser takes multiplexers of two legs or more")
-    return Cell(name, legs, round(macro.size[0] * macro.size[1], 6), circuit.function["Z"])
+    if DELAY_OUTPUT not in circuit.inputs:
+        return Cell(name, legs, area, circuit.function["Z"])
+
+    # CLKD_N comes from the delay cell of the cell's bench
+    benches = [entry for entry in bench.BENCHES.values() if isinstance(entry, bench.Dmux) and entry.cell == name]
+    if len(benches) != 1 or not benches[0].delay:
+        raise CharacterisationError(f"{name} takes {DELAY_OUTPUT}, and no bench of it names its delay cell")
+    held = tuple((net, 1 if level == "vdd" else float(level)) for net, level in benches[0].held_levels)
+    return Cell(name, legs, area, circuit.function["Z"], delay=benches[0].delay, held=held)
 
 
 def corner_context(cell, corner, out, extracted):
+    """A run folder at the corner, on the extracted netlist of the cell and of its delay cell."""
     entry = bench.corner(corner)
     folder = Path(out) / corner
     if folder.exists():
@@ -916,9 +1126,15 @@ def corner_context(cell, corner, out, extracted):
     folder.mkdir(parents=True)
     header = folder / "header.spice"
     header.write_text(spice.kit_header(entry["process"], entry["vdd"], entry["temp"]))
-    netlist = (Path(extracted) / f"{cell.name}.spice").resolve()
-    if not netlist.is_file():
-        raise CharacterisationError(f"{netlist} is missing; run signoff extract first")
+    names = [cell.name] + ([cell.delay] if getattr(cell, "delay", None) else [])
+    netlists = [(Path(extracted) / f"{name}.spice").resolve() for name in names]
+    for netlist in netlists:
+        if not netlist.is_file():
+            raise CharacterisationError(f"{netlist} is missing; run signoff extract first")
+    netlist = netlists[0]
+    if len(netlists) > 1:
+        netlist = folder / "cells.spice"
+        netlist.write_text("\n".join(path.read_text() for path in netlists))
     return bench.Context(header, netlist, folder / "runs", float(entry["vdd"])), entry
 
 
@@ -926,6 +1142,8 @@ def corner_context(cell, corner, out, extracted):
 # the plan's 240 runs, and the 29 evaluation runs from a settled precharge (2.8 ns each)
 RUN_BUDGET = {16: 270}
 RUN_BUDGET_SLACK = 0.10
+# a delay cell: the 25 grid runs, CLK capacitance and two leakage states
+DELAY_RUN_BUDGET = 28
 
 
 def summary(ch, result, cpu):
@@ -941,17 +1159,40 @@ def summary(ch, result, cpu):
     }
 
 
+def delay_summary(ch, result, cpu):
+    centre = (CLOCK_SLEWS.index(CENTRE[0]), 0)
+    return {
+        "cell": ch.cell.name, "corner": ch.corner, "runs": ch.analyses, "processes": ch.ctx.runs, "cpu_s": round(cpu, 1),
+        "tkeeper_ps": {f"{load:g} pF": round(result.grid[centre[0], j]["fall"] * 1e12, 2) for j, load in enumerate(DELAY_LOADS)},
+    }
+
+
 def run_corner(cell, corner, out, extracted):
     ctx, entry = corner_context(cell, corner, out, extracted)
-    ch = Characteriser(ctx, cell, corner)
+    delay = isinstance(cell, DelayCell)
+    ch = (DelayCharacteriser if delay else Characteriser)(ctx, cell, corner)
     start = resource.getrusage(resource.RUSAGE_CHILDREN)
     with ThreadPoolExecutor(max_workers=8) as pool:
-        result = characterise(ch, pool)
+        result = (characterise_delay if delay else characterise)(ch, pool)
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = used.ru_utime + used.ru_stime - start.ru_utime - start.ru_stime
-    view = library(cell, corner, ctx.vdd, float(entry["temp"]), result)
-    (Path(out) / corner / "summary.json").write_text(json.dumps(summary(ch, result, cpu), indent=1) + "\n")
+    view = (delay_library if delay else library)(cell, corner, ctx.vdd, float(entry["temp"]), result)
+    record = (delay_summary if delay else summary)(ch, result, cpu)
+    (Path(out) / corner / "summary.json").write_text(json.dumps(record, indent=1) + "\n")
     return view, ch, result
+
+
+def templates(views):
+    """Every table template of the views, once each, in their order."""
+    found = []
+    for view in views:
+        for template in view.templates:
+            if template.name in [other.name for other in found]:
+                if template not in found:
+                    raise CharacterisationError(f"two templates named {template.name}")
+                continue
+            found.append(template)
+    return found
 
 
 def main(argv=None):
@@ -976,11 +1217,14 @@ def main(argv=None):
                 cell = cell_view(name, args.lef)
                 view, ch, result = run_corner(cell, corner, Path(args.runs) / name, args.extracted)
                 views.append(view)
+                if isinstance(result, DelayResult):
+                    print(f"{name} at {corner}: {ch.analyses} runs in {ch.ctx.runs} ngspice processes")
+                    continue
                 own = ", ".join(result.own) or "none"
                 print(f"{name} at {corner}: {ch.analyses} runs in {ch.ctx.runs} ngspice processes; "
                       f"side states {result.clock_state['rise']} (evaluate), {result.clock_state['fall']} (precharge); "
                       f"own tables: {own}")
-            merged = liberty.Library(corner, views[0].voltage, views[0].temperature, TEMPLATES,
+            merged = liberty.Library(corner, views[0].voltage, views[0].temperature, templates(views),
                                      [cell for view in views for cell in view.cells], views[0].max_transition)
             path = liberty.write(merged, args.out)
             used = resource.getrusage(resource.RUSAGE_CHILDREN)

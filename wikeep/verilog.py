@@ -1,4 +1,4 @@
-"""Behavioural Verilog models of the domino cells."""
+"""Behavioural Verilog models of the domino cells and of the keeper-time delay."""
 
 import math
 import re
@@ -10,6 +10,7 @@ COMMAND = "python -m wikeep.build"
 TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|(\S))")
 OPERATORS = "&|!()"
 WIDTH = 96
+DELAYED = "CLKD_N"
 
 
 def tokens(text, where):
@@ -99,6 +100,15 @@ def expression(tree, parent=None):
     joint = " & " if kind == "and" else " | "
     text = joint.join(expression(child, kind) for child in value)
     return text if parent is None else f"({text})"
+
+
+def leaves(tree):
+    kind, value = tree
+    if kind == "name":
+        return [tree]
+    if kind == "not":
+        return leaves(value)
+    return [leaf for child in value for leaf in leaves(child)]
 
 
 def parse_function(text, names, where="function"):
@@ -196,7 +206,12 @@ def specify(cell, timing, pin):
     lines = ["", f"  // Path delays and limits from {timing['source']}"]
     lines += ["  // verilator lint_off SPECIFYIGN", "  specify"]
     output = cell.outputs[0]
-    for name in cell.inputs:
+    inputs = [name for name in cell.inputs if name != DELAYED]
+    extra = set(timing["delays"]) - set(inputs)
+    if extra:
+        raise ValueError(f"{cell.name}: the Liberty has a delay from {', '.join(sorted(extra))} to {output}, "
+                         "which the model has no path for")
+    for name in inputs:
         tables = timing["delays"].get(name)
         if tables is None:
             raise ValueError(f"{cell.name}: the Liberty has no delay from {name} to {output}")
@@ -217,7 +232,7 @@ def specify(cell, timing, pin):
     # the clock falls is the monotonic rule, which the $error above enforces.
     for kind in ("setups", "holds"):
         found = timing[kind]
-        for name in cell.inputs:
+        for name in inputs:
             if name == pin:
                 continue
             if name not in found:
@@ -230,7 +245,7 @@ def specify(cell, timing, pin):
                 lines.append(f"    $setup(negedge {name}, posedge {pin}, {value:.3f});")
             else:
                 lines.append(f"    $hold(negedge {pin}, negedge {name}, {value:.3f});")
-        extra = set(found) - set(cell.inputs) | ({pin} & set(found))
+        extra = set(found) - set(inputs) | ({pin} & set(found))
         if extra:
             raise ValueError(f"{cell.name}: the Liberty has a {kind[:-1]} on {', '.join(sorted(extra))}, which is no data input")
     lines += ["  endspecify", "  // verilator lint_on SPECIFYIGN"]
@@ -240,7 +255,7 @@ def specify(cell, timing, pin):
 def misuse(cell, pin, legal):
     """$error on an input falling while the clock is high, and on inputs outside the legal set."""
     output = cell.outputs[0]
-    data = [name for name in cell.inputs if name != pin]
+    data = [name for name in cell.inputs if name not in (pin, DELAYED)]
     lines = [
         "",
         "`ifndef SYNTHESIS",
@@ -269,27 +284,56 @@ def misuse(cell, pin, legal):
             f"    if ({pin} === 1'b1 && legal === 1'b0)",
             f'      $error("%m: inputs outside the legal set while {pin} is high (more than one RS)");',
         ]
+    if DELAYED in cell.inputs:
+        lines += protocol(pin)
     lines.append("`endif")
     return lines
 
 
+def protocol(pin):
+    """$error when CLKD_N fails to fall during an evaluation or to rise during a precharge."""
+    line = DELAYED
+    return [
+        "",
+        f"  // {line} must fall in every evaluation and rise in every precharge. Stuck high, it keeps PK2",
+        f"  // off for good, and stuck low, it leaves PK2 on to fight the next evaluation. We compare",
+        f"  // the times of the last edges, because a delay line without delay moves {line} in the same",
+        f"  // time step as the {pin} edge, where a level test could see either order. Only 0 to 1 is a",
+        f"  // rise and 1 to 0 a fall, so an x or z {line} never passes. The checks begin once {pin} has",
+        "  // both risen and fallen after time 0.",
+        "  reg clock_was = 1'bx, delayed_was = 1'bx;",
+        "  realtime clock_rise = 0, clock_fall = 0, delayed_rise = 0, delayed_fall = 0;",
+        "",
+        f"  always @({line}) begin",
+        f"    if (delayed_was === 1'b1 && {line} === 1'b0)",
+        "      delayed_fall = $realtime;",
+        f"    if (delayed_was === 1'b0 && {line} === 1'b1)",
+        "      delayed_rise = $realtime;",
+        f"    delayed_was = {line};",
+        "  end",
+        "",
+        f"  always @({pin}) begin",
+        f"    if (clock_was === 1'b0 && {pin} === 1'b1) begin",
+        "      if (clock_rise > 0 && clock_fall > 0 && !(delayed_rise >= clock_fall && delayed_rise < $realtime))",
+        f'        $error("%m: {line} did not rise while {pin} was low");',
+        "      clock_rise = $realtime;",
+        "    end",
+        f"    if (clock_was === 1'b1 && {pin} === 1'b0) begin",
+        "      if (clock_rise > 0 && clock_fall > 0 && !(delayed_fall >= clock_rise && delayed_fall < $realtime))",
+        f'        $error("%m: {line} did not fall while {pin} was high");',
+        "      clock_fall = $realtime;",
+        "    end",
+        f"    clock_was = {pin};",
+        "  end",
+    ]
+
+
 def described(cell):
-    """Whether this writer has a model for the cell: footed domino cells whose inputs are all data.
-
-    The keeper-time delay and the cells that take its CLKD_N get their models with their Liberty.
-    """
-    return bool(cell.precharge) and "CLKD_N" not in cell.inputs + cell.outputs
+    """Whether this writer has a model for the cell: a footed domino cell or the keeper-time delay."""
+    return bool(cell.precharge) or DELAYED in cell.outputs
 
 
-def verilog(cell, timing=None):
-    """Behavioural model of one footed domino cell, with path delays when timing is given."""
-    check_ports(cell)
-    pin = clock(cell)
-    trees = {
-        output: parse_function(cell.function[output], cell.inputs, f"{cell.name}/{output}")
-        for output in cell.outputs
-    }
-
+def header(cell):
     lines = [
         f"// Generated by {COMMAND}, do not edit.",
         "`timescale 1ns/1ps",
@@ -299,9 +343,75 @@ def verilog(cell, timing=None):
     lines.append("")
     lines += wrap("  input ", cell.inputs, ", ", ";", "    ")
     lines += wrap("  output ", cell.outputs, ", ", ";", "    ")
-    lines += wrap("  reg ", cell.outputs, ", ", ";", "    ")
+    return lines
+
+
+def line_specify(cell, timing):
+    """The delay line's path, CLK to CLKD_N, with both delays from the Liberty (ns)."""
+    name, output = cell.inputs[0], cell.outputs[0]
+    for kind in ("setups", "holds"):
+        if timing[kind]:
+            raise ValueError(f"{cell.name}: the Liberty has a {kind[:-1]} on {', '.join(sorted(timing[kind]))}, "
+                             "but the delay line has no data input")
+    extra = set(timing["delays"]) - {name}
+    if extra:
+        raise ValueError(f"{cell.name}: the Liberty has a delay from {', '.join(sorted(extra))} to {output}, "
+                         "which is not an input")
+    tables = timing["delays"].get(name)
+    if tables is None:
+        raise ValueError(f"{cell.name}: the Liberty has no delay from {name} to {output}")
+    values = []
+    for kind, edge in (("cell_rise", "rising"), ("cell_fall", "falling")):
+        value = tables.get(kind)
+        if value is None:
+            raise ValueError(f"{cell.name}: the Liberty has no {edge} delay from {name} to {output}")
+        if time_value(value, f"{cell.name}: delay from {name} to {output}") < 0:
+            raise ValueError(f"{cell.name}: delay {value!r} from {name} to {output} is negative")
+        values.append(value)
+    return [
+        "",
+        f"  // Path delays from {timing['source']}",
+        "  // verilator lint_off SPECIFYIGN",
+        "  specify",
+        f"    ({name} => {output}) = ({values[0]:.3f}, {values[1]:.3f});",
+        "  endspecify",
+        "  // verilator lint_on SPECIFYIGN",
+    ]
+
+
+def delay_line(cell, timing=None):
+    """Model of the keeper-time delay. The output follows its function at once, and the delay is
+    in the specify block alone, which Verilator ignores."""
+    if cell.precharge:
+        raise ValueError(f"{cell.name}: the delay line takes no precharge, but has {cell.precharge!r}")
+    if len(cell.inputs) != 1:
+        raise ValueError(f"{cell.name}: a delay line has one input, not {len(cell.inputs)}")
+    tree = parse_function(cell.function[DELAYED], cell.inputs, f"{cell.name}/{DELAYED}")
+    lines = header(cell) + ["", f"  assign {DELAYED} = {expression(tree)};"]
+    if timing is not None:
+        lines += line_specify(cell, timing)
+    lines += ["endmodule", "`endcelldefine"]
+    return "\n".join(lines) + "\n"
+
+
+def verilog(cell, timing=None):
+    """Behavioural model of one footed domino cell or of the delay line, with path delays when
+    timing is given."""
+    check_ports(cell)
     if len(cell.outputs) != 1:
         raise ValueError(f"{cell.name}: models are written for cells with one output")
+    if DELAYED in cell.outputs:
+        return delay_line(cell, timing)
+    pin = clock(cell)
+    trees = {
+        output: parse_function(cell.function[output], cell.inputs, f"{cell.name}/{output}")
+        for output in cell.outputs
+    }
+    if any(("name", DELAYED) in leaves(tree) for tree in trees.values()):
+        raise ValueError(f"{cell.name}: {DELAYED} only gates the keeper, so it has no place in a function")
+
+    lines = header(cell)
+    lines += wrap("  reg ", cell.outputs, ", ", ";", "    ")
     lines.append("")
     for output in cell.outputs:
         lines += evaluation(output, trees[output], pin)

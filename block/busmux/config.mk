@@ -24,11 +24,16 @@ export DONT_USE_CELLS += $(WIKEEP_CELLS)
 # filler only, no decap cells
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 
-export DIE_AREA = 0 0 220 220
-export CORE_AREA = 20 20 200 200
-# the global placer raises anything lower to 0.85 here, and 0.78 left two latches unplaced after CTS
-export PLACE_DENSITY = 0.85
+# About 65 % of the core is taken with the flow's tie cells, port buffers and clock tree, and the
+# placer keeps the platform's target density of 0.65. The 180 um core of the first block was
+# filled to 0.86 at placement once the conditional lanes and delay cells came in, and the
+# legaliser then left two latches unplaced after CTS.
+export DIE_AREA = 0 0 254 254
+export CORE_AREA = 20 20 234 234
 
 # metrics only in the final report
 export SKIP_REPORT_METRICS = 1
 export PRE_FINAL_REPORT_TCL = $(WIKEEP)/block/busmux/final_report.tcl
+
+# dont_touch on every CLKD_N net from the floorplan on; the final report reads the flag back
+export PRE_FLOORPLAN_TCL = $(WIKEEP)/block/busmux/dont_touch.tcl

@@ -8,7 +8,7 @@ CELLS = {
 }
 
 # cells that the characteriser and the block take; the others are drawn and signed off as drawn cells only
-CHARACTERISED = ["wikeep_dmux16_conv_1"]
+CHARACTERISED = ["wikeep_dmux16_conv_1", "wikeep_dmux16_cond_1", "wikeep_kdly_1"]
 
 
 def cell(name):

@@ -2,7 +2,7 @@
 
 wikeep is a library of footed domino cells for IHP SG13G2. Its main cells are 16-input multiplexers (Z = RS0&D0 | ... | RS15&D15 while CLK is high, Z = 0 in precharge) built in the keeper styles of "A Survey on Leakage Control Techniques in Wide-OR Domino Circuits": conventional keeper, conditional keeper, split domino and variable-threshold keeper. Every cell sits in the kit's 3.78 um row, abuts sg13g2_stdcell, and comes with a schematic, layout, LEF, Liberty, Verilog model and datasheet.
 
-The first cell is wikeep_dmux16_conv_1, the conventional keeper. Its bench measures noise margin, clock rate, delay, energy and leakage after extraction against a tree of five sg13g2_mux4_1 (doc/bench.rst), and its Liberty at tt, ss and ff is characterised from the same extracted netlist (doc/liberty.rst). wikeep_dmux16_cond_1, the conditional keeper, and wikeep_kdly_1, the keeper-time delay that drives its CLKD_N, are drawn and measured on their extracted netlists (doc/study.rst, "Keeper split of the conditional cell"). Their Liberty, Verilog models and block lanes come next. The cells still to be built are listed in signoff/pending.
+The first cell is wikeep_dmux16_conv_1, the conventional keeper. Its bench measures noise margin, clock rate, delay, energy and leakage after extraction against a tree of five sg13g2_mux4_1 (doc/bench.rst), and its Liberty at tt, ss and ff is characterised from the same extracted netlist (doc/liberty.rst). wikeep_dmux16_cond_1, the conditional keeper, and wikeep_kdly_1, the keeper-time delay that drives its CLKD_N, follow the same path: bench and keeper split on their extracted netlists (doc/study.rst, "Keeper split of the conditional cell"), Liberty with CLKD_N driven by the delay cell, Verilog models and lanes in the routed block. The cells still to be built are listed in signoff/pending.
 
 ## Tools
 
@@ -71,6 +71,10 @@ The Liberty files in views/lib follow the kit's names (wikeep_typ_1p20V_25C.lib 
 
 The setup of a falling RS or D before CLK rises is negative (about -30 ps at tt with sharp edges), so an input may fall just after CLK rises.
 
+### The conditional cell and its delay cell
+
+wikeep_dmux16_cond_1 takes a third input, CLKD_N, which must come from a wikeep_kdly_1 whose CLK is on the same clock net as the cell's own CLK. One delay cell serves at most eight conditional cells, and the wire from its CLKD_N to their pins must stay within its max_capacitance of 0.065 pF (eight pins and about 300 um of route). CLKD_N has no timing arc in the conditional cell's Liberty, because its tables were taken with the delay cell in place, so this rule stands where an arc would. The delay cell's arcs are edge arcs from CLK, a clock pin, so the clock tree balances its CLK with the lanes it serves. Mark the CLKD_N nets dont_touch, so that the flow does not buffer them, and keep each delay cell near its cells.
+
 ### The hold line in the SDC
 
 OpenSTA checks hold_falling against the CLK fall at or before the launching edge. A path launched at a CLK rise, such as a rising-edge flip-flop driving D0, is then checked against the fall before it and passes with about 1 ns of slack, while the cell holds a stale Z. Wherever a CLK rising launch can reach an RS or D pin, add this line for those pins, which moves the check to the CLK fall after the launch:
@@ -85,6 +89,8 @@ With it, the flip-flop shows a hold violation of about -0.83 ns at typ, and a la
 ### The Verilog model
 
 The model precharges Z to 0 while CLK is low, sets it once a selected leg is on while CLK is high, and keeps it set until CLK falls. It raises $error when an RS or D falls while CLK is high, or when two RS are high while CLK is high, and leaves Z as evaluated. An x would not do here, because Verilator reads x as 0. The checks sit inside `ifndef SYNTHESIS`. The specify block takes its delays, setups and holds from the typ Liberty at 0.174 ns and 0.039 pF. A setup is written as a negative $setup limit, since the input may fall after CLK rises.
+
+The conditional cell's model also raises $error when CLKD_N does not fall while CLK is high or does not rise while CLK is low, so a block whose delay line is broken, tied off or left open fails its simulation. The first cycle after time 0 is not checked. wikeep_kdly_1's model is CLKD_N = ~CLK with the two path delays of its typ Liberty. With path delays applied, a clock whose high phase is shorter than T_keeper (0.51 ns at tt) raises the error, as the circuit would lose its keeper's second half.
 
 ### In the OpenROAD flow
 
