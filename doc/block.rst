@@ -71,41 +71,50 @@ The report runs OpenSTA on a netlist that the final report writes with the anten
 Results
 -------
 
-The figures below were read by ``python -m wikeep.block --report`` in the block stage of ``bash .ci/run`` on a fresh clone of commit e8ca7a4, where the flow used the 8 threads of the development machine.
+The figures below were read by ``python -m wikeep.block --report`` in the block stage of ``bash .ci/run`` on a fresh clone of commit fdb6dd2, where the flow used the 8 threads of the development machine (shared with a signoff run of the walk).
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - Value
-   * - instances (fill cells included)
-     - 1,811
+   * - instances (fill cells left out)
+     - 1,825
    * - instance area
-     - 29,217 um2, of which 1,998 um2 is fill
+     - 29,872 um2, and 4,264 fill cells take the other 14,535 um2 of the core
    * - utilisation of the core
-     - 0.936 with fill, 0.872 without
+     - 0.673
    * - worst setup slack at typ
      - 0.00 ns (the output latches borrow time)
    * - worst hold slack at typ
-     - 0.153 ns (the hold_falling check of a D pin of lane_2)
+     - 0.158 ns
    * - antenna violations after routing
-     - 0 (the global router added 2 diodes)
+     - 0
    * - domino inputs timed from the CLK fall
      - 1,024, and none from a CLK rise
-   * - detailed-route violations
-     - 2,112 after the first pass, 0 after the sixth
+   * - detailed-route violations after each pass
+     - 1,127, 525, 550, 63 and 0
+   * - clkd_n_0 (lanes 1 to 15, odd)
+     - 173.5 um routed, 34.2 fF (24.5 fF wire and 9.8 fF pins) of 65 fF
+   * - clkd_n_1 (lanes 17 to 31, odd)
+     - 296.5 um routed, 49.1 fF (39.4 fF wire and 9.8 fF pins) of 65 fF
+   * - delay cell CLK against its lanes' CLK
+     - at most 31.6 ps (kdly_0) and 20.4 ps (kdly_1) of 107.1 ps
    * - flow CPU
-     - 941 s, of which 690 s detailed routing and 194 s global routing
+     - 440 s, of which 225 s detailed routing, 66 s global routing and 115 s global placement
 
-signoff's routed check passed on this layout (DRC, and LVS with 17,464 devices) in 68.6 s of the same run.
+Both delay cells' CLK arrive with their lanes' (about 0.3 ns after the clock port), so the clock tree took them as sinks.
+The placer alone kept both CLKD_N nets within max_capacitance, and the SPEF shows each net with exactly its delay cell and eight lanes, so nothing was buffered.
+signoff's routed check passed on this layout (DRC, LVS, and every row cell used) in 75.8 s of the same run.
 The block's timing, antennas and density are left to its own sign-off, which is not written yet.
 
-The core is much fuller than the 60 % of the plan, and the placement density is set to 0.85 for that reason (the global placer raises a lower target to 0.85, and with 0.78 the legaliser left two latches unplaced after clock tree synthesis).
-The flow adds a tie cell for each of the 528 latch resets (3,833 um2), a buffer on each of the 560 signal ports and about 75 more on the fanout of the selects (4,639 um2 of buffers in all), and a clock tree of 54 cells (1,807 um2).
+The core was 180 um square for the first block, which took 0.936 of it (the flow's instance area leaves fill out; the report once took the fill away a second time and printed 0.87).
+With the conditional lanes and the delay cells it was 0.86 full at placement, and the legaliser left two latches unplaced after clock tree synthesis.
+The core is now 214 um square, sized for about 65 % with the cells the flow adds: a tie cell for each of the 528 latch resets, a buffer on each of the 560 signal ports and more on the fanout of the selects, and the clock tree.
+At that size the detailed router needs five passes instead of six and 225 CPU s instead of 690.
 
-Routing costs most of the flow's CPU time.
+The runs below were made on the 180 um core, before the conditional lanes.
 The detailed router's pin access runs twice, once for global routing and once for detailed routing, on 282 distinct placements of cells on the track grid.
-The two earlier runs below used the same netlist with the placement density left to the placer, which raised it to 0.85.
 A single-thread pin access on the database after clock tree synthesis took 129 s, and 99 s with the lanes removed, so the kit's cells in their seven phases against the Metal2 pitch take most of it.
 A run with a DRC report after every detailed-route pass (four threads) had 2,218 violations after the first pass.
 Of those, 352 lay inside the footprints of the lanes, 0.135 per um2 against 0.037 per um2 over the data latches.

@@ -6,8 +6,9 @@ We budget CPU time, because it does not depend on how many cores the CI machine 
 Last measured run
 -----------------
 
-The figures below come from ``bash .ci/run`` on a fresh clone of main with HOME empty, on the 8-core development machine, at commit e6697b0.
-Three cells are drawn: wikeep_dmux16_conv_1 with its Liberty at tt, ss and ff and 32 lanes in the block, and wikeep_dmux16_cond_1 and wikeep_kdly_1, which have no Liberty or lanes yet.
+The figures below come from ``bash .ci/run`` on a fresh clone of main with HOME empty, on the 8-core development machine, at commit fdb6dd2.
+A signoff run of the conditional cell's walk shared the cores for the whole run, so the CPU seconds read somewhat high.
+Three cells are built: wikeep_dmux16_conv_1, wikeep_dmux16_cond_1 and wikeep_kdly_1, each with Liberty at tt, ss and ff and a Verilog model, and the block holds 16 lanes of each multiplexer and two delay cells.
 The benches dmux16_conv, dmux16_cond and kdly run at tt, ss and fs.
 
 .. list-table::
@@ -19,40 +20,43 @@ The benches dmux16_conv, dmux16_cond and kdly run at tt, ss and fs.
      - Wall (s)
    * - install and ``make test``
      - 5
-     - 211.9
-     - 148.6
+     - 174.6
+     - 130.6
    * - layout and extraction (``make extract``, three cells)
      - 2
-     - 6.2
-     - 3.5
-   * - Liberty (``make char``, one cell at three corners)
+     - 3.3
+     - 2.1
+   * - Liberty (``make char``, three cells at three corners)
      - 22
-     - 189.3
-     - 87.8
+     - 343.4
+     - 169.6
    * - routed block (``make block``)
      - 8
-     - 840.4
-     - 297.4
+     - 456.4
+     - 144.4
    * - ``signoff run`` (drawn checks, logic, liberty, arcs, three benches at three corners, five faults, the routed block)
      - 42
-     - 837.7
-     - 137.0
+     - 979.2
+     - 165.8
    * - total
      - 90
-     - 2085.5
-     - 674.3
+     - 1956.9
+     - 612.5
 
 The apt step is not timed. The block's own sign-off (10 CPU minutes) has no stage yet.
-The whole of CI comes to 34.8 CPU minutes. Only the block stage is over its line, by 6 CPU minutes (library:budget:block_stage in signoff/pending): 815.7 s of flow CPU, 660.4 s of it in detailed routing and 115.4 s in global routing.
+The whole of CI comes to 32.6 CPU minutes, and every stage is within its line.
+The block stage fell from 840 to 976 CPU s to 456 s once the core was sized for 0.67 (doc/block.rst), with 225 s of detailed routing against 660 s before.
 
-The test stage ran 759 tests in 125 s of wall time.
-signoff's report.json gives the wall seconds of each check: arcs 85.2, routed 73.7, logic 65.4, faults 50.8, spec 48.8, liberty 37.8, abutment 22.2, drc 8.8, pex 2.0, lvs 1.9, original 0.8, lef 0.3, rebuilt 0.2.
-The dmux16_cond bench takes 39 to 44 CPU seconds a corner against 26 to 29 for dmux16_conv, most of it the conventional cell's held UGNM search that ugnm_loss_mv needs, and the kdly bench under half a second.
-The spec check runs the three benches once, and the faults check runs the two multiplexer benches again for the three faults planted in a circuit description.
-The new cells' logic, liberty and arcs items fail at once for want of a Verilog model and Liberty, so they add little time now. Once they have views, those checks grow with the cells' pins.
+The test stage ran 925 tests in 115 s of wall time.
+signoff's report.json gives the wall seconds of each check: arcs 126.9, logic 125.3, routed 75.8, liberty 44.7, faults 37.8, spec 36.4, abutment 6.0, drc 3.9, pex 2.2, lvs 1.9, rebuilt 0.6, lef 0.1, original 0.1.
+The views of the conditional cell and the delay cell nearly doubled the wall time of the logic and arcs checks (65.4 and 85.2 s at e6697b0), and the characteriser's ngspice runs took 111 to 116 CPU s a corner for the three cells.
+The delay cell takes 2 to 3 of those seconds.
 
-At the measured 0.59 wall minutes per CPU minute on two cores (b5e1ae9), this run would take about 21 minutes on two cores.
-The projection for nine cells in the table of the architecture's section "Budgets" (110 to 120 CPU minutes) does not change with this run, because the delay cell and the conditional cell's views are still to come.
+At the measured 0.59 wall minutes per CPU minute on two cores (b5e1ae9), this run would take about 19 minutes on two cores.
+Two multiplexers now set the scale for the other seven cells.
+Against the run at e6697b0, the conditional cell's Liberty added about 155 CPU s and its views about 140 CPU s of signoff, on top of its bench (about 130 CPU s at three corners).
+Scaled that way, with the split cells' Liberty in proportion to their end legs (about 1.6 and 2.7 times) and the narrower cells at about half, the nine cells come to about 75 to 90 CPU minutes with the block's own sign-off, or 45 to 55 minutes of wall time on two cores.
+That is near the limit, as the architecture's section "Budgets" expected, and it informs the next cut rather than gating anything.
 
 The walk for signoff's ``vectors`` key
 --------------------------------------

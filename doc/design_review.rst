@@ -69,8 +69,8 @@ Findings of the design review
    * - 10
      - A 100 um core (10,000 um2) cannot hold the latches alone, which take about 16,300 um2.
      - medium
-     - The core is about 180 um square in a die of about 220 um, and the latch resets are tied with sg13g2_tiehi.
-     - block/busmux/config.mk sets a 220 um die with the core 20 um inside it. The flow adds a tiehi for each latch and a buffer on each port, so the cells fill 87 % of the core against the 60 % planned, and the block still routes without violations (doc/block.rst).
+     - The core is sized for about 65 % of the latches, lanes and the cells the flow adds, and the latch resets are tied with sg13g2_tiehi.
+     - block/busmux/config.mk sets a 254 um die with the core 20 um inside it. The flow adds a tiehi for each latch, a buffer on each port and a clock tree, and the cells take 0.673 of the core. The first block's 180 um core was 0.936 full, and with the conditional lanes the legaliser could no longer place every latch (doc/block.rst).
    * - 11
      - tkeeper_margin_ps was defined on the delay vector, while the rows ask for the slowest side state, so the bench could print a positive margin while the delayed keeper switches on during a slower evaluation.
      - high

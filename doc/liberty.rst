@@ -168,6 +168,11 @@ The walk stays out of CI because of its cost.
 For each state it draws, the arcs check simulates the walk from its first step up to that state, so the work grows with the square of the walk's length.
 The run took 10,848 CPU s (1,824 s of wall time for arcs on 8 cores), against 254 CPU s for logic and arcs on signoff's own walk, and a walk of 120 steps already took 1,966 CPU s.
 CI therefore runs signoff with its own walk, and the tool rows record what ``make walk`` showed.
+
+The conditional cell has the same side states and the same walk, and on signoff's own walk it fails the same kinds of item (the precharge tables, one evaluation point at tt and the leakage means), which stand as 'tool:' rows of their own.
+The walk was run on it once, in a copy of the walk's configuration cut to the conditional cell and its delay cell, with the delay cell as its fixture.
+The logic check passed, and the arcs check judged 726 items and passed them all, in 2,524 s of wall time on 8 cores shared with a CI run.
+Its slowest draws match the tables within 1.2 ps (294.4 against 294.7 ps for the evaluation at tt, 174 ps and 64.8 fF, and 378.6 against 377.4 ps for the precharge at 18.6 ps and 23.4 fF).
 The tests in tests/test_vectors.py check the walk itself: one RS at most, no input falling while CLK is high, every listed state evaluated and precharged, every pin's late arrival in both states of the other D, every pin up and down, the seed, and garbled side-state lists.
 
 End legs and the other pins
