@@ -347,7 +347,7 @@ def block_spef(wire=0.040):
     return "\n".join(lines)
 
 
-ROUTE_PASSES = BLOCK_CASES / "5_2_route_passes.log"
+ROUTE_PASSES = FIXTURES / "5_2_route_passes.log"
 
 
 def test_router_violations_per_pass():
@@ -371,7 +371,7 @@ def test_router_run_after_an_antenna_repair_is_counted_apart(tmp_path):
     ("Start 3rd optimization", "Start third optimization", "cannot read"),
 ])
 def test_garbled_router_log_fails(tmp_path, old, new, message):
-    path = edited(tmp_path, old, new, name="5_2_route_passes.log")
+    path = edited(tmp_path, old, new, name="5_2_route_passes.log", folder=FIXTURES)
     with pytest.raises(ValueError, match=message):
         block.router_violations(path)
 
@@ -386,7 +386,7 @@ def flow_folder(root, netlist, spef=None):
     logs = step_logs(run / "logs" / block.FLOW_RUN, every_step())
     (logs / "6_report.json").write_text((FIXTURES / "6_report.json").read_text())
     with open(logs / "5_2_route.log", "a") as route:
-        route.write((BLOCK_CASES / "5_2_route_passes.log").read_text())
+        route.write(ROUTE_PASSES.read_text())
         route.write((FIXTURES / "5_2_route_tail.log").read_text())
     results = run / "results" / block.FLOW_RUN
     results.mkdir(parents=True)
@@ -550,8 +550,8 @@ def test_pin_without_liberty_fails():
         block.pin_capacitance(short_libraries(), CONDITIONAL, "CLK")
 
 
-def edited(tmp_path, old, new, count=1, name="clkd_n.spef"):
-    text = (BLOCK_CASES / name).read_text()
+def edited(tmp_path, old, new, count=1, name="clkd_n.spef", folder=BLOCK_CASES):
+    text = (folder / name).read_text()
     assert text.count(old) == count, old
     path = tmp_path / name
     path.write_text(text.replace(old, new))

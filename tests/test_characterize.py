@@ -606,7 +606,7 @@ def test_cell_view_of_the_delay_cell():
 
 def test_conditional_cell_without_a_bench_fails(monkeypatch):
     monkeypatch.setattr(bench, "BENCHES", {"dmux16_conv": bench.CONVENTIONAL})
-    with pytest.raises(CharacterisationError, match="no bench of it names its delay cell"):
+    with pytest.raises(bench.MeasurementError, match="no bench of it names its delay cell"):
         ch.cell_view(COND, ROOT / "views" / "lef")
 
 
@@ -623,7 +623,7 @@ def test_committed_entries_give_the_fixture():
 
 def test_fixture_of_a_cell_without_delay_bench_fails(monkeypatch):
     monkeypatch.setattr(bench, "BENCHES", {"dmux16_conv": bench.CONVENTIONAL})
-    with pytest.raises(ValueError, match="no bench of it names its delay cell"):
+    with pytest.raises(bench.MeasurementError, match="no bench of it names its delay cell"):
         build.cell_entries([COND])
 
 

@@ -244,6 +244,12 @@ def assert_passed(result):
     assert "FAIL" not in result.stdout and "done" in result.stdout
 
 
+def assert_icarus_passed(result):
+    assert result.returncode == 0
+    assert "ERROR" not in result.stdout + result.stderr
+    assert "FAIL" not in result.stdout and "done" in result.stdout
+
+
 def icarus_run(simulation, case):
     return subprocess.run([tool("vvp"), "-n", simulation, f"+case={case}"], capture_output=True, text=True, timeout=60)
 
@@ -266,9 +272,7 @@ def test_verilator_misuse_fails(verilated, case, message, start):
 
 def test_icarus_late_arrival_passes(icarus):
     result = icarus_run(icarus, "late")
-    assert result.returncode == 0
-    assert "ERROR" not in result.stdout + result.stderr
-    assert "FAIL" not in result.stdout and "done" in result.stdout
+    assert_icarus_passed(result)
 
 
 @pytest.mark.parametrize("case, message", [("drop", FELL), ("two_rs", ILLEGAL)])
@@ -561,9 +565,7 @@ def test_verilator_cond_misuse_fails(cond_verilated, case):
 
 def test_icarus_cond_with_delay_line_passes(cond_icarus):
     result = icarus_run(cond_icarus, "good")
-    assert result.returncode == 0
-    assert "ERROR" not in result.stdout + result.stderr
-    assert "FAIL" not in result.stdout and "done" in result.stdout
+    assert_icarus_passed(result)
 
 
 @pytest.mark.parametrize("case", COND_CASES)

@@ -131,6 +131,14 @@ BENCHES = {
 }
 
 
+def delay_bench(cell):
+    """The bench of a cell that takes CLKD_N, which names its delay cell; fails without exactly one."""
+    found = [entry for entry in BENCHES.values() if isinstance(entry, Dmux) and entry.cell == cell and entry.delay]
+    if len(found) != 1:
+        raise MeasurementError(f"{cell} takes CLKD_N, and no bench of it names its delay cell")
+    return found[0]
+
+
 def level(value):
     if value == "vdd":
         return "{vdd}"

@@ -87,10 +87,7 @@ def delay_fixture(name):
     signoff counts a cell's energy and pin charge from its own supply and input sources, so the
     copies keep the delay cell's share out of the conditional cell's figures.
     """
-    delays = [entry.delay for entry in bench.BENCHES.values() if isinstance(entry, bench.Dmux) and entry.cell == name]
-    if len(delays) != 1 or not delays[0]:
-        raise ValueError(f"{name} takes CLKD_N, and no bench of it names its delay cell")
-    delay = cells.cell(delays[0])
+    delay = cells.cell(bench.delay_bench(name).delay)
     nodes = {"CLK": "kd_clk", "CLKD_N": "CLKD_N", "VDD": "kd_vdd", "VSS": "VSS"}
     ports = delay.inputs + delay.outputs + ["VDD", "VSS"]
     if set(ports) != set(nodes):

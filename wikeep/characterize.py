@@ -1110,11 +1110,9 @@ def cell_view(name, lef_folder):
         return Cell(name, legs, area, circuit.function["Z"])
 
     # CLKD_N comes from the delay cell of the cell's bench
-    benches = [entry for entry in bench.BENCHES.values() if isinstance(entry, bench.Dmux) and entry.cell == name]
-    if len(benches) != 1 or not benches[0].delay:
-        raise CharacterisationError(f"{name} takes {DELAY_OUTPUT}, and no bench of it names its delay cell")
-    held = tuple((net, 1 if level == "vdd" else float(level)) for net, level in benches[0].held_levels)
-    return Cell(name, legs, area, circuit.function["Z"], delay=benches[0].delay, held=held)
+    entry = bench.delay_bench(name)
+    held = tuple((net, 1 if level == "vdd" else float(level)) for net, level in entry.held_levels)
+    return Cell(name, legs, area, circuit.function["Z"], delay=entry.delay, held=held)
 
 
 def corner_context(cell, corner, out, extracted):

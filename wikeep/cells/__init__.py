@@ -7,7 +7,7 @@ CELLS = {
     "wikeep_kdly_1": delay_line,
 }
 
-# cells that the characteriser and the block take; the others are drawn and signed off as drawn cells only
+# cells that the characteriser takes; the block takes the cells of signoff's list that it has a lane plan for
 CHARACTERISED = ["wikeep_dmux16_conv_1", "wikeep_dmux16_cond_1", "wikeep_kdly_1"]
 
 
