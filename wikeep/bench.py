@@ -75,6 +75,7 @@ class Dmux:
     delay: str | None = None
     companion: "Dmux | None" = None
     held_levels: tuple = ()
+    nodes: tuple = ("dyn",)
 
     @property
     def cells(self):
@@ -100,13 +101,42 @@ class Dmux:
     def noise_vector(self, vn):
         return self.vector(unselected_d=True, rs=vn)
 
+    def halves(self):
+        """The legs of each dynamic node, in order."""
+        if self.legs % len(self.nodes):
+            raise MeasurementError(f"{self.cell}: {self.legs} legs do not split over {len(self.nodes)} dynamic nodes")
+        size = self.legs // len(self.nodes)
+        return [list(range(start, start + size)) for start in range(0, self.legs, size)]
+
+    def end_legs(self):
+        return [leg for legs in self.halves() for leg in (legs[0], legs[-1])]
+
     def side_states(self):
-        """The characteriser's list: the selected leg at each end, every other input 0 or every unselected D at 1."""
+        """The characteriser's list: the selected leg at each end of each dynamic node's legs, every other
+        input 0 or every unselected D at 1."""
         states = []
-        for leg in (0, self.legs - 1):
+        for leg in self.end_legs():
             states.append((f"leg{leg}", self.vector(selected=leg)))
             states.append((f"leg{leg}_d1", self.vector(selected=leg, unselected_d=True)))
         return states
+
+
+def check_side_states(bench, states):
+    """Fails unless each end leg of each dynamic node is selected alone in a state, with the other D at 0 and at 1."""
+    seen = set()
+    for name, levels in states:
+        selected = [leg for leg in range(bench.legs) if levels.get(f"RS{leg}") == "vdd"]
+        if len(selected) != 1 or levels.get(f"D{selected[0]}") != "vdd":
+            raise MeasurementError(f"side state {name} does not select exactly one leg with its D at 1")
+        others = {levels.get(f"D{leg}") for leg in range(bench.legs) if leg != selected[0]}
+        if others not in ({0}, {"vdd"}):
+            raise MeasurementError(f"side state {name} holds the unselected D neither all at 0 nor all at 1")
+        seen.add((selected[0], others == {"vdd"}))
+    missing = [f"leg{leg}" + ("_d1" if high else "") for leg in bench.end_legs() for high in (False, True)
+               if (leg, high) not in seen]
+    if missing:
+        raise MeasurementError(f"{bench.cell}: the side states miss {', '.join(missing)}")
+    return states
 
 
 @dataclass(frozen=True)
@@ -122,11 +152,13 @@ class DelayLine:
 
 
 CONVENTIONAL = Dmux("wikeep_dmux16_conv_1", 16)
+SPLIT2 = Dmux("wikeep_dmux16_split2_1", 16, nodes=("dyn0", "dyn1"))
 
 BENCHES = {
     "dmux16_conv": CONVENTIONAL,
     "dmux16_cond": Dmux("wikeep_dmux16_cond_1", 16, delay=KDLY, companion=CONVENTIONAL,
                         held_levels=(("kb", 0), ("kx", "vdd"), ("kg", 0))),
+    "dmux16_split2": SPLIT2,
     "kdly": DelayLine(KDLY, MAX_CAPACITANCE_PF * 1e-12),
 }
 
@@ -268,10 +300,11 @@ def energy_per_cycle(table, supply, sources, vdd, start, stop, cycles):
     return total / cycles * 1e15, {name: value / cycles * 1e15 for name, value in given.items()}
 
 
-def operates(table, clock, cycles, vdd):
+def operates(table, clock, cycles, vdd, nodes=("dyn",)):
     """The delay DUT (a) evaluates and precharges in every cycle, and the noise DUT (b) at Vn = 0 stays low."""
     t = table["time"]
-    za, dyn, zb = table["v(z_a)"], table["v(xa.dyn)"], table["v(z_b)"]
+    za, zb = table["v(z_a)"], table["v(z_b)"]
+    dyns = {node: table[f"v(xa.{node})"] for node in nodes}
     half = clock.edge / 2
     for k in range(1, cycles + 1):
         if wave.peak(t, za, clock.rise(k) - half, clock.fall(k) - half) <= 0.9 * vdd:
@@ -279,8 +312,9 @@ def operates(table, clock, cycles, vdd):
         ready = clock.rise(k + 1) - half
         if wave.value_at(t, za, ready) >= 0.1 * vdd:
             return False, f"Z is not below 0.1 VDD before rising edge {k + 1}"
-        if wave.value_at(t, dyn, ready) <= 0.9 * vdd:
-            return False, f"DYN is not above 0.9 VDD before rising edge {k + 1}"
+        for node, dyn in dyns.items():
+            if wave.value_at(t, dyn, ready) <= 0.9 * vdd:
+                return False, f"{node.upper()} is not above 0.9 VDD before rising edge {k + 1}"
     if wave.peak(t, zb, t[0], t[-1]) >= 0.1 * vdd:
         return False, "the noise vector at Vn = 0 takes Z to 0.1 VDD"
     return True, "operates"
@@ -447,8 +481,8 @@ def operation(ctx, bench, period):
     stop = clock.rise(OPERATION_CYCLES + 1)
     table = ctx.transient(f"operation_{period * 1e12:.1f}ps", f"{bench.cell} operation, period {period * 1e12:.1f} ps",
                           [f"vclk clk 0 {clock.pulse()}", *a, *b], f"tran {min(10e-12, period / 50):.4g} {stop:.6g}",
-                          ["v(clk)", "v(z_a)", "v(xa.dyn)", "v(z_b)"])
-    return operates(table, clock, OPERATION_CYCLES, ctx.vdd)
+                          ["v(clk)", "v(z_a)", *(f"v(xa.{node})" for node in bench.nodes), "v(z_b)"])
+    return operates(table, clock, OPERATION_CYCLES, ctx.vdd, bench.nodes)
 
 
 def cycles(ctx, bench, levels, label, kdly_share=False):
@@ -460,7 +494,7 @@ def cycles(ctx, bench, levels, label, kdly_share=False):
     clock = Clock(PERIOD)
     lines, sources = dut(ctx, bench, "a", levels)
     sources = {"vclk": "clk", **sources}
-    saves = ["v(z_a)", "v(xa.dyn)", "i(vvdd)", *probes(sources)]
+    saves = ["v(z_a)", *(f"v(xa.{node})" for node in bench.nodes), "i(vvdd)", *probes(sources)]
     if bench.delay:
         saves.append("v(clkd_n_a)")
     if kdly_share:
@@ -500,17 +534,20 @@ def leakage(ctx, bench):
     # With DYN alone set, the conditional keeper's operating point went through gmin stepping and
     # came out in the discharged state, so every net of the keeper loop is set.
     held = " ".join(f"v(xa.{net})={level(value)}" for net, value in bench.held_levels)
-    body = ["vclk clk 0 {vdd}", *lines, f".nodeset v(xa.dyn)={{vdd}} v(z_a)=0 {held}".rstrip()]
-    control = ["op", "let power = -v(vdd) * i(vvdd)", "let dyn = v(xa.dyn)", "let z = v(z_a)",
-               "echo wikeep power = $&power", "echo wikeep dyn = $&dyn", "echo wikeep z = $&z"]
+    dyns = " ".join(f"v(xa.{node})={{vdd}}" for node in bench.nodes)
+    body = ["vclk clk 0 {vdd}", *lines, f".nodeset {dyns} v(z_a)=0 {held}".rstrip()]
+    control = ["op", "let power = -v(vdd) * i(vvdd)", *(f"let {node} = v(xa.{node})" for node in bench.nodes),
+               "let z = v(z_a)", "echo wikeep power = $&power", "echo wikeep z = $&z",
+               *(f"echo wikeep {node} = $&{node}" for node in bench.nodes)]
     run = ctx.run("leakage", f"{bench.cell} leakage, DYN held high", body, control)
 
     # ngspice only warns about a nodeset on a net it does not know, and would then solve the wrong state
     if "nodeset on non-existent node" in run.log.lower():
         raise MeasurementError(f"{run.folder}: a nodeset names a net that {bench.cell} does not have")
-    hold = run.value("dyn") / ctx.vdd
-    if not holds_high(run.value("dyn"), run.value("z"), ctx.vdd):
-        return None, hold, f"leakage not measured: DYN settles at {run.value('dyn'):.3f} V and Z at {run.value('z'):.3f} V"
+    dyn = min(run.value(node) for node in bench.nodes)
+    hold = dyn / ctx.vdd
+    if not holds_high(dyn, run.value("z"), ctx.vdd):
+        return None, hold, f"leakage not measured: DYN settles at {dyn:.3f} V and Z at {run.value('z'):.3f} V"
     return run.value("power"), hold, ""
 
 
@@ -593,7 +630,7 @@ def measure(ctx, bench):
         jobs["companion_ugnm"] = pool.submit(
             ugnm_search, lambda vn: held_peak(ctx, bench.companion, vn, "companion_held"), ctx.vdd)
     sides = {}
-    for name, levels in bench.side_states():
+    for name, levels in check_side_states(bench, bench.side_states()):
         if levels == bench.delay_vector():
             sides[name] = jobs["delay"]
         else:

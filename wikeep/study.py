@@ -143,15 +143,19 @@ def read_lines(netlist_text):
         yield line, match.groups() if match else None
 
 
-def shifted(netlist_text, shifts):
-    """Extracted netlist with gate offsets; shifts maps a role to the volts added at its gates."""
+def shifted(netlist_text, shifts, role_of=None):
+    """Extracted netlist with gate offsets; shifts maps a role to the volts added at its gates.
+
+    role_of names a device's role from (model, drain, gate, source), the conventional stage's by default.
+    """
+    role_of = role_of or device_role
     lines, sources, found = [], [], set()
     for line, fields in read_lines(netlist_text):
         if not fields:
             lines.append(line)
             continue
         name, drain, gate, source, body, model, rest = fields
-        role = device_role(model, drain, gate, source)
+        role = role_of(model, drain, gate, source)
         if role in shifts and shifts[role]:
             node = f"{gate}_mm_{name.lower()}"
             sources.append(f"V{name}_mm {node} {gate} dc {shifts[role]:.6g}")

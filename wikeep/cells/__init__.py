@@ -1,9 +1,10 @@
-from .dmux import dmux_cond as conditional, dmux_conv as conventional
+from .dmux import dmux_cond as conditional, dmux_conv as conventional, dmux_split2 as split
 from .kdly import kdly as delay_line
 
 CELLS = {
     "wikeep_dmux16_conv_1": lambda: conventional(16),
     "wikeep_dmux16_cond_1": lambda: conditional(16),
+    "wikeep_dmux16_split2_1": lambda: split(16),
     "wikeep_kdly_1": delay_line,
 }
 

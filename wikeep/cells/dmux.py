@@ -131,3 +131,59 @@ def dmux_cond(legs=16, sizes=CONV16, split=COND16):
     cell.add("PKG", "pmos", "KG", "KX", "VDD", split.gate_p, group="keeper")
     cell.add("PK2", "pmos", "DYN", "KG", "VDD", pk2, sizes.keeper_length, group="keeper")
     return output(cell, sizes)
+
+
+@dataclass(frozen=True)
+class Halves:
+    """Device sizes of the split stage (um); a footer or NAND2 PMOS width is one finger's.
+
+    Each half has its own footer, precharge and keeper. The NAND2 has one NMOS stack and
+    pmos_fingers PMOS fingers on each dynamic node.
+    """
+
+    leg: float = 0.96
+    footer_finger: float = 0.96
+    footer_fingers: int = 3
+    precharge: float = 0.80
+    keeper_width: float = 0.15
+    keeper_length: float = 1.00
+    nmos: float = 0.60
+    pmos_finger: float = 0.80
+    pmos_fingers: int = 2
+
+
+SPLIT16 = Halves()
+
+
+def dmux_split2(legs=16, sizes=SPLIT16):
+    """The split domino of section II.C of the survey: two dynamic nodes of legs / 2, a NAND2 into Z.
+
+    Both keepers take Z as their gate, so they hold while both nodes are high and let go once
+    either has fallen and Z has risen.
+    """
+    if legs % 4:
+        raise ValueError(f"{legs} legs do not split into two halves of paired legs")
+    half = legs // 2
+    cell = Cell(f"wikeep_dmux{legs}_split2_1", ["CLK"] + data_inputs(legs), ["Z"], {"Z": function(legs)},
+                precharge="!CLK", legal=at_most_one([f"RS{leg}" for leg in range(legs)]), plan="split", keeper="split")
+
+    # legs, RS next to DYN, each half on its own node and foot
+    for leg in range(legs):
+        node = leg // half
+        cell.add(f"NRS{leg}", "nmos", f"DYN{node}", f"RS{leg}", f"X{leg}", sizes.leg, group="legs")
+        cell.add(f"ND{leg}", "nmos", f"X{leg}", f"D{leg}", f"FOOT{node}", sizes.leg, group="legs")
+
+    # clocked devices and keepers of each half
+    for node in range(2):
+        for finger in range(sizes.footer_fingers):
+            cell.add(f"NFOOT{node}_{finger}", "nmos", f"FOOT{node}", "CLK", "VSS", sizes.footer_finger, group="clocked")
+        cell.add(f"PPRE{node}", "pmos", f"DYN{node}", "CLK", "VDD", sizes.precharge, group="clocked")
+        cell.add(f"PK{node}", "pmos", f"DYN{node}", "Z", "VDD", sizes.keeper_width, sizes.keeper_length, group="keeper")
+
+    # NAND2 into Z
+    cell.add("NZ0", "nmos", "ZM", "DYN0", "VSS", sizes.nmos, group="output")
+    cell.add("NZ1", "nmos", "Z", "DYN1", "ZM", sizes.nmos, group="output")
+    for node in range(2):
+        for finger in range(sizes.pmos_fingers):
+            cell.add(f"PZ{node}_{finger}", "pmos", "Z", f"DYN{node}", "VDD", sizes.pmos_finger, group="output")
+    return cell.check()

@@ -6,6 +6,9 @@ def draw(cell):
     if cell.plan == "domino":
         from . import dmux
         return dmux.draw(cell)
+    if cell.plan == "split":
+        from . import split
+        return split.draw(cell)
     if cell.plan == "delay":
         from . import kdly
         return kdly.draw(cell)
