@@ -7,12 +7,12 @@ INSTALLED := $(VENV)/.installed
 CONFIG := signoff/wikeep.toml
 REFERENCE := sg13g2_mux4_1
 BENCH_CORNERS := tt ss fs
-BENCHES := dmux16_conv dmux16_cond kdly
+BENCHES := dmux16_conv dmux16_cond dmux16_split2 kdly
 
 # Put the venv first on PATH so that the bench commands signoff starts find our package.
 IN_VENV := env PATH="$(CURDIR)/$(VENV)/bin:$$PATH" VIRTUAL_ENV="$(CURDIR)/$(VENV)"
 
-.PHONY: all venv cells views extract char lib block bench study split walk signoff test clean
+.PHONY: all venv cells views extract char lib block bench study split study_split2 walk signoff test clean
 
 # signoff runs only after the cells and the block are built, also under make -j
 all: char
@@ -68,6 +68,10 @@ study: $(INSTALLED)
 # the keeper split study of wikeep_dmux16_cond_1; it rewrites doc/study_cond16.rst
 split: $(INSTALLED)
 	$(IN_VENV) python -m wikeep.split
+
+# the sizing study of wikeep_dmux16_split2_1; it rewrites doc/study_split2.rst
+study_split2: $(INSTALLED)
+	$(IN_VENV) python -m wikeep.study_split2
 
 # signoff's logic and arcs checks on each multiplexer's walk (about 3 CPU hours, not in CI)
 walk: $(INSTALLED)

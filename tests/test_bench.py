@@ -722,3 +722,104 @@ def test_side_states():
             assert levels[f"RS{selected}"] == levels[f"D{selected}"] == "vdd", name
             assert all(levels[f"RS{leg}"] == 0 for leg in LEGS if leg != selected), name
             assert all(levels[f"D{leg}"] == others for leg in LEGS if leg != selected), name
+
+
+# side states of the split cell, per dynamic node
+
+SPLIT = bench.BENCHES["dmux16_split2"]
+
+
+def test_split_side_states_take_each_end_of_each_node():
+    states = dict(SPLIT.side_states())
+    assert list(states) == ["leg0", "leg0_d1", "leg7", "leg7_d1", "leg8", "leg8_d1", "leg15", "leg15_d1"]
+    assert SPLIT.halves() == [list(range(8)), list(range(8, 16))]
+    for selected in (0, 7, 8, 15):
+        levels = states[f"leg{selected}_d1"]
+        assert levels[f"RS{selected}"] == levels[f"D{selected}"] == "vdd"
+        assert all(levels[f"RS{leg}"] == 0 and levels[f"D{leg}"] == "vdd" for leg in LEGS if leg != selected)
+    assert bench.check_side_states(SPLIT, SPLIT.side_states()) == SPLIT.side_states()
+
+
+def test_conventional_side_states_pass_their_own_check():
+    assert bench.check_side_states(DMUX, DMUX.side_states()) == DMUX.side_states()
+
+
+@pytest.mark.parametrize("drop", ["leg7", "leg8_d1", "leg15"])
+def test_split_side_states_missing_an_end_leg_fail(drop):
+    states = [(name, levels) for name, levels in SPLIT.side_states() if name != drop]
+    with pytest.raises(MeasurementError, match=f"miss {drop}$"):
+        bench.check_side_states(SPLIT, states)
+
+
+def test_conventional_side_states_do_not_cover_the_split_cell():
+    states = [(name, SPLIT.vector(selected=leg, unselected_d=high)) for leg in (0, 15) for high in (False, True)
+              for name in [f"leg{leg}" + ("_d1" if high else "")]]
+    with pytest.raises(MeasurementError, match="miss leg7, leg7_d1, leg8, leg8_d1"):
+        bench.check_side_states(SPLIT, states)
+
+
+def test_garbled_side_states_fail():
+    two = SPLIT.vector(selected=0)
+    two["RS8"] = two["D8"] = "vdd"
+    with pytest.raises(MeasurementError, match="exactly one leg"):
+        bench.check_side_states(SPLIT, [("two_legs", two)])
+    off = SPLIT.vector(selected=7)
+    off["D7"] = 0
+    with pytest.raises(MeasurementError, match="exactly one leg"):
+        bench.check_side_states(SPLIT, [("data_off", off)])
+    mixed = SPLIT.vector(selected=8)
+    mixed["D3"] = "vdd"
+    with pytest.raises(MeasurementError, match="neither all at 0 nor all at 1"):
+        bench.check_side_states(SPLIT, [("mixed", mixed)])
+    with pytest.raises(MeasurementError, match="miss leg0"):
+        bench.check_side_states(SPLIT, [])
+
+
+def test_legs_that_do_not_split_over_the_nodes_fail():
+    with pytest.raises(MeasurementError, match="do not split"):
+        Dmux("nocell", 6, nodes=("dyn0", "dyn1", "dyn2", "dyn3")).side_states()
+
+
+def test_operation_checks_every_dynamic_node():
+    good, bad = operation_table()["v(xa.dyn)"], operation_table(dyn_ready=0.8)["v(xa.dyn)"]
+    table = operation_table()
+    del table["v(xa.dyn)"]
+    nodes = ("dyn0", "dyn1")
+    for late in nodes:
+        table.update({f"v(xa.{node})": bad if node == late else good for node in nodes})
+        ok, why = operates(table, CLOCK, OPERATION_CYCLES, VDD, nodes)
+        assert not ok and why.startswith(f"{late.upper()} is not above 0.9 VDD"), late
+    table.update({f"v(xa.{node})": good for node in nodes})
+    assert operates(table, CLOCK, OPERATION_CYCLES, VDD, nodes) == (True, "operates")
+
+
+class StallingContext:
+    """Stands in for a Context: the first transient fails with the given message, later ones pass."""
+
+    def __init__(self, message):
+        self.message = message
+        self.analyses = []
+
+    def instance(self, name, cell, nodes):
+        return f"x{name} {cell}"
+
+    def transient(self, label, title, body, analysis, saves):
+        self.analyses.append((label, analysis))
+        if len(self.analyses) == 1:
+            raise SimulationError(self.message)
+        return {"time": np.array([0.0, 1.0])}
+
+
+def test_held_run_retries_a_stalled_step_with_a_bounded_one():
+    ctx = StallingContext("runs/held_232.812mV: ngspice reported: doAnalyses: TRAN:  Timestep too small; time = 4.7e-09")
+    bench.held(ctx, SPLIT, 0.2328, "held_232.812mV")
+    assert [label for label, _ in ctx.analyses] == ["held_232.812mV", "held_232.812mV_bounded"]
+    assert ctx.analyses[0][1].split() == ["tran", "5e-09", "1.001e-06"]
+    assert ctx.analyses[1][1].split() == ["tran", "5e-09", "1.001e-06", "0", "5e-10"]
+
+
+def test_held_run_passes_on_other_errors():
+    ctx = StallingContext("runs/held: ngspice exited with status 1")
+    with pytest.raises(SimulationError, match="status 1"):
+        bench.held(ctx, SPLIT, 0.2328, "held")
+    assert len(ctx.analyses) == 1

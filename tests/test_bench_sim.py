@@ -15,6 +15,7 @@ CASES = Path(__file__).resolve().parent / "cases"
 EXTRACTED = ROOT / "build" / "extracted"
 DMUX = bench.BENCHES["dmux16_conv"]
 COND = bench.BENCHES["dmux16_cond"]
+SPLIT = bench.BENCHES["dmux16_split2"]
 
 
 def context(tmp_path_factory, corner, setup=DMUX):
@@ -36,6 +37,11 @@ def fs(tmp_path_factory):
 @pytest.fixture(scope="module")
 def tt_cond(tmp_path_factory):
     return context(tmp_path_factory, "tt", COND)
+
+
+@pytest.fixture(scope="module")
+def tt_split(tmp_path_factory):
+    return context(tmp_path_factory, "tt", SPLIT)
 
 
 def rerun(ctx, label, new_label, analysis, measures):
@@ -107,6 +113,35 @@ def test_delay_against_dense_run(tt):
     values = rerun(tt, "delay_sparse", "delay_dense", f"tran 1p {stop:.6g} 0 1p", measures)
     for name in measures:
         assert figures[name] == pytest.approx(values[name], abs=2e-12), name
+
+
+def test_split_delay_through_the_second_node_against_dense_run(tt_split):
+    """Leg 8 discharges DYN1, which drives the NMOS next to Z and the other half's PMOS of the NAND2."""
+    figures = bench.cycles(tt_split, SPLIT, SPLIT.vector(selected=8, unselected_d=True), "split_sparse")
+    half = tt_split.vdd / 2
+    k = bench.FIRST_ENERGY_CYCLE
+    measures = {
+        "delay": f"trig v(clk) val={half} rise={k} targ v(z_a) val={half} rise={k}",
+        "precharge": f"trig v(clk) val={half} fall={k} targ v(z_a) val={half} fall={k}",
+        "dyn1": f"trig v(clk) val={half} rise={k} targ v(xa.dyn1) val={half} fall={k}",
+        "dyn0": f"max v(xa.dyn0) from={bench.Clock(bench.PERIOD).rise(k):.6g} to={bench.Clock(bench.PERIOD).fall(k):.6g}",
+    }
+    stop = bench.Clock(bench.PERIOD).fall(bench.CYCLES)
+    values = rerun(tt_split, "split_sparse", "split_dense", f"tran 1p {stop:.6g} 0 1p", measures)
+    for name in ("delay", "precharge"):
+        assert figures[name] == pytest.approx(values[name], abs=2e-12), name
+
+    # DYN1 falls ahead of Z, and DYN0 stays up
+    assert 0 < values["dyn1"] < values["delay"]
+    assert values["dyn0"] > 0.9 * tt_split.vdd
+
+
+def test_split_leakage_holds_both_nodes(tt_split):
+    power, hold, why_not = bench.leakage(tt_split, SPLIT)
+    assert why_not == "" and hold > 0.99
+    table, _, stop = bench.held(tt_split, SPLIT, 0.0, "split_held_leakage")
+    settled = tt_split.vdd * wave.integral(table["time"], -table["i(vvdd)"], stop - bench.SETTLED, stop) / bench.SETTLED
+    assert power == pytest.approx(settled, rel=0.05)
 
 
 def test_reference_delay_against_dense_run(tt):

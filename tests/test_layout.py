@@ -10,7 +10,9 @@ import pytest
 
 from test_template import full_width_boxes, nm, template
 from wikeep import build, cells, tech, verilog
+from wikeep import layout as plans
 from wikeep.layout import dmux, lef, magic
+from wikeep.layout import split as split_plan
 from wikeep.cells.dmux import dmux_conv
 from wikeep.layout.sticks import Diffusion, Gate, Layout, Rect, Strip
 
@@ -315,3 +317,75 @@ def test_widened_column_reaches_the_wider_gate():
     Strip("n", 0.48, items).draw(drawn)
     reach = [rect for rect in drawn.of("ndiff") if rect.net == "B" and rect.x1 == 0.75 and rect.x2 == 1.035]
     assert [round(rect.y2 - rect.y1, 3) for rect in reach] == [0.30]
+
+
+# the split stage: two halves mirrored about the NAND2
+
+SPLIT = "wikeep_dmux16_split2_1"
+
+
+@pytest.mark.parametrize("layer, rule", [("m1", "M1.b"), ("poly", "Gat.b")])
+def test_split_spacing_of_nets(layer, rule):
+    drawn = plans.draw(cells.cell(SPLIT))
+    limit = nm(tech.rule(rule))
+    close = [f"{a.net} {a.box} and {b.net} {b.box}" for a, b in combinations(drawn.of(layer), 2)
+             if a.net != b.net and spacing(a.box, b.box) < limit]
+    assert not close, f"{rule} broken between " + "; ".join(close)
+
+
+def test_split_halves_mirror():
+    drawn = plans.draw(cells.cell(SPLIT))
+    width = drawn.width
+    pins = {pin.name: pin.rect for pin in drawn.pins if pin.name not in ("VDD", "VSS", "CLK", "Z")}
+    for leg in range(8):
+        for name in (f"RS{leg}", f"D{leg}"):
+            left, right = pins[name], pins[name.replace(str(leg), str(leg + 8))]
+            assert (right.x1, right.x2) == (round(width - left.x2, 3), round(width - left.x1, 3)), name
+            assert (right.y1, right.y2) == (left.y1, left.y2), name
+
+
+@pytest.mark.parametrize("width, legal", [(0.80, True), (0.805, False)])
+def test_split_pmos_under_the_clock_poly(width, legal):
+    cell = copy.deepcopy(cells.cell(SPLIT))
+    for device in cell.devices:
+        if device.name.startswith("PZ"):
+            device.width = width
+    if legal:
+        split_plan.draw(cell)
+    else:
+        with pytest.raises(ValueError, match="that the CLK poly over the middle leaves"):
+            split_plan.draw(cell)
+
+
+def test_split_pmos_in_pairs():
+    cell = copy.deepcopy(cells.cell(SPLIT))
+    cell.devices = [device for device in cell.devices if device.name != "PZ0_1"]
+    cell.groups["output"].remove("PZ0_1")
+    with pytest.raises(ValueError, match="drawn in pairs around a Z column"):
+        split_plan.draw(cell)
+
+
+def test_split_long_output_device():
+    cell = copy.deepcopy(cells.cell(SPLIT))
+    cell.device("NZ0").length = cell.device("NZ1").length = 0.26
+    with pytest.raises(ValueError, match="draws L = 0.13 only"):
+        split_plan.draw(cell)
+
+
+@pytest.mark.parametrize("width, legal", [(0.30, True), (0.305, False)])
+def test_split_keeper_under_the_z_strap(width, legal):
+    cell = copy.deepcopy(cells.cell(SPLIT))
+    cell.device("PK0").width = cell.device("PK1").width = width
+    if legal:
+        split_plan.draw(cell)
+    else:
+        with pytest.raises(ValueError, match="would meet the Z strap"):
+            split_plan.draw(cell)
+
+
+@pytest.mark.parametrize("name", ["PK1", "NZ1", "PZ1_1", "NFOOT1_2", "ND12"])
+def test_split_halves_must_match(name):
+    cell = copy.deepcopy(cells.cell(SPLIT))
+    cell.device(name).width += 0.05
+    with pytest.raises(ValueError, match=f"{name} must mirror"):
+        split_plan.draw(cell)

@@ -23,6 +23,7 @@ EDGE = 50e-12
 PERIOD = 2e-9
 HOLD = 1e-6
 HELD_STEP = 5e-9
+HELD_MAX_STEP = 0.5e-9
 CYCLES = 6
 FIRST_ENERGY_CYCLE = 3
 OPERATION_CYCLES = 4
@@ -455,8 +456,17 @@ def held(ctx, bench, vn, label):
     stop = start + HOLD
     lines, _ = dut(ctx, bench, "a", bench.noise_vector(vn))
     clock = f"vclk clk 0 pwl(0 0 {start - EDGE / 2:.6g} 0 {start + EDGE / 2:.6g} {{vdd}})"
-    table = ctx.transient(label, f"{bench.cell} held evaluation, Vn = {vn * 1000:.2f} mV",
-                          [clock, *lines], f"tran {HELD_STEP:.6g} {stop:.6g}", ["v(clk)", "v(z_a)", "i(vvdd)"])
+    body = [clock, *lines]
+    title = f"{bench.cell} held evaluation, Vn = {vn * 1000:.2f} mV"
+    saves = ["v(clk)", "v(z_a)", "i(vvdd)"]
+    try:
+        table = ctx.transient(label, title, body, f"tran {HELD_STEP:.6g} {stop:.6g}", saves)
+    except spice.SimulationError as error:
+        # Near the UGNM a split cell's keepers, gated by Z, let go in a regenerative snap that can
+        # stall the step control; the same deck with a bounded step goes through.
+        if "timestep too small" not in str(error).lower():
+            raise
+        table = ctx.transient(f"{label}_bounded", title, body, f"tran {HELD_STEP:.6g} {stop:.6g} 0 {HELD_MAX_STEP:.6g}", saves)
     return table, start, stop
 
 

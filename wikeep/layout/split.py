@@ -34,6 +34,12 @@ def sizes_of(cell):
         raise ValueError(f"{cell.name}: no footer or NAND2 PMOS on DYN0")
     if len(pmos) % 2:
         raise ValueError(f"{cell.name}: the NAND2 PMOS of a node are drawn in pairs around a Z column, not {len(pmos)}")
+    pairs = [("PPRE0", "PPRE1"), ("PK0", "PK1"), ("NZ0", "NZ1")]
+    pairs += [(name, name.replace("0_", "1_", 1)) for name in fingers + pmos]
+    pairs += [(f"{kind}{leg}", f"{kind}{leg + half}") for kind in ("NRS", "ND") for leg in range(half)]
+    for left, right in pairs:
+        if right not in size or (size[left].width, size[left].length) != (size[right].width, size[right].length):
+            raise ValueError(f"{cell.name}: {right} must mirror {left}, as the two halves are drawn alike")
     for device in cell.devices:
         if device.name.startswith("PK"):
             continue
