@@ -346,6 +346,15 @@ def test_split_halves_mirror():
 
 @pytest.mark.parametrize("width, legal", [(0.80, True), (0.805, False)])
 def test_split_pmos_under_the_clock_poly(width, legal):
+    check_split_pmos(width, legal, "that the CLK poly over the middle leaves")
+
+
+@pytest.mark.parametrize("width, legal", [(0.69, True), (0.685, False)])
+def test_split_pmos_over_the_z_strap(width, legal):
+    check_split_pmos(width, legal, "the VDD contacts come down to the Z strap")
+
+
+def check_split_pmos(width, legal, message):
     cell = copy.deepcopy(cells.cell(SPLIT))
     for device in cell.devices:
         if device.name.startswith("PZ"):
@@ -353,7 +362,7 @@ def test_split_pmos_under_the_clock_poly(width, legal):
     if legal:
         split_plan.draw(cell)
     else:
-        with pytest.raises(ValueError, match="that the CLK poly over the middle leaves"):
+        with pytest.raises(ValueError, match=message):
             split_plan.draw(cell)
 
 

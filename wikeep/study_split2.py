@@ -32,7 +32,7 @@ def stage_footer(best):
 
 def stage_nand(best):
     return [dataclasses.replace(best, pmos_finger=width, pmos_fingers=fingers, nmos=nmos)
-            for width in (0.60, 0.80) for fingers in (2, 4) for nmos in (0.80, 0.96)]
+            for width in (0.70, 0.80) for fingers in (2, 4) for nmos in (0.80, 0.96)]
 
 
 def stage_precharge(best):

@@ -20,6 +20,7 @@ CLK_TOP = P_BOTTOM + P_CAP_MAX + 2 * rule("Gat.c")
 CLK_TOP_HEIGHT = 0.18
 DYN_TRACK = PIN_TRACKS[0]
 Z_TRACK = PIN_TRACKS[1]
+Z_STRAP_TOP = P_CONTACT + HALF_CONT
 GAP = rule("M1.b") + HALF_WIRE + COVER   # NAND2 gate to the Z riser between the PMOS groups
 
 
@@ -52,6 +53,9 @@ def sizes_of(cell):
             raise ValueError(f"{cell.name}/{device.name}: {device.width} um is over the {limit:.2f} um a finger can take in the row")
     if size["PPRE0"].width > CLK_TOP - rule("Gat.d") - P_BOTTOM + 1e-9:
         raise ValueError(f"{cell.name}/PPRE0: too wide to meet the CLK poly above it")
+    least = Z_STRAP_TOP + rule("M1.b") + COVER + rule("Cnt.c") + HALF_CONT - P_BOTTOM
+    if size[pmos[0]].width < least - 1e-9:
+        raise ValueError(f"{cell.name}/{pmos[0]}: under {least:.2f} um the VDD contacts come down to the Z strap")
     if size["PK0"].width > 0.30 + 1e-9:
         raise ValueError(f"{cell.name}/PK0: a keeper over 0.30 um would meet the Z strap")
     return size, half, len(fingers), len(pmos)
@@ -87,13 +91,14 @@ def plan(cell):
     last = footer[-1][1]
 
     # precharge, keeper: VDD | PPRE | DYN | PK | VDD; the keeper's gate poly drops past the footer's
-    # end, and the precharge's VDD stub clears the last RS pin
+    # end, the precharge's VDD stub clears the last RS pin, and a footer gate is left for the CLK landing
     keeper = size["PK0"]
     stretch = keeper.length - rule("Gat.a") + 2 * narrow(keeper.width)
     track3_end = gates[-1][0] + PIN_LENGTH / 2
     pk = max(last + HALF_CONT + rule("Cnt.c") + rule("Gat.d") + HALF_PAD + 0.07,
              footer_gates[-1] + HALF_GATE + rule("Gat.b") + HALF_GATE,
-             track3_end + rule("M1.b") + HALF_WIRE + 3 * CONT_TO_GATE + stretch / 2)
+             track3_end + rule("M1.b") + HALF_WIRE + 3 * CONT_TO_GATE + stretch / 2,
+             footer_gates[0] + HALF_PAD + rule("Gat.b") + HALF_GATE + 2 * CONT_TO_GATE + stretch / 2)
     x["pk"] = snap(pk)
     x["dyn_b"] = x["pk"] - CONT_TO_GATE - stretch / 2
     x["pre"] = x["dyn_b"] - CONT_TO_GATE
