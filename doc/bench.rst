@@ -116,6 +116,23 @@ With DYN alone, ngspice went through gmin stepping and solved the discharged sta
 ngspice only warns about a nodeset on a net that it does not know, so the bench fails on that warning.
 The companion's UGNM search adds about 12 held runs, and the bench makes about 55 runs a corner.
 
+Cells with two dynamic nodes
+----------------------------
+
+The split cell (wikeep_dmux16_split2_1, bench dmux16_split2) has legs 0 to 7 on DYN0 and legs 8 to 15 on DYN1, and a NAND2 of the two nodes drives Z.
+Its bench prints every figure of the conventional bench under the same name, with three differences.
+
+- The side states take the selected leg at each end of each node's legs, so leg0, leg7, leg8 and leg15, each with the other D at 0 and at 1.
+  A leg's node decides which NAND2 input it drives, and the NMOS next to Z is on DYN1.
+  The bench fails before it runs anything when its list misses one of these states.
+- The operation check asks both nodes to be back above 0.9 VDD before the next rising edge, and the leakage run sets both nodes high with nodesets.
+- dyn_hold_ratio is the lower of DYN0 and DYN1 over VDD. Our row dmux16_split2_dyn_hold asks at least 0.9, as for the conventional cell.
+
+Both keepers take Z as their gate, so when the noise level nears the UGNM in a held run, DYN, Z and the keepers let go together in one regenerative step.
+At fs in one point of the sizing study that step stalled ngspice's step control (timestep too small).
+A held run that stops on that message is run once more with the time step bounded to 0.5 ns, with which the same deck went through.
+Any other error of the run still fails the bench.
+
 Delay cell
 ----------
 

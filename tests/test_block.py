@@ -80,9 +80,12 @@ def test_each_cell_of_the_list_gets_lanes(second_cell):
 
 
 def test_committed_config_lists_the_netlist_cells():
-    names, others = block.planned(block.read_cells(ROOT / block.CONFIG))
+    listed = block.read_cells(ROOT / block.CONFIG)
+    names, others = block.planned(listed)
     assert names == LIST
-    assert others == []
+
+    # the split cell's Liberty and lanes are the next part of the plan
+    assert others == ["wikeep_dmux16_split2_1"]
 
 
 def test_conditional_lanes_take_clkd_n_from_their_delay_cell():
@@ -710,3 +713,10 @@ def test_clock_arrivals_read_the_spef(tmp_path):
     heavy = difference(heavy_spef, tmp_path / "heavy")
     assert light[1:] == ("late", "rise", "lane") or light[1:] == ("late", "fall", "lane")
     assert 0.02 < light[0] < heavy[0] < 0.5
+
+
+def test_cells_without_a_liberty_stay_out():
+    split = "wikeep_dmux16_split2_1"
+    assert split not in cells.CHARACTERISED
+    assert block.planned([CELL, split]) == ([CELL], [split])
+    assert block.planned([split, CELL, CONDITIONAL, block.DELAY_CELL]) == ([CELL, CONDITIONAL, block.DELAY_CELL], [split])

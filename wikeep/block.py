@@ -55,7 +55,8 @@ def check_delay_cell():
 def planned(names):
     """The cells of the list that go into the block, and the others.
 
-    The delay cell goes in only when a lane cell of the list takes CLKD_N.
+    A lane cell needs a lane plan and a Liberty, and the delay cell goes in only when a lane cell
+    of the list takes CLKD_N.
     """
     lanes, others = [], []
     for name in names:
@@ -64,7 +65,7 @@ def planned(names):
         except ValueError:
             others.append(name)
         else:
-            lanes.append(name)
+            (lanes if name in cells.CHARACTERISED else others).append(name)
     if DELAY_CELL in others and any(takes_clkd_n(name) for name in lanes):
         others.remove(DELAY_CELL)
         lanes = [name for name in names if name in lanes or name == DELAY_CELL]
@@ -647,7 +648,7 @@ def main(argv=None):
         return report()
     names, others = planned(read_cells(ROOT / args.config))
     if others:
-        print(f"no lane plan yet, so not in the block: {', '.join(others)}")
+        print(f"no lane plan or no Liberty yet, so not in the block: {', '.join(others)}")
     text = verilog(names, args.config)
     built = ROOT / BUILT
     built.parent.mkdir(parents=True, exist_ok=True)

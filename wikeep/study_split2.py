@@ -31,8 +31,9 @@ def stage_footer(best):
 
 
 def stage_nand(best):
-    return [dataclasses.replace(best, pmos_finger=width, pmos_fingers=fingers, nmos=nmos)
-            for width in (0.70, 0.80) for fingers in (2, 4) for nmos in (0.80, 0.96)]
+    """The NAND2 PMOS with the keepers, because a stronger NAND2 turns at a lower noise level."""
+    return [dataclasses.replace(best, pmos_finger=width, pmos_fingers=fingers, keeper_length=length)
+            for width in (0.70, 0.80) for fingers in (2, 4) for length in (0.50, 0.75, 1.00)]
 
 
 def stage_precharge(best):
@@ -44,12 +45,13 @@ def stage_keeper(best):
             for width in (0.15, 0.30) for length in (0.50, 0.75, 1.00, 1.50, 2.00)]
 
 
-def stage_footer_again(best):
-    return [dataclasses.replace(best, footer_fingers=fingers) for fingers in (3, 4, 5, 6)]
+def stage_again(best):
+    return ([dataclasses.replace(best, footer_fingers=fingers) for fingers in (3, 4, 5, 6)]
+            + [dataclasses.replace(best, nmos=nmos) for nmos in (0.60, 0.80, 0.96)])
 
 
-STAGES = [("legs, footers and NAND2 NMOS", stage_footer), ("NAND2", stage_nand), ("precharge", stage_precharge),
-          ("keepers", stage_keeper), ("footers again", stage_footer_again)]
+STAGES = [("legs, footers and NAND2 NMOS", stage_footer), ("NAND2 PMOS and keepers", stage_nand),
+          ("precharge", stage_precharge), ("keepers", stage_keeper), ("footers and NAND2 NMOS again", stage_again)]
 
 
 def label(sizes):
