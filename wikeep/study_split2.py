@@ -2,6 +2,7 @@
 
 import argparse
 import dataclasses
+import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -230,11 +231,15 @@ def edited(netlist_text, change):
             name, drain, gate, source, body, model, rest = fields
             if change == "no keepers" and device_role(model, drain, gate, source) == "keeper":
                 continue
-            if change == "one shared foot":
-                drain, source = ("foot0" if net == "foot1" else net for net in (drain, source))
-                line = f"{name} {drain} {gate} {source} {body} {model} {rest}"
+        if change == "one shared foot":
+            words = ["foot0" if word.lower() == "foot1" else word for word in line.split()]
+
+            # a coupling capacitor between the two feet is gone once they are one node
+            if words and words[0][:1].upper() == "C" and len(words) > 3 and words[1].lower() == words[2].lower():
+                continue
+            line = " ".join(words)
         out.append(line)
-    if change == "one shared foot" and "foot1" in "\n".join(out):
+    if change == "one shared foot" and re.search(r"\bfoot1\b", "\n".join(out), re.IGNORECASE):
         raise study.StudyError("FOOT1 is still named in the netlist after joining the feet")
     return "\n".join(out) + "\n"
 

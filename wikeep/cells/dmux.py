@@ -152,7 +152,9 @@ class Halves:
     pmos_fingers: int = 2
 
 
-SPLIT16 = Halves()
+# picked by the split sizing study (python -m wikeep.study_split2, doc/study.rst)
+SPLIT16 = Halves(leg=0.96, footer_finger=0.96, footer_fingers=5, precharge=0.60, keeper_width=0.15,
+                 keeper_length=0.50, nmos=0.80, pmos_finger=0.80, pmos_fingers=4)
 
 
 def dmux_split2(legs=16, sizes=SPLIT16):
