@@ -278,3 +278,113 @@ Of the energy, 16.5 fJ is the one eighth of a fully loaded delay cell that the b
 The survey's conditional keeper reached 0.85 of the delay and 0.70 of the energy of its conventional cell, with a keeper strong enough to fight the evaluation hard.
 Our keeper was sized long and weak (0.30/1.00 um), so there is little contention for the split to remove.
 Halving it during evaluation gains less than the DYN wiring that the split adds, 7.1 fF of extracted wire on DYN against 5.8 fF.
+
+Split domino
+============
+
+wikeep_dmux16_split2_1 puts legs 0 to 7 on DYN0 and legs 8 to 15 on DYN1, each node with its own precharge device, keeper, foot and footer, and a NAND2 of the two nodes drives Z.
+Both keepers take Z as their gate. While both nodes are high Z is low and both keepers hold, and once either node falls Z rises and both let go.
+The survey's split cell drives its keepers through minimum-size NAND gates. Here Z itself is the keeper control, which saves the four devices and the wiring of a second NAND2 in the middle of the cell, at the cost that the keepers let go only as fast as Z rises into its load.
+RS stays next to DYN, RS is one-hot over all sixteen legs, and the function and the allowed inputs are the conventional cell's.
+
+Layout
+------
+
+A Metal1 net cannot cross a leg strip in this row. Over the legs the lower contact row carries FOOT, the upper one DYN, and the four pin tracks take the rest of the height, so a second DYN trunk has no room.
+The generator (wikeep/layout/split.py) therefore draws the two halves as mirror images, with the legs at the outer ends and the NAND2 at the axis.
+Each half is the conventional stage's left end: the leg strip, the footer, and the precharge device over the footer, with the DYN riser at the precharge drain and DYN on the first track towards the middle.
+The precharge strip runs on into the middle with the keeper and the NAND2 PMOS of its node, and the two halves meet in one VDD column on the axis.
+The NAND2's NMOS stack (VSS, DYN0, DYN1, Z) sits under the axis, with its gates shared with the innermost PMOS of each node.
+Z runs on the middle contact row from one keeper's landing to the other, over the stack, and rises at the axis between the two nodes' gate landings to a strap over the PMOS drains, where the Z pin lies on the second track.
+CLK reaches the right half through a poly line above the middle's PMOS, from one precharge gate to the other, so every PMOS of the middle is at most 0.80 um wide. Under 0.69 um the VDD contacts of the NAND2 would come down onto the Z strap.
+The generator refuses halves that differ, since the right half is drawn as the left one mirrored.
+The drawn cell is 27.84 um wide (28.32 um with the NWell overhang), and every pin takes a whole Via1 at all seven Metal2 track phases.
+
+Each half has a foot of its own. A shared foot would need a FOOT wire through the middle, where the stack's contacts take the lower row and Z the middle one.
+We measured what sharing would give by joining FOOT0 and FOOT1 in the picked cell's extracted netlist, with no wire added.
+``python -m wikeep.study_split2 --bounds`` printed at commit fdd3312, at tt:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Netlist
+     - delay vector (ps)
+     - slowest state (ps)
+     - energy (fJ)
+   * - as drawn
+     - 142.8
+     - 146.5
+     - 125.9
+   * - one shared foot
+     - 139.0
+     - 141.7
+     - 138.1
+   * - no keepers
+     - 135.9
+     - 139.6
+     - 122.7
+
+A shared foot would be 2.7 % faster and take 9.7 % more energy a cycle, because the charge that the selected leg's half moves at precharge then spreads over both feet and all sixteen legs.
+Separate feet keep the energy down, and they are what fits the row.
+
+Method
+------
+
+``python -m wikeep.study_split2`` (``make study_split2``, about 5 minutes of wall time on 8 cores) works as the conventional study: each point is drawn, run through Magic, extracted with ``signoff extract`` in a folder of its own, and measured with the dmux16_split2 bench's runs at the corner that binds each figure.
+The columns are those of the conventional table. The slowest state is taken over the eight side states of the split bench, and the mismatch case shifts the selects by the mean of eight devices, since eight legs share a node.
+The stages are:
+
+1. legs of 0.80 and 0.96 um against 3 to 6 footer fingers a half and a NAND2 NMOS of 0.60 and 0.96 um
+2. NAND2 PMOS of 0.70 and 0.80 um, two or four a node, against keeper lengths of 0.50, 0.75 and 1.00 um
+3. precharge 0.60, 0.80 and 1.00 um
+4. keeper width 0.15 and 0.30 um against length 0.50, 0.75, 1.00, 1.50 and 2.00 um
+5. the footers again, 3 to 6 fingers, and the NAND2 NMOS at 0.60, 0.80 and 0.96 um
+
+The NAND2 PMOS is swept with the keeper, because a stronger NAND2 turns at a lower noise level. A first run at commit ebe1a72, stopped after that stage, kept the keeper at 0.15/1.00 um there: four PMOS a node then held 244 to 247 mV at fs, and the stage kept two, at 177.4 ps in the slowest state where four gave 148.1 to 153.7 ps.
+Admission and the pick are the conventional study's: held and 500 MHz UGNM at fs of at least 250 mV, fmax at ss of at least 500 MHz, the least slowest-state delay at tt, and within 1 % of it the narrowest cell.
+
+.. include:: study_split2.rst
+
+The table was written by ``python -m wikeep.study_split2`` at commit 283dd92.
+
+Choice
+------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Device
+     - Size (um)
+     - From
+   * - legs NRS, ND
+     - 0.96
+     - stage 1, the row's limit
+   * - footers NFOOT0, NFOOT1
+     - 5 x 0.96 each
+     - stages 1 and 5
+   * - precharge PPRE0, PPRE1
+     - 0.60
+     - stage 3
+   * - keepers PK0, PK1
+     - 0.15 / 0.50
+     - stages 2 and 4
+   * - NAND2 PMOS PZ0, PZ1
+     - 4 x 0.80 a node
+     - stage 2, the width at the CLK poly's limit
+   * - NAND2 NMOS NZ0, NZ1
+     - 0.80
+     - stage 5
+
+The NAND2 PMOS matter most. Four fingers a node instead of two take 15 % off the delay, because the rising edge of Z comes from the falling node's PMOS alone, so each node needs about as much PMOS as the conventional output inverter has in all (2 x 1.24 um).
+The NMOS stack is the other limit. At 0.60 um the cell is 1.6 % faster, but its precharge at ss is 724 ps and fmax at ss falls to 460 MHz, below the row.
+Each node carries half the legs, so half the leakage, and the keeper that holds 250 mV at fs is 0.15/0.50 um against the conventional 0.30/1.00 um, the same W/L.
+
+Against the conventional cell
+-----------------------------
+
+The sized cell takes 142.8 ps at tt in the delay vector against 180.7 ps for the conventional cell, 0.79 of its delay, and its delay ratio against the tree is 0.303 at tt, 0.297 at ss and 0.308 at fs (``make bench`` at commit fdd3312).
+The survey's split cell reached 0.73 of its conventional cell.
+Its energy a cycle is 125.9 fJ against 127.7 fJ, 0.99 of the conventional cell's where the survey found 0.47. The half that evaluates switches less, but ten footer fingers, two precharge devices and the CLK poly raise the clock's share from 15.9 to 25.1 fJ, and the eight NAND2 PMOS load the node that falls.
+Its drawn width is 28.32 um against 22.08 um, 1.28 of the area where the survey's split cell took 1.105.

@@ -264,17 +264,20 @@ def reference_delays(folder, reference, pool):
     return out
 
 
-def admissible(figures):
-    return (figures["ugnm_fs_mv"] >= UGNM_ROW + MARGIN and figures["ugnm_500mhz_fs_mv"] >= UGNM_500MHZ_ROW + MARGIN
-            and figures["fmax_ss_mhz"] >= FMAX_ROW)
+def admissible(figures, rows=None):
+    """Both UGNMs at fs MARGIN above their rows and fmax at ss at its row; rows gives the three
+    rows' limits, the conventional cell's by default."""
+    ugnm, ugnm_500mhz, fmax = rows or (UGNM_ROW, UGNM_500MHZ_ROW, FMAX_ROW)
+    return (figures["ugnm_fs_mv"] >= ugnm + MARGIN and figures["ugnm_500mhz_fs_mv"] >= ugnm_500mhz + MARGIN
+            and figures["fmax_ss_mhz"] >= fmax)
 
 
-def pick(rows):
+def pick(rows, limits=None):
     """The admissible row with the least slowest-state delay at tt.
 
     Rows within TIE of that delay count as equal, and the narrowest of them wins.
     """
-    good = [row for row in rows if admissible(row["figures"])]
+    good = [row for row in rows if admissible(row["figures"], limits)]
     if not good:
         raise StudyError("no point of the stage meets the noise margin and fmax rows")
     least = min(row["figures"]["slowest_tt_ps"] for row in good)

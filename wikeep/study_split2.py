@@ -20,8 +20,6 @@ COMMAND = "python -m wikeep.study_split2"
 UGNM_ROW = study.spec_min("dmux16_split2_ugnm")
 UGNM_500MHZ_ROW = study.spec_min("dmux16_split2_ugnm_500mhz")
 FMAX_ROW = study.spec_min("dmux16_split2_fmax")
-MARGIN = study.MARGIN
-TIE = study.TIE
 BASE = Halves()
 
 
@@ -140,19 +138,8 @@ def measure_point(folder, netlist, reference, sizes, pool):
     }, slowest["tt"][0]
 
 
-def admissible(figures):
-    return (figures["ugnm_fs_mv"] >= UGNM_ROW + MARGIN and figures["ugnm_500mhz_fs_mv"] >= UGNM_500MHZ_ROW + MARGIN
-            and figures["fmax_ss_mhz"] >= FMAX_ROW)
-
-
 def pick(rows):
-    """The admissible row with the least slowest-state delay at tt; within TIE of it, the narrowest."""
-    good = [row for row in rows if admissible(row["figures"])]
-    if not good:
-        raise study.StudyError("no point of the stage meets the noise margin and fmax rows")
-    least = min(row["figures"]["slowest_tt_ps"] for row in good)
-    close = [row for row in good if row["figures"]["slowest_tt_ps"] <= least * (1 + TIE)]
-    return min(close, key=lambda row: (row["width_um"], row["figures"]["slowest_tt_ps"]))
+    return study.pick(rows, (UGNM_ROW, UGNM_500MHZ_ROW, FMAX_ROW))
 
 
 COLUMNS = [
