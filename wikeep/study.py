@@ -293,26 +293,34 @@ def commit():
     return head.stdout.strip() + ("+changes" if dirty.stdout.strip() else "")
 
 
-COLUMNS = [
-    ("stage", "{}"), ("leg", "{:.2f}"), ("footer", "{}"), ("pre", "{:.2f}"), ("keeper", "{}"), ("output", "{}"),
+FIGURE_COLUMNS = [
     ("width_um", "{:.2f}"), ("delay_tt_ps", "{:.1f}"), ("ratio_tt", "{:.3f}"), ("slowest_tt_ps", "{:.1f}"),
     ("slowest_ss_ps", "{:.1f}"), ("precharge_tt_ps", "{:.1f}"), ("precharge_ss_ps", "{:.1f}"),
     ("energy_tt_fj", "{:.1f}"), ("ugnm_fs_mv", "{:.0f}"), ("ugnm_500mhz_fs_mv", "{:.0f}"),
     ("ugnm_mismatch_fs_mv", "{:.0f}"), ("fmax_ss_mhz", "{:.0f}"),
 ]
+COLUMNS = [("stage", "{}"), ("leg", "{:.2f}"), ("footer", "{}"), ("pre", "{:.2f}"), ("keeper", "{}"),
+           ("output", "{}")] + FIGURE_COLUMNS
 
 
-def row_values(row, reference):
-    sizes, figures = row["sizes"], row["figures"]
-    values = {
-        "stage": row["stage"], "leg": sizes.leg, "footer": f"{sizes.footer_fingers}x{sizes.footer_finger:.2f}",
-        "pre": sizes.precharge, "keeper": f"{sizes.keeper_width:.2f}/{sizes.keeper_length:.2f}",
+def size_values(sizes):
+    return {
+        "leg": sizes.leg, "footer": f"{sizes.footer_fingers}x{sizes.footer_finger:.2f}", "pre": sizes.precharge,
+        "keeper": f"{sizes.keeper_width:.2f}/{sizes.keeper_length:.2f}",
         "output": f"2x{sizes.output_p_finger:.2f}/2x{sizes.output_n_finger:.2f}",
+    }
+
+
+def row_values(row, reference, columns=COLUMNS, sizes=size_values):
+    """One table row; sizes gives the size columns of the study's stage."""
+    figures = row["figures"]
+    values = {
+        "stage": row["stage"], **sizes(row["sizes"]),
         "width_um": row["width_um"] + 2 * tech.NWELL_OVERHANG,
         "ratio_tt": figures["delay_tt_ps"] / reference["ref_tt_ps"],
         **figures,
     }
-    return [fmt.format(values[name]) for name, fmt in COLUMNS]
+    return [fmt.format(values[name]) for name, fmt in columns]
 
 
 def simple_table(header, body, command, revision):
@@ -326,9 +334,9 @@ def simple_table(header, body, command, revision):
     return lines
 
 
-def table(rows, reference, command, revision):
-    header = [name for name, _ in COLUMNS]
-    lines = simple_table(header, [row_values(row, reference) for row in rows], command, revision)
+def table(rows, reference, command, revision, columns=COLUMNS, sizes=size_values):
+    header = [name for name, _ in columns]
+    lines = simple_table(header, [row_values(row, reference, columns, sizes) for row in rows], command, revision)
     ref = reference
     lines += [f"Reference tree: {ref['ref_tt_ps']:.1f} ps at tt, {ref['ref_ss_ps']:.1f} ps at ss (slower edge), "
               f"{ref['ref_energy_tt_fj']:.1f} fJ a cycle at tt.", ""]

@@ -7,7 +7,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import bench, circuit, study, tech
+from . import bench, circuit, study
 from .cells.dmux import Halves, dmux_split2
 from .layout import lef, magic
 from .layout import split as plan
@@ -142,34 +142,20 @@ def pick(rows):
     return study.pick(rows, (UGNM_ROW, UGNM_500MHZ_ROW, FMAX_ROW))
 
 
-COLUMNS = [
-    ("stage", "{}"), ("leg", "{:.2f}"), ("footers", "{}"), ("pre", "{:.2f}"), ("keepers", "{}"), ("nand2", "{}"),
-    ("width_um", "{:.2f}"), ("delay_tt_ps", "{:.1f}"), ("ratio_tt", "{:.3f}"), ("slowest_tt_ps", "{:.1f}"),
-    ("slowest_ss_ps", "{:.1f}"), ("precharge_tt_ps", "{:.1f}"), ("precharge_ss_ps", "{:.1f}"),
-    ("energy_tt_fj", "{:.1f}"), ("ugnm_fs_mv", "{:.0f}"), ("ugnm_500mhz_fs_mv", "{:.0f}"),
-    ("ugnm_mismatch_fs_mv", "{:.0f}"), ("fmax_ss_mhz", "{:.0f}"),
-]
+COLUMNS = [("stage", "{}"), ("leg", "{:.2f}"), ("footers", "{}"), ("pre", "{:.2f}"), ("keepers", "{}"),
+           ("nand2", "{}")] + study.FIGURE_COLUMNS
 
 
-def row_values(row, reference):
-    sizes, figures = row["sizes"], row["figures"]
-    values = {
-        "stage": row["stage"], "leg": sizes.leg, "footers": f"2x{sizes.footer_fingers}x{sizes.footer_finger:.2f}",
-        "pre": sizes.precharge, "keepers": f"{sizes.keeper_width:.2f}/{sizes.keeper_length:.2f}",
+def size_values(sizes):
+    return {
+        "leg": sizes.leg, "footers": f"2x{sizes.footer_fingers}x{sizes.footer_finger:.2f}", "pre": sizes.precharge,
+        "keepers": f"{sizes.keeper_width:.2f}/{sizes.keeper_length:.2f}",
         "nand2": f"2x{sizes.pmos_fingers}x{sizes.pmos_finger:.2f}/{sizes.nmos:.2f}",
-        "width_um": row["width_um"] + 2 * tech.NWELL_OVERHANG,
-        "ratio_tt": figures["delay_tt_ps"] / reference["ref_tt_ps"],
-        **figures,
     }
-    return [fmt.format(values[name]) for name, fmt in COLUMNS]
 
 
 def table(rows, reference, revision):
-    header = [name for name, _ in COLUMNS]
-    lines = study.simple_table(header, [row_values(row, reference) for row in rows], COMMAND, revision)
-    lines += [f"Reference tree: {reference['ref_tt_ps']:.1f} ps at tt, {reference['ref_ss_ps']:.1f} ps at ss (slower edge), "
-              f"{reference['ref_energy_tt_fj']:.1f} fJ a cycle at tt.", ""]
-    return "\n".join(lines)
+    return study.table(rows, reference, COMMAND, revision, COLUMNS, size_values)
 
 
 def point_job(sizes, folder, reference, pool):
