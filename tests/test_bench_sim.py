@@ -100,17 +100,24 @@ def test_clock_energy_against_pin_charge(tt):
 
 # delay
 
-def test_delay_against_dense_run(tt):
-    figures = bench.cycles(tt, DMUX, DMUX.delay_vector(), "delay_sparse")
-    half = tt.vdd / 2
+def edge_measures(vdd):
+    """ngspice's own CLK-to-Z measurements of cycle FIRST_ENERGY_CYCLE, as the bench takes them."""
+    half = vdd / 2
     k = bench.FIRST_ENERGY_CYCLE
-    measures = {
+    return {
         "delay": f"trig v(clk) val={half} rise={k} targ v(z_a) val={half} rise={k}",
         "precharge": f"trig v(clk) val={half} fall={k} targ v(z_a) val={half} fall={k}",
-        "z90": f"trig v(clk) val={half} rise={k} targ v(z_a) val={0.9 * tt.vdd} rise={k}",
+        "z90": f"trig v(clk) val={half} rise={k} targ v(z_a) val={0.9 * vdd} rise={k}",
     }
-    stop = bench.Clock(bench.PERIOD).fall(bench.CYCLES)
-    values = rerun(tt, "delay_sparse", "delay_dense", f"tran 1p {stop:.6g} 0 1p", measures)
+
+
+DENSE = f"tran 1p {bench.Clock(bench.PERIOD).fall(bench.CYCLES):.6g} 0 1p"
+
+
+def test_delay_against_dense_run(tt):
+    figures = bench.cycles(tt, DMUX, DMUX.delay_vector(), "delay_sparse")
+    measures = edge_measures(tt.vdd)
+    values = rerun(tt, "delay_sparse", "delay_dense", DENSE, measures)
     for name in measures:
         assert figures[name] == pytest.approx(values[name], abs=2e-12), name
 
@@ -118,17 +125,14 @@ def test_delay_against_dense_run(tt):
 def test_split_delay_through_the_second_node_against_dense_run(tt_split):
     """Leg 8 discharges DYN1, which drives the NMOS next to Z and the other half's PMOS of the NAND2."""
     figures = bench.cycles(tt_split, SPLIT, SPLIT.vector(selected=8, unselected_d=True), "split_sparse")
-    half = tt_split.vdd / 2
-    k = bench.FIRST_ENERGY_CYCLE
+    clock, k = bench.Clock(bench.PERIOD), bench.FIRST_ENERGY_CYCLE
     measures = {
-        "delay": f"trig v(clk) val={half} rise={k} targ v(z_a) val={half} rise={k}",
-        "precharge": f"trig v(clk) val={half} fall={k} targ v(z_a) val={half} fall={k}",
-        "dyn1": f"trig v(clk) val={half} rise={k} targ v(xa.dyn1) val={half} fall={k}",
-        "dyn0": f"max v(xa.dyn0) from={bench.Clock(bench.PERIOD).rise(k):.6g} to={bench.Clock(bench.PERIOD).fall(k):.6g}",
+        **edge_measures(tt_split.vdd),
+        "dyn1": f"trig v(clk) val={tt_split.vdd / 2} rise={k} targ v(xa.dyn1) val={tt_split.vdd / 2} fall={k}",
+        "dyn0": f"max v(xa.dyn0) from={clock.rise(k):.6g} to={clock.fall(k):.6g}",
     }
-    stop = bench.Clock(bench.PERIOD).fall(bench.CYCLES)
-    values = rerun(tt_split, "split_sparse", "split_dense", f"tran 1p {stop:.6g} 0 1p", measures)
-    for name in ("delay", "precharge"):
+    values = rerun(tt_split, "split_sparse", "split_dense", DENSE, measures)
+    for name in ("delay", "precharge", "z90"):
         assert figures[name] == pytest.approx(values[name], abs=2e-12), name
 
     # DYN1 falls ahead of Z, and DYN0 stays up

@@ -343,34 +343,40 @@ def table(rows, reference, command, revision, columns=COLUMNS, sizes=size_values
     return "\n".join(lines)
 
 
-def run(out, command):
+def run(out, command, stages=None, base=None, name=None, job=None, choose=None):
+    """The staged sweep: each stage's points around the best so far, drawn, extracted and measured.
+
+    stages, base, name (a point's label), job (one point's width and figures) and choose (the pick
+    of a stage) are the conventional stage's by default.
+    """
+    stages, base = stages or STAGES, base or BASE
+    name, job, choose = name or label, job or point_job, choose or pick
     out = Path(out)
     revision = commit()
     reference_folder = out / "reference_cell"
-    config(reference_folder)
+    config(reference_folder, command=f"{command} for the reference cell")
     extract(reference_folder, bench.MUX4)
     reference = reference_folder / "build" / "extracted" / f"{bench.MUX4}.spice"
     pool = ThreadPoolExecutor(max_workers=64)
     points_pool = ThreadPoolExecutor(max_workers=24)
     ref = reference_delays(out, reference, pool)
 
-    rows, seen, best = [], {}, BASE
-    for stage, sweep in STAGES:
-        points = [sizes for sizes in sweep(best) if label(sizes) not in seen]
+    rows, seen, best = [], {}, base
+    for stage, sweep in stages:
         jobs = {}
-        for sizes in points:
-            folder = out / "points" / label(sizes)
-            jobs[label(sizes)] = (sizes, points_pool.submit(point_job, sizes, folder, reference, pool))
-        stage_rows = [row for row in (seen.get(label(sizes)) for sizes in sweep(best)) if row]
-        for name, (sizes, job) in jobs.items():
-            netlist_width, figures = job.result()
-            row = {"stage": stage, "sizes": sizes, "width_um": netlist_width, "figures": figures}
-            seen[name] = row
+        for sizes in sweep(best):
+            if name(sizes) not in seen and name(sizes) not in jobs:
+                jobs[name(sizes)] = (sizes, points_pool.submit(job, sizes, out / "points" / name(sizes), reference, pool))
+        stage_rows = [seen[name(sizes)] for sizes in sweep(best) if name(sizes) in seen]
+        for point, (sizes, future) in jobs.items():
+            width, figures = future.result()
+            row = {"stage": stage, "sizes": sizes, "width_um": width, "figures": figures}
+            seen[point] = row
             rows.append(row)
             stage_rows.append(row)
-            print(f"{stage}: {name} " + " ".join(f"{key}={value:.1f}" for key, value in figures.items()), flush=True)
-        best = pick(stage_rows)["sizes"]
-        print(f"{stage}: picked {label(best)}", flush=True)
+            print(f"{stage}: {point} " + " ".join(f"{key}={value:.1f}" for key, value in figures.items()), flush=True)
+        best = choose(stage_rows)["sizes"]
+        print(f"{stage}: picked {name(best)}", flush=True)
     pool.shutdown()
     points_pool.shutdown()
     return rows, ref, best, revision

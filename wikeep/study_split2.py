@@ -165,35 +165,7 @@ def point_job(sizes, folder, reference, pool):
 
 
 def run(out):
-    out = Path(out)
-    revision = study.commit()
-    reference_folder = out / "reference_cell"
-    study.config(reference_folder, command=f"{COMMAND} for the reference cell")
-    study.extract(reference_folder, bench.MUX4)
-    reference = reference_folder / "build" / "extracted" / f"{bench.MUX4}.spice"
-    pool = ThreadPoolExecutor(max_workers=64)
-    points_pool = ThreadPoolExecutor(max_workers=24)
-    ref = study.reference_delays(out, reference, pool)
-
-    rows, seen, best = [], {}, BASE
-    for stage, sweep in STAGES:
-        jobs = {}
-        for sizes in sweep(best):
-            if label(sizes) not in seen and label(sizes) not in jobs:
-                jobs[label(sizes)] = (sizes, points_pool.submit(point_job, sizes, out / "points" / label(sizes), reference, pool))
-        stage_rows = [seen[label(sizes)] for sizes in sweep(best) if label(sizes) in seen]
-        for name, (sizes, job) in jobs.items():
-            width, figures = job.result()
-            row = {"stage": stage, "sizes": sizes, "width_um": width, "figures": figures}
-            seen[name] = row
-            rows.append(row)
-            stage_rows.append(row)
-            print(f"{stage}: {name} " + " ".join(f"{key}={value:.1f}" for key, value in figures.items()), flush=True)
-        best = pick(stage_rows)["sizes"]
-        print(f"{stage}: picked {label(best)}", flush=True)
-    pool.shutdown()
-    points_pool.shutdown()
-    return rows, ref, best, revision
+    return study.run(out, COMMAND, STAGES, BASE, label, point_job, pick)
 
 
 # bounds: the picked cell's extracted netlist with its feet joined or its keepers taken out
