@@ -6,10 +6,10 @@ We budget CPU time, because it does not depend on how many cores the CI machine 
 Last measured run
 -----------------
 
-The figures below come from ``bash .ci/run`` on a fresh clone of main with HOME empty, on the 8-core development machine, at commit fdb6dd2.
-A signoff run of the conditional cell's walk shared the cores for the whole run, so the CPU seconds read somewhat high.
-Three cells are built: wikeep_dmux16_conv_1, wikeep_dmux16_cond_1 and wikeep_kdly_1, each with Liberty at tt, ss and ff and a Verilog model, and the block holds 16 lanes of each multiplexer and two delay cells.
-The benches dmux16_conv, dmux16_cond and kdly run at tt, ss and fs.
+The figures below come from ``bash .ci/run`` on a fresh clone of main with HOME empty, on the 8-core development machine, at commit 0189046.
+Four cells are built: wikeep_dmux16_conv_1, wikeep_dmux16_cond_1, wikeep_dmux16_split2_1 and wikeep_kdly_1.
+The split cell has no Liberty yet, so the characteriser and the block take the other three, and the block holds 16 lanes of each characterised multiplexer and two delay cells.
+The benches dmux16_conv, dmux16_cond, dmux16_split2 and kdly run at tt, ss and fs.
 
 .. list-table::
    :header-rows: 1
@@ -20,39 +20,39 @@ The benches dmux16_conv, dmux16_cond and kdly run at tt, ss and fs.
      - Wall (s)
    * - install and ``make test``
      - 5
-     - 174.6
-     - 130.6
-   * - layout and extraction (``make extract``, three cells)
+     - 285.4
+     - 212.5
+   * - layout and extraction (``make extract``, four cells)
      - 2
-     - 3.3
-     - 2.1
+     - 7.4
+     - 4.1
    * - Liberty (``make char``, three cells at three corners)
      - 22
-     - 343.4
-     - 169.6
+     - 552.9
+     - 265.1
    * - routed block (``make block``)
      - 8
-     - 456.4
-     - 144.4
-   * - ``signoff run`` (drawn checks, logic, liberty, arcs, three benches at three corners, five faults, the routed block)
+     - 621.2
+     - 204.8
+   * - ``signoff run`` (drawn checks, logic, liberty, arcs, four benches at three corners, six faults, the routed block)
      - 42
-     - 979.2
-     - 165.8
+     - 1913.1
+     - 301.8
    * - total
      - 90
-     - 1956.9
-     - 612.5
+     - 3380.0
+     - 988.3
 
 The apt step is not timed. The block's own sign-off (10 CPU minutes) has no stage yet.
-The whole of CI comes to 32.6 CPU minutes, and every stage is within its line.
-The block stage fell from 840 to 976 CPU s to 456 s once the core was sized for 0.67 (doc/block.rst), with 225 s of detailed routing against 660 s before.
+The whole of CI comes to 56.3 CPU minutes.
+The block stage is over its line, and the install and test stage is near it.
+The same block netlist took 395.8 CPU s at 37f480a and 787.4 s at 99bce61, and the Liberty of the same three cells 395.1 s at 37f480a against 552.9 s here, so this machine ran more slowly than on the day of 37f480a. The row library:budget:block_stage of signoff/pending holds the block stage until a run on an idle machine brings it back under 480 s.
 
-The test stage ran 925 tests in 115 s of wall time.
-signoff's report.json gives the wall seconds of each check: arcs 126.9, logic 125.3, routed 75.8, liberty 44.7, faults 37.8, spec 36.4, abutment 6.0, drc 3.9, pex 2.2, lvs 1.9, rebuilt 0.6, lef 0.1, original 0.1.
-The views of the conditional cell and the delay cell nearly doubled the wall time of the logic and arcs checks (65.4 and 85.2 s at e6697b0), and the characteriser's ngspice runs took 111 to 116 CPU s a corner for the three cells.
-The delay cell takes 2 to 3 of those seconds.
+The test stage ran 998 tests in 188 s of wall time.
+signoff's report.json gives the wall seconds of each check: arcs 228.9, logic 217.4, routed 126.1, liberty 91.4, spec 75.9, faults 71.6, abutment 70.2, drc 5.7, rebuilt 1.2, lvs 0.9, pex 0.8, original 0.5, lef 0.2.
+Against the run at 99bce61 on the same machine, the split cell added its bench (about 120 CPU s at three corners in ``make bench``), a sixth fault that runs that bench again, 7 s of wall time in logic and 43 s in abutment, whose pairs grow with the square of the cell count.
 
-At the measured 0.59 wall minutes per CPU minute on two cores (b5e1ae9), this run would take about 19 minutes on two cores.
+At the measured 0.59 wall minutes per CPU minute on two cores (b5e1ae9), this run would take about 33 minutes on two cores.
 Two multiplexers now set the scale for the other seven cells.
 Against the run at e6697b0, the conditional cell's Liberty added about 155 CPU s and its views about 140 CPU s of signoff, on top of its bench (about 130 CPU s at three corners).
 Scaled that way, with the split cells' Liberty in proportion to their end legs (about 1.6 and 2.7 times) and the narrower cells at about half, the nine cells come to about 75 to 90 CPU minutes with the block's own sign-off, or 45 to 55 minutes of wall time on two cores.

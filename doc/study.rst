@@ -384,7 +384,7 @@ Each node carries half the legs, so half the leakage, and the keeper that holds 
 Against the conventional cell
 -----------------------------
 
-The sized cell takes 142.8 ps at tt in the delay vector against 180.7 ps for the conventional cell, 0.79 of its delay, and its delay ratio against the tree is 0.303 at tt, 0.297 at ss and 0.308 at fs (``make bench`` at commit fdd3312).
+The sized cell takes 142.8 ps at tt in the delay vector against 180.7 ps for the conventional cell, 0.79 of its delay, and its delay ratio against the tree is 0.303 at tt, 0.297 at ss and 0.308 at fs (``make bench`` at commit fdd3312; the bench in ``signoff run`` of the CI run at 0189046 printed the same worst values, 0.308, 560 MHz and 280 mV at their corners).
 The survey's split cell reached 0.73 of its conventional cell.
 Its energy a cycle is 125.9 fJ against 127.7 fJ, 0.99 of the conventional cell's where the survey found 0.47. The half that evaluates switches less, but ten footer fingers, two precharge devices and the CLK poly raise the clock's share from 15.9 to 25.1 fJ, and the eight NAND2 PMOS load the node that falls.
 Its drawn width is 28.32 um against 22.08 um, 1.28 of the area where the survey's split cell took 1.105.
