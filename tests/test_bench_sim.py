@@ -141,11 +141,7 @@ def test_split_delay_through_the_second_node_against_dense_run(tt_split):
 
 
 def test_split_leakage_holds_both_nodes(tt_split):
-    power, hold, why_not = bench.leakage(tt_split, SPLIT)
-    assert why_not == "" and hold > 0.99
-    table, _, stop = bench.held(tt_split, SPLIT, 0.0, "split_held_leakage")
-    settled = tt_split.vdd * wave.integral(table["time"], -table["i(vvdd)"], stop - bench.SETTLED, stop) / bench.SETTLED
-    assert power == pytest.approx(settled, rel=0.05)
+    check_leakage_against_held(tt_split, SPLIT, "split_held_leakage")
 
 
 def test_reference_delay_against_dense_run(tt):
@@ -238,12 +234,17 @@ def test_fmax_against_period_sweep(tt):
     assert works == {0.9: False, 0.97: False, 1.0: True, 1.03: True, 1.2: True, 2.0: True}
 
 
-def test_leakage_against_held_transient(tt):
-    power, hold, why_not = bench.leakage(tt, DMUX)
+def check_leakage_against_held(ctx, setup, label):
+    """The leakage state's power against the settled end of a held run with no noise."""
+    power, hold, why_not = bench.leakage(ctx, setup)
     assert why_not == "" and hold > 0.99
-    table, _, stop = bench.held(tt, DMUX, 0.0, "held_leakage")
-    settled = tt.vdd * wave.integral(table["time"], -table["i(vvdd)"], stop - bench.SETTLED, stop) / bench.SETTLED
+    table, _, stop = bench.held(ctx, setup, 0.0, label)
+    settled = ctx.vdd * wave.integral(table["time"], -table["i(vvdd)"], stop - bench.SETTLED, stop) / bench.SETTLED
     assert power == pytest.approx(settled, rel=0.05)
+
+
+def test_leakage_against_held_transient(tt):
+    check_leakage_against_held(tt, DMUX, "held_leakage")
 
 
 def test_reference_leakage_against_whole_tree(tt):

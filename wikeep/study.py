@@ -171,15 +171,22 @@ def shifted(netlist_text, shifts, role_of=None):
     return "\n".join(lines[:ends[0]] + sources + lines[ends[0]:]) + "\n"
 
 
-def device_role(model, drain, gate, source):
-    nets = {drain.lower(), source.lower()}
-    kind = "nmos" if model.endswith("nmos") else "pmos"
+def stage_role(model, gate):
+    """The role of a leg or clocked device of any domino stage, or None for the rest."""
     if gate.startswith("RS"):
         return "select"
     if gate.startswith("D"):
         return "data"
     if gate == "CLK":
-        return "footer" if kind == "nmos" else "precharge"
+        return "footer" if model.endswith("nmos") else "precharge"
+    return None
+
+
+def device_role(model, drain, gate, source):
+    nets = {drain.lower(), source.lower()}
+    kind = "nmos" if model.endswith("nmos") else "pmos"
+    if stage_role(model, gate):
+        return stage_role(model, gate)
     if gate.lower() == "kb":
         return "keeper"
     if gate.lower() == "dyn" and "kb" in nets:

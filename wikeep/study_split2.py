@@ -61,12 +61,8 @@ def label(sizes):
 def device_role(model, drain, gate, source):
     nets = {drain.lower(), source.lower()}
     kind = "nmos" if model.endswith("nmos") else "pmos"
-    if gate.startswith("RS"):
-        return "select"
-    if gate.startswith("D"):
-        return "data"
-    if gate == "CLK":
-        return "footer" if kind == "nmos" else "precharge"
+    if study.stage_role(model, gate):
+        return study.stage_role(model, gate)
     if gate == "Z" and kind == "pmos" and nets & {"dyn0", "dyn1"}:
         return "keeper"
     if gate.lower() in ("dyn0", "dyn1"):
