@@ -131,7 +131,7 @@ def measure_point(folder, netlist, reference, sizes, pool):
         "ugnm_500mhz_fs_mv": result["ugnm_500mhz"] * 1e3,
         "ugnm_mismatch_fs_mv": result["ugnm_mismatch"] * 1e3,
         "fmax_ss_mhz": result["fmax_ss"] / 1e6,
-    }, slowest["tt"][0]
+    }
 
 
 def pick(rows):
@@ -156,8 +156,7 @@ def table(rows, reference, revision):
 
 def point_job(sizes, folder, reference, pool):
     netlist, width = build_point(sizes, folder)
-    figures, _ = measure_point(folder / "sim", netlist, reference, sizes, pool)
-    return width, figures
+    return width, measure_point(folder / "sim", netlist, reference, sizes, pool)
 
 
 def run(out):

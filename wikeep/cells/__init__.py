@@ -8,7 +8,7 @@ CELLS = {
     "wikeep_kdly_1": delay_line,
 }
 
-# cells that the characteriser takes; the block takes the cells of signoff's list that it has a lane plan for
+# cells that the characteriser takes; the block takes those of signoff's list that it also has a lane plan for
 CHARACTERISED = ["wikeep_dmux16_conv_1", "wikeep_dmux16_cond_1", "wikeep_kdly_1"]
 
 

@@ -126,41 +126,58 @@ class Stage:
     x: dict = field(default_factory=dict)               # named columns and gates of the groups
 
 
-# leg strip: DYN | RSa | Xa | Da | FOOT | Db | Xb | RSb | DYN ...
+def leg_plan(legs, start=LEFT_COLUMN):
+    """Columns ("dyn" or "foot", x) and gates (x, "RS" or "D", leg, pin track) of a leg strip.
+
+    DYN | RSa | Xa | Da | FOOT | Db | Xb | RSb | DYN ..., legs numbered from 0.
+    """
+    x = start
+    columns, gates = [("dyn", x)], []
+    for pair in range(legs // 2):
+        a, b = 2 * pair, 2 * pair + 1
+        x += CONT_TO_GATE; gates.append((x, "RS", a, 0))
+        x += LEG_GAP; gates.append((x, "D", a, 2))
+        x += CONT_TO_GATE; columns.append(("foot", x))
+        x += CONT_TO_GATE; gates.append((x, "D", b, 1))
+        x += LEG_GAP; gates.append((x, "RS", b, 3))
+        x += CONT_TO_GATE; columns.append(("dyn", x))
+    return columns, gates
+
+
+def footer_plan(start, fingers):
+    """Columns (net, x) and gate x of a footer: FOOT | CLK | VSS | CLK | FOOT ..., starting at start."""
+    x = start
+    columns, gates = [("FOOT", x)], []
+    for index in range(fingers):
+        x += CONT_TO_GATE; gates.append(x)
+        x += CONT_TO_GATE; columns.append(("VSS" if index % 2 == 0 else "FOOT", x))
+    return columns, gates
+
+
 def place_legs(stage):
     leg_width = stage.size["NRS0"].width
-    x = LEFT_COLUMN
-    items = [Diffusion(x, "DYN", anchor="high")]
-    stage.dyn_columns.append(x)
-    for pair in range(stage.legs // 2):
-        a, b = 2 * pair, 2 * pair + 1
-        x += CONT_TO_GATE
-        items.append(Gate(x, leg_width, f"RS{a}", f"NRS{a}")); stage.gates.append((x, f"RS{a}", 0))
-        x += LEG_GAP
-        items.append(Gate(x, leg_width, f"D{a}", f"ND{a}")); stage.gates.append((x, f"D{a}", 2))
-        x += CONT_TO_GATE
-        items.append(Diffusion(x, "FOOT", rows=2)); stage.foot_columns.append(x)
-        x += CONT_TO_GATE
-        items.append(Gate(x, leg_width, f"D{b}", f"ND{b}")); stage.gates.append((x, f"D{b}", 1))
-        x += LEG_GAP
-        items.append(Gate(x, leg_width, f"RS{b}", f"NRS{b}")); stage.gates.append((x, f"RS{b}", 3))
-        x += CONT_TO_GATE
-        items.append(Diffusion(x, "DYN", anchor="high")); stage.dyn_columns.append(x)
-    return Strip("n", N_BOTTOM, items)
+    columns, gates = leg_plan(stage.legs)
+    items = []
+    for kind, x in columns:
+        items.append(Diffusion(x, "DYN", anchor="high") if kind == "dyn" else Diffusion(x, "FOOT", rows=2))
+        (stage.dyn_columns if kind == "dyn" else stage.foot_columns).append(x)
+    for x, kind, leg, track in gates:
+        items.append(Gate(x, leg_width, f"{kind}{leg}", f"N{kind}{leg}"))
+        stage.gates.append((x, f"{kind}{leg}", track))
+    return Strip("n", N_BOTTOM, sorted(items, key=lambda item: item.x))
 
 
-# footer: FOOT | CLK | VSS | CLK | FOOT ..., the first FOOT column takes the trunk
+# footer under the precharge; the first FOOT column takes the trunk
 def place_footer(stage):
     footer = sorted((device for device in stage.cell.devices if device.name.startswith("NFOOT")), key=lambda d: int(d.name[5:]))
-    column = stage.dyn_columns[-1] + BREAK
-    items = [Diffusion(column, "FOOT", rows=2)]
-    stage.footer_columns.append((column, "FOOT"))
-    for index, device in enumerate(footer):
-        column += CONT_TO_GATE
-        items.append(Gate(column, device.width, "CLK", device.name)); stage.footer_gates.append(column)
-        column += CONT_TO_GATE
-        net = "VSS" if index % 2 == 0 else "FOOT"
-        items.append(Diffusion(column, net, rows=2 if net == "FOOT" else 1)); stage.footer_columns.append((column, net))
+    columns, gates = footer_plan(stage.dyn_columns[-1] + BREAK, len(footer))
+    stage.footer_columns += [(x, net) for net, x in columns]
+    stage.footer_gates += gates
+    items = []
+    for index, (net, x) in enumerate(columns):
+        items.append(Diffusion(x, net, rows=2 if net == "FOOT" else 1))
+        if index < len(gates):
+            items.append(Gate(gates[index], footer[index].width, "CLK", footer[index].name))
     return items
 
 

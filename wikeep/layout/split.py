@@ -10,8 +10,8 @@ import math
 from .. import tech
 from ..tech import rule, snap
 from .dmux import (BREAK, CLK_BAR, CONT_TO_GATE, COVER, DYN_WIRE, HALF_CONT, HALF_GATE, HALF_PAD, HALF_PIN,
-                   HALF_WIRE, LEFT_COLUMN, LEG_GAP, LOW, MID, N_BOTTOM, N_TOP, P_BOTTOM, P_TOP, PIN_LENGTH,
-                   PIN_TRACKS, cover, landing, narrow, stub)
+                   HALF_WIRE, LOW, MID, N_BOTTOM, N_TOP, P_BOTTOM, P_TOP, PIN_LENGTH, PIN_TRACKS, cover,
+                   footer_plan, landing, leg_plan, narrow, stub)
 from .sticks import Diffusion, Gate, Layout, Pin, Rect, Strip, row
 
 P_CONTACT = P_BOTTOM + rule("Cnt.c") + HALF_CONT
@@ -66,28 +66,9 @@ def plan(cell):
     size, half, fingers, pmos = sizes_of(cell)
     x = {}
 
-    # legs: DYN | RSa | Xa | Da | FOOT | Db | Xb | RSb | DYN ...
-    column = LEFT_COLUMN
-    legs = [("dyn", column)]
-    gates = []
-    for pair in range(half // 2):
-        a, b = 2 * pair, 2 * pair + 1
-        column += CONT_TO_GATE; gates.append((column, "RS", a, 0))
-        column += LEG_GAP; gates.append((column, "D", a, 2))
-        column += CONT_TO_GATE; legs.append(("foot", column))
-        column += CONT_TO_GATE; gates.append((column, "D", b, 1))
-        column += LEG_GAP; gates.append((column, "RS", b, 3))
-        column += CONT_TO_GATE; legs.append(("dyn", column))
-    x["legs"], x["gates"] = legs, gates
-
-    # footer: FOOT | CLK | VSS | CLK | FOOT ...
-    column = legs[-1][1] + BREAK
-    footer = [("FOOT", column)]
-    footer_gates = []
-    for index in range(fingers):
-        column += CONT_TO_GATE; footer_gates.append(column)
-        column += CONT_TO_GATE; footer.append(("VSS" if index % 2 == 0 else "FOOT", column))
-    x["footer"], x["footer_gates"] = footer, footer_gates
+    legs, gates = leg_plan(half)
+    footer, footer_gates = footer_plan(legs[-1][1] + BREAK, fingers)
+    x.update(legs=legs, gates=gates, footer=footer, footer_gates=footer_gates)
     last = footer[-1][1]
 
     # precharge, keeper: VDD | PPRE | DYN | PK | VDD; the keeper's gate poly drops past the footer's
