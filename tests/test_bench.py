@@ -356,6 +356,16 @@ def test_keeper_time_garbled_or_missing():
         keeper_time(delay_table(), CLOCK, 3, "v(clkd_n_b)", VDD)
 
 
+def test_recovery_time_garbled_or_missing():
+    table = delay_table()
+    table["v(clkd_n_a)"][round((CLKD_RISE + 100e-12) / 1e-12)] = np.inf
+    with pytest.raises(MeasurementError, match="not a number"):
+        recovery_time(table, CLOCK, 3, "v(clkd_n_a)", VDD)
+    del table["time"]
+    with pytest.raises(MeasurementError, match="no column time"):
+        recovery_time(table, CLOCK, 3, "v(clkd_n_a)", VDD)
+
+
 # tree leakage
 
 def brute_force_tree(power):

@@ -193,6 +193,30 @@ def test_keeper_time_and_z90_from_waveform(tt_cond):
     assert figures["z90"] == pytest.approx(high[high > edge][0] - edge, abs=1e-12)
 
 
+def test_kdly_times_from_dense_waveform(tmp_path_factory):
+    line = bench.BENCHES["kdly"]
+    ctx = context(tmp_path_factory, "tt", line)
+    figures, _ = bench.measure_delay(ctx, line)
+    rerun(ctx, "cycles", "kdly_dense", DENSE, {})
+
+    path = ctx.folder / "kdly_dense" / "wave.txt"
+    names = path.read_text().split("\n", 1)[0].lower().split()
+    data = np.loadtxt(path, skiprows=1)
+    t, clk, clkd_n = (data[:, names.index(name)] for name in ("time", "v(clk)", "v(clkd_n_a)"))
+    assert np.all(np.diff(t) <= 1.001e-12)
+    vdd, k = ctx.vdd, bench.FIRST_ENERGY_CYCLE
+
+    # edge k of the simulated clock, not the bench's ideal edge
+    rise = crossings(t, clk, vdd / 2, rising=True)[k - 1]
+    fall = crossings(t, clk, vdd / 2, rising=False)[k - 1]
+    low = crossings(t, clkd_n, vdd / 2, rising=False)
+    high = crossings(t, clkd_n, 0.9 * vdd, rising=True)
+    tkeeper = low[low > rise][0] - rise
+    recovery = high[high > fall][0] - fall
+    assert figures["tkeeper_ps"] == pytest.approx(tkeeper * 1e12, abs=1.0)
+    assert figures["recovery_ps"] == pytest.approx(recovery * 1e12, abs=1.0)
+
+
 def test_kdly_share_against_the_kdly_bench(tt_cond, tmp_path_factory):
     figures = bench.cycles(tt_cond, COND, COND.delay_vector(), "kdly_share", kdly_share=True)
     line = context(tmp_path_factory, "tt", bench.BENCHES["kdly"])

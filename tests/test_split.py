@@ -1,5 +1,6 @@
 """The keeper split: W(PK1) + W(PK2) = W(PK0) at one length, from extracted netlists."""
 
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -70,6 +71,21 @@ def figures(delay=183.8, loss=-4.7, margin=100.0, ugnm=265.0, ugnm_500mhz=300.0,
 ])
 def test_admissible_at_each_limit(change, admitted):
     assert split.admissible(figures(**change)) is admitted
+
+
+def row_max(name):
+    for path in (ROOT / "signoff" / "wikeep.limits.toml", ROOT / "signoff" / "wikeep.toml"):
+        for row in tomllib.loads(path.read_text()).get("spec", []):
+            if row["name"] == name:
+                return float(row["max"])
+    raise KeyError(name)
+
+
+@pytest.mark.parametrize("row, figure", [("kdly_tkeeper", "tkeeper"), ("kdly_recovery", "recovery")])
+def test_delay_cell_rows_at_and_just_past_the_limit(row, figure):
+    limit = row_max(row)
+    assert split.admissible(figures(**{figure: limit}))
+    assert not split.admissible(figures(**{figure: limit + 0.1}))
 
 
 def test_one_corner_out_is_out():
