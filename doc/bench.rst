@@ -426,5 +426,7 @@ Each kind of figure is compared once with a hand calculation or a second simulat
      - the tree's worst leakage from the 64 mux4 states, against the whole tree solved in that state, within 1 %
    * - test_keeper_time_and_z90_from_waveform
      - T_keeper and CLK to Z at 90 % of wikeep_dmux16_cond_1 at tt, recomputed with numpy from the delay-vector run's own waveform table, within 1 ps
+   * - test_kdly_times_from_dense_waveform
+     - tkeeper_ps and recovery_ps of the kdly bench at tt, recomputed with numpy from the waveform of the same deck run with a 1 ps step, within 1 ps
 
 tests/test_bench.py tests the searches, thresholds and parsers on made-up waveforms, including a case just past each limit and a missing or garbled ngspice output.

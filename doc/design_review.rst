@@ -1,13 +1,15 @@
 Design review
 =============
 
-This table follows each finding of the "Design review of the wikeep architecture" and each case of issue 5 to the fix we took and to the test or run that covers it.
+This document follows each finding of the design review of the plan and each case of issue 5 to the fix we took and to the test or run that covers it.
 A finding that nothing covers yet names the row of signoff/pending that keeps it open.
 
 At this landing we have the row template and wikeep_dmux16_conv_1 (schematic, layout, LEF, Liberty at tt, ss and ff, and a Verilog model with delays and limits from the typ Liberty and $error on misuse), signoff's drawn and model checks on that cell, and the bench dmux16_conv with its static reference of five sg13g2_mux4_1.
-wikeep_dmux16_cond_1 and wikeep_kdly_1 follow the same path, with CLKD_N driven by the extracted delay cell in every deck. The routed block busmux (doc/block.rst) is placed and routed on every landing with 16 lanes of each multiplexer and a delay cell for every eight conditional lanes. No variable-threshold cell is built yet, and the block has no timing sign-off of its own yet, so the findings about those parts are still open.
-The characteriser and its figures are described in doc/liberty.rst.
-The bench figures quoted below are described in doc/bench.rst, which names the run that made them.
+wikeep_dmux16_cond_1 and wikeep_kdly_1 follow the same path, with CLKD_N driven by the extracted delay cell in every deck. The routed block busmux (see "The routed block") is placed and routed on every landing with 16 lanes of each multiplexer and a delay cell for every eight conditional lanes.
+The split cell wikeep_dmux16_split2_1 is drawn, extracted, benched and sized, and its Liberty, Verilog delays and block lanes come with the issue "Liberty, Verilog and block lanes of wikeep_dmux16_split2_1".
+No variable-threshold cell is built yet, and the block has no timing sign-off of its own yet, so the findings about those parts are still open.
+The characteriser and its figures are described in "Liberty".
+The bench figures quoted below are described in "Benches", which names the run that made them.
 
 Findings of the design review
 -----------------------------
@@ -120,7 +122,7 @@ Findings of the design review
      - A middle pin that is slower than its end-leg table kept an optimistic table.
      - medium
      - A pin gets its own tables when it differs by more than 2 % or 1 ps in either direction, and split cells take end legs per dynamic node.
-     - test_planted_middle_pins_get_their_own_tables narrows RS7's device and widens D9's in a copy of the extracted netlist, and the characteriser gives RS7, D7, RS9 and D9 their own tables. Split cells are not built yet.
+     - test_planted_middle_pins_get_their_own_tables narrows RS7's device and widens D9's in a copy of the extracted netlist, and the characteriser gives RS7, D7, RS9 and D9 their own tables. wikeep_dmux16_split2_1 is built, and its Liberty, with end legs taken per dynamic node, stands as pending row ``wikeep:liberty:wikeep_dmux16_split2_1/*`` until the issue "Liberty, Verilog and block lanes of wikeep_dmux16_split2_1" lands.
 
 Row 22 of the review of the conditional-keeper plan
 ---------------------------------------------------
@@ -131,28 +133,61 @@ On the walk that ``python -m wikeep.vectors`` writes, signoff's logic check pass
 That run took 10,848 CPU s, because the arcs check simulates the walk from its first step for every state it draws, so the walk is not in signoff/wikeep.toml and CI runs signoff's own walk.
 The items that its own walk cannot pass stand as 'tool:' rows under wikeep:arcs, with the walk's figures in their reasons.
 
-Rows 23 to 28 of the review of the conditional-keeper plan
+Rows 23 to 25 of the review of the conditional-keeper plan
 ----------------------------------------------------------
 
 Row 23 asks that the delay cell's energy not be counted into the conditional cell's supply and clock.
-The dmux16_cond bench powers each wikeep_kdly_1 from a gain-1 copy of VDD and clocks it from a gain-1 copy of CLK, so vvdd and vclk carry only the cell under test, and it adds one eighth of a fully loaded delay cell to energy_fj (doc/bench.rst).
+The dmux16_cond bench powers each wikeep_kdly_1 from a gain-1 copy of VDD and clocks it from a gain-1 copy of CLK, so vvdd and vclk carry only the cell under test, and it adds one eighth of a fully loaded delay cell to energy_fj ("Benches", section "Cells with CLKD_N").
 The characteriser feeds the delay cell the same way in every deck of the conditional cell, and signoff's entry for the cell declares CLKD_N as no signal (bias open) and adds the delay cell on gain-1 copies as its fixture, so logic and arcs simulate the pair as the Liberty describes it.
-test_conditional_energy_and_clock_pin_are_its_own checks that the conditional cell's CLK capacitance and energy differ from the conventional cell's by less than half of the delay cell's own (doc/liberty.rst).
+test_conditional_energy_and_clock_pin_are_its_own checks that the conditional cell's CLK capacitance and energy differ from the conventional cell's by less than half of the delay cell's own ("Liberty", section "The conditional cell and its delay cell").
 
 Row 24 sets max_capacitance at eight CLKD_N pins and about 300 um of wire, which wikeep/cells/kdly.py puts at 65 fF. test_max_capacitance_covers_eight_pins measures the extracted CLKD_N pin at 1.40 fF at tt, so eight pins and the wire take 63.1 fF; the first value of 60 fF, which allowed 1 fF a pin, failed that test.
 The kdly bench takes T_keeper and the recovery at that load, and the least T_keeper of the margin row is taken with one pin and no wire.
-Spec row kdly_tkeeper and our row kdly_recovery are met at tt, ss and fs (doc/bench.rst).
-The delay cell's Liberty tables end at that load. The block marks each CLKD_N net dont_touch, and its report fails when a net's routed capacitance passes max_capacitance (doc/block.rst).
-
-Row 27 asks for edge arcs from CLK on the delay cell, so that TritonCTS takes its CLK as a sink. Its Liberty has a rising_edge and a falling_edge arc from CLK, a clock pin, and the block report fails when a delay cell's CLK arrives more than 107.1 ps (the least tkeeper_margin at tt) from any of its lanes' CLK.
-
-Row 28 asks that each delay cell's lanes stay near it. With the core sized for 0.67, the placer alone keeps both CLKD_N nets of the block within max_capacitance, so no placement hook is needed yet, and the report's capacitance check would show when one is (doc/block.rst).
+Spec row kdly_tkeeper and our row kdly_recovery are met at tt, ss and fs ("Benches", section "Results").
+The delay cell's Liberty tables end at that load. The block marks each CLKD_N net dont_touch, and its report fails when a net's routed capacitance passes max_capacitance ("The routed block", section "Flow").
 
 Row 25 keeps one length for PK0, PK1 and PK2 and the width rule W(PK1) + W(PK2) = W(PK0).
-test_extracted_cells_keep_the_width_rule in tests/test_split.py reads both extracted netlists and checks the sum and the length, and the split study (doc/study.rst) sizes PK1 on delay and the UGNMs.
+test_extracted_cells_keep_the_width_rule in tests/test_split.py reads both extracted netlists and checks the sum and the length, and the split study sizes PK1 on delay and the UGNMs ("Sizing study of the conventional stage", section "Keeper split of the conditional cell").
 
-Row 26 asks that the block generator and the characteriser take only cells with a lane plan and a characterisation plan.
-python -m wikeep.block prints the cells of the list that have no lane plan and leaves them out, and python -m wikeep.characterize takes the cells of wikeep.cells.CHARACTERISED and names the others.
+Findings of the review of the central-cell plan
+-----------------------------------------------
+
+Before the stage generator, the delay cell and the conditional and split cells were built, one reviewer read the plan's changes against the whole design, signoff's documentation and the landed block's flow results.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 26
+     - wikeep_kdly_1 joins the cell list for its drawn checks, but the block generator has no lane plan for it and stops, and so does the characteriser. The conditional cell does the same before it has a Liberty.
+     - high
+     - The block generator and the characteriser take only cells with a lane plan and a characterisation plan and name the others. signoff's routed item uses/CELL stands as a pending row until the cell's views land.
+     - ``python -m wikeep.block`` prints the cells that it leaves out ("no lane plan or no Liberty yet"). In tests/test_block.py, test_cells_without_a_lane_plan_are_named and test_cells_without_a_liberty_stay_out check the split in both list orders with wikeep_dmux16_split2_1 left out, and test_cell_without_a_lane_plan_fails keeps the generator failing when such a cell is dealt lanes anyway. ``python -m wikeep.characterize`` takes the cells of wikeep.cells.CHARACTERISED and prints the others ("no characterisation plan yet"), and no test reads that line. The routed item of the split cell stands as pending row wikeep:routed:uses/wikeep_dmux16_split2_1.
+   * - 27
+     - A combinational arc from CLK to CLKD_N keeps the delay cell's CLK off TritonCTS's sink list, so the cell is clocked about 0.3 ns ahead of its lanes and CLKD_N falls early enough to eat the T_keeper margin.
+     - high
+     - Edge arcs from CLK, with CLK a clock pin. The block report fails when a delay cell's CLK arrival differs from its lanes' by more than the least tkeeper_margin_ps at tt (107.1 ps).
+     - The delay cell's Liberty at tt, ss and ff declares CLK a clock pin and has a rising_edge and a falling_edge arc to CLKD_N, and in test_garbled_delay_line_liberty_fails (tests/test_verilog.py) the Verilog writer fails on a delay cell's Liberty that lacks either arc. In tests/test_block.py, test_arrival_difference_takes_the_worst_lane_and_edge and test_arrival_difference_is_the_same_in_either_lane_order check the pick of the worst lane and edge, test_arrival_difference_just_past_the_margin_fails fails a difference of 107.2 ps, and test_report_fails_on_a_late_delay_cell puts four buffers ahead of one delay cell's CLK. In the block stage of the CI run at fdb6dd2 the differences were at most 31.6 ps (kdly_0) and 20.4 ps (kdly_1).
+   * - 28
+     - Nothing keeps a delay cell's lanes near it. Eight lanes can span 280 to 380 um of clock tree against the 300 um allowance, and with CLKD_N dont_touch nothing buffers the net, so it can pass max_capacitance with T_keeper off the tables.
+     - medium
+     - The block report reads each CLKD_N net's wire from the flow's SPEF and its pins from the Liberty, and fails above max_capacitance. Where it fails, the delay cell and its lanes are placed together.
+     - In tests/test_block.py, test_clkd_n_just_past_max_capacitance_fails fails a net of 65.02 fF and passes one of 64.94 fF, test_report_fails_on_a_clkd_n_net_over_max_capacitance fails the report on heavier wires, and test_report_fails_on_a_net_that_is_not_dont_touch fails a net that the flow may buffer. In the block stage of the CI run at fdb6dd2 the placer alone kept the nets at 34.2 and 49.1 fF of 65 fF, so no placement hook is needed yet.
+   * - 29
+     - kdly_tkeeper bounds only the fall of CLKD_N. At full load at ss or fs a late rise leaves PK2 on when CLK rises again, where it fights the next evaluation, and neither tkeeper_margin_ps nor the tables (one pin and no wire) would see it.
+     - medium
+     - Our row kdly_recovery bounds CLK falling (50 %) to CLKD_N rising (90 %) at max_capacitance to 1000 ps at tt, ss and fs, and the keeper split study admits only points that meet it and kdly_tkeeper at full load.
+     - The row is the [[spec]] kdly_recovery of signoff/wikeep.toml, and the kdly bench prints recovery_ps at 65 fF (334.3, 501.5 and 326.8 ps at tt, ss and fs, "Benches", section "Results"). test_kdly_times_from_dense_waveform in tests/test_bench_sim.py reruns the bench's deck at tt with a 1 ps step and recomputes tkeeper_ps and recovery_ps with numpy within 1 ps (497.5 and 334.6 ps against the bench's 496.9 and 334.3 ps when the test was added at f3f9218). test_recovery_time_short_of_90_percent and test_recovery_time_garbled_or_missing in tests/test_bench.py fail the measurement on a rise short of 90 % and on a garbled or missing column. In tests/test_split.py, test_admissible_at_each_limit and test_delay_cell_rows_at_and_just_past_the_limit admit a study point at each row's limit and reject one 0.1 ps past it, the second reading both limits from signoff/wikeep.limits.toml and signoff/wikeep.toml. The chosen delay cell takes 807.0 ps to fall and 501.5 ps to rise at ss ("Sizing study of the conventional stage", section "Keeper split of the conditional cell").
+   * - 30
+     - The budget counted 240 Liberty runs for a 16-input cell, but end legs taken per dynamic node come to about 390 a corner for a cell of two nodes and 640 for four, and the run-count test read only the conventional cell's summary. At the measured ratio of wall to CPU time on two cores, the library would pass the 60-minute limit.
+     - medium
+     - The run budget is counted from each cell's end legs, and the run-count test reads the summary of every characterised cell. Closing notes give a two-core wall estimate at the measured ratio.
+     - characterize.planned_runs(cell, own_tables) counts a corner's runs from the cell's end legs, its dynamic nodes and the middle pins that get their own tables, and run_budget(cell, own_tables) adds the slack. test_planned_runs_follow_the_end_legs in tests/test_characterize.py checks the count for a conventional and a split cell, and test_run_count_within_budget in tests/test_characterize_sim.py reads the summary of every multiplexer in wikeep.cells.CHARACTERISED at every corner and checks its runs against that cell's budget. The delay cell keeps its own count in test_delay_run_count_within_budget. The two functions, the first test and the second's reading of every characterised cell land with the split cell's Liberty in the issue "Liberty, Verilog and block lanes of wikeep_dmux16_split2_1", which stands until then as pending row ``wikeep:liberty:wikeep_dmux16_split2_1/*``. The two-core estimate is in "CI budget", section "Last measured run".
 
 The keeper-gate fault
 ---------------------
