@@ -157,35 +157,42 @@ SPLIT16 = Halves(leg=0.96, footer_finger=0.96, footer_fingers=5, precharge=0.60,
                  keeper_length=0.50, nmos=0.80, pmos_finger=0.80, pmos_fingers=4)
 
 
-def dmux_split2(legs=16, sizes=SPLIT16):
-    """The split domino of section II.C of the survey: two dynamic nodes of legs / 2, a NAND2 into Z.
+def dmux_split(legs=16, sizes=SPLIT16, nodes=2):
+    """The split domino of section II.C of the survey: nodes dynamic nodes of legs / nodes, a NAND into Z.
 
-    Both keepers take Z as their gate, so they hold while both nodes are high and let go once
-    either has fallen and Z has risen.
+    Every keeper takes Z as its gate, so the keepers hold while every node is high and let go once
+    one has fallen and Z has risen. The NAND's NMOS stack runs from VSS through DYN0 up to DYN{nodes-1}
+    at Z.
     """
-    if legs % 4:
-        raise ValueError(f"{legs} legs do not split into two halves of paired legs")
-    half = legs // 2
-    cell = Cell(f"wikeep_dmux{legs}_split2_1", ["CLK"] + data_inputs(legs), ["Z"], {"Z": function(legs)},
+    if nodes < 2 or legs % (2 * nodes):
+        raise ValueError(f"{legs} legs do not split into {nodes} nodes of paired legs")
+    per_node = legs // nodes
+    cell = Cell(f"wikeep_dmux{legs}_split{nodes}_1", ["CLK"] + data_inputs(legs), ["Z"], {"Z": function(legs)},
                 precharge="!CLK", legal=at_most_one([f"RS{leg}" for leg in range(legs)]), plan="split", keeper="split")
 
-    # legs, RS next to DYN, each half on its own node and foot
+    # legs, RS next to DYN, each node with its own foot
     for leg in range(legs):
-        node = leg // half
+        node = leg // per_node
         cell.add(f"NRS{leg}", "nmos", f"DYN{node}", f"RS{leg}", f"X{leg}", sizes.leg, group="legs")
         cell.add(f"ND{leg}", "nmos", f"X{leg}", f"D{leg}", f"FOOT{node}", sizes.leg, group="legs")
 
-    # clocked devices and keepers of each half
-    for node in range(2):
+    # clocked devices and keepers of each node
+    for node in range(nodes):
         for finger in range(sizes.footer_fingers):
             cell.add(f"NFOOT{node}_{finger}", "nmos", f"FOOT{node}", "CLK", "VSS", sizes.footer_finger, group="clocked")
         cell.add(f"PPRE{node}", "pmos", f"DYN{node}", "CLK", "VDD", sizes.precharge, group="clocked")
         cell.add(f"PK{node}", "pmos", f"DYN{node}", "Z", "VDD", sizes.keeper_width, sizes.keeper_length, group="keeper")
 
-    # NAND2 into Z
-    cell.add("NZ0", "nmos", "ZM", "DYN0", "VSS", sizes.nmos, group="output")
-    cell.add("NZ1", "nmos", "Z", "DYN1", "ZM", sizes.nmos, group="output")
-    for node in range(2):
+    # NAND into Z, the stack's inner nodes ZM (two nodes) or ZM0, ZM1 ...
+    inner = ["ZM"] if nodes == 2 else [f"ZM{node}" for node in range(nodes - 1)]
+    stack = ["VSS"] + inner + ["Z"]
+    for node in range(nodes):
+        cell.add(f"NZ{node}", "nmos", stack[node + 1], f"DYN{node}", stack[node], sizes.nmos, group="output")
+    for node in range(nodes):
         for finger in range(sizes.pmos_fingers):
             cell.add(f"PZ{node}_{finger}", "pmos", "Z", f"DYN{node}", "VDD", sizes.pmos_finger, group="output")
     return cell.check()
+
+
+def dmux_split2(legs=16, sizes=SPLIT16):
+    return dmux_split(legs, sizes, nodes=2)
