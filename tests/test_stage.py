@@ -6,6 +6,7 @@ import pytest
 
 from wikeep import build, cells
 from wikeep import layout as plans
+from wikeep.cells.dmux import Halves, dmux_split
 from wikeep.layout import extract, magic
 
 CASES = Path(__file__).resolve().parent / "cases" / "extracted"
@@ -109,3 +110,29 @@ def test_empty_netlist_fails():
 def test_missing_layout_fails(tmp_path):
     with pytest.raises(FileNotFoundError, match="draw the cell through Magic first"):
         extract.run("wikeep_dmux16_split2_1", tmp_path)
+
+
+# four dynamic nodes: the circuit is described, the split plan has no drawing for it yet
+
+def test_four_nodes_described():
+    cell = dmux_split(16, Halves(footer_fingers=3, pmos_fingers=2), nodes=4)
+    stack = [(device.drain, device.gate, device.source) for device in cell.group("output") if device.kind == "nmos"]
+    assert stack == [("ZM0", "DYN0", "VSS"), ("ZM1", "DYN1", "ZM0"), ("ZM2", "DYN2", "ZM1"), ("Z", "DYN3", "ZM2")]
+    for node in range(4):
+        legs = [device for device in cell.group("legs") if device.name.startswith("NRS") and device.drain == f"DYN{node}"]
+        assert [device.name for device in legs] == [f"NRS{leg}" for leg in range(4 * node, 4 * node + 4)]
+        assert cell.device(f"PK{node}").gate == "Z" and cell.device(f"PPRE{node}").gate == "CLK"
+        assert {device.drain for device in cell.devices if device.name.startswith(f"NFOOT{node}_")} == {f"FOOT{node}"}
+    assert "wikeep_dmux16_split4_1" not in cells.CELLS
+
+
+def test_four_nodes_refused_by_the_split_plan():
+    cell = dmux_split(16, Halves(footer_fingers=3, pmos_fingers=2), nodes=4)
+    with pytest.raises(ValueError, match="draws the two dynamic nodes DYN0 and DYN1 about a NAND2, not DYN0, DYN1, DYN2, DYN3"):
+        plans.draw(cell)
+
+
+@pytest.mark.parametrize("legs, nodes", [(16, 3), (12, 4), (16, 1)])
+def test_nodes_without_paired_legs(legs, nodes):
+    with pytest.raises(ValueError, match=f"{legs} legs do not split into {nodes} nodes of paired legs"):
+        dmux_split(legs, nodes=nodes)

@@ -26,6 +26,12 @@ GAP = rule("M1.b") + HALF_WIRE + COVER   # NAND2 gate to the Z riser between the
 
 def sizes_of(cell):
     size = {device.name: device for device in cell.devices}
+
+    # two nodes only: the stage's middle is closed to Metal1 on both sides, so a second pair of
+    # nodes could reach it only through the CLK poly over the top
+    nodes = sorted({device.drain for device in cell.devices if device.name.startswith("PPRE")})
+    if nodes != ["DYN0", "DYN1"]:
+        raise ValueError(f"{cell.name}: the split plan draws the two dynamic nodes DYN0 and DYN1 about a NAND2, not {', '.join(nodes)}")
     half = sum(1 for name in cell.inputs if name.startswith("RS")) // 2
     if half % 2 or half < 2:
         raise ValueError(f"{cell.name}: each half pairs its legs, {half} cannot")
