@@ -161,8 +161,8 @@ def dmux_split(legs=16, sizes=SPLIT16, nodes=2):
     """The split domino of section II.C of the survey: nodes dynamic nodes of legs / nodes, a NAND into Z.
 
     Every keeper takes Z as its gate, so the keepers hold while every node is high and let go once
-    one has fallen and Z has risen. The NAND's NMOS stack runs from VSS through DYN0 up to DYN{nodes-1}
-    at Z.
+    one has fallen and Z has risen. The NAND's NMOS stack has DYN0 next to VSS and the last node
+    next to Z.
     """
     if nodes < 2 or legs % (2 * nodes):
         raise ValueError(f"{legs} legs do not split into {nodes} nodes of paired legs")

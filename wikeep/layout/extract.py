@@ -1,6 +1,5 @@
 """Magic's device extraction of a drawn cell, and the search for every described device in it."""
 
-import re
 import shutil
 import subprocess
 from pathlib import Path
