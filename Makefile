@@ -73,9 +73,10 @@ split: $(INSTALLED)
 study_split2: $(INSTALLED)
 	$(IN_VENV) python -m wikeep.study_split2
 
-# signoff's logic and arcs checks on each multiplexer's walk (about 3 CPU hours, not in CI)
+# signoff's logic and arcs checks on each multiplexer's walk (about 3 CPU hours, not in CI);
+# make walk WALK_CELLS=wikeep_dmux16_split2_1 walks one cell
 walk: $(INSTALLED)
-	$(IN_VENV) python -m wikeep.vectors
+	$(IN_VENV) python -m wikeep.config $(WALK_CELLS)
 	$(IN_VENV) signoff run build/walk/wikeep_walk.toml --only logic,arcs
 
 signoff: $(INSTALLED)

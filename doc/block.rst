@@ -24,14 +24,17 @@ The committed copy is block/busmux/busmux.v, and signoff's rebuilt check compare
    * - data latches
      - sg13g2_dllrq_1
      - 512
-   * - lanes, even
+   * - lanes 0, 3, ..., 30
      - wikeep_dmux16_conv_1
-     - 16
-   * - lanes, odd
+     - 11
+   * - lanes 1, 4, ..., 31
      - wikeep_dmux16_cond_1
-     - 16
+     - 11
+   * - lanes 2, 5, ..., 29
+     - wikeep_dmux16_split2_1
+     - 10
    * - keeper-time delay cells
-     - wikeep_kdly_1
+     - wikeep_kdly_1 (kdly_0 for the first eight conditional lanes, kdly_1 for the last three)
      - 2
    * - output latches
      - sg13g2_dlhq_1 (GATE on CLK)

@@ -129,7 +129,7 @@ Row 22 of the review of the conditional-keeper plan
 
 The row asks for a ``vectors`` walk in each multiplexer's entry, so that signoff's arcs check sees the slowest side state, and for evaluation tables taken after a settled precharge.
 The evaluation tables now start from the operating point with CLK low, and the leakage values are the mean over the data (doc/liberty.rst).
-On the walk that ``python -m wikeep.vectors`` writes, signoff's logic check passes and its arcs check passes all 507 items at tt, ss and ff (make walk, doc/liberty.rst).
+On the walk that ``python -m wikeep.config`` writes, signoff's logic check passes and its arcs check passes all 507 items at tt, ss and ff (make walk, doc/liberty.rst).
 That run took 10,848 CPU s, because the arcs check simulates the walk from its first step for every state it draws, so the walk is not in signoff/wikeep.toml and CI runs signoff's own walk.
 The items that its own walk cannot pass stand as 'tool:' rows under wikeep:arcs, with the walk's figures in their reasons.
 
@@ -187,7 +187,7 @@ Before the stage generator, the delay cell and the conditional and split cells w
      - The budget counted 240 Liberty runs for a 16-input cell, but end legs taken per dynamic node come to about 390 a corner for a cell of two nodes and 640 for four, and the run-count test read only the conventional cell's summary. At the measured ratio of wall to CPU time on two cores, the library would pass the 60-minute limit.
      - medium
      - The run budget is counted from each cell's end legs, and the run-count test reads the summary of every characterised cell. Closing notes give a two-core wall estimate at the measured ratio.
-     - characterize.planned_runs(cell, own_tables) counts a corner's runs from the cell's end legs, its dynamic nodes and the middle pins that get their own tables, and run_budget(cell, own_tables) adds the slack. test_planned_runs_follow_the_end_legs in tests/test_characterize.py checks the count for a conventional and a split cell, and test_run_count_within_budget in tests/test_characterize_sim.py reads the summary of every multiplexer in wikeep.cells.CHARACTERISED at every corner and checks its runs against that cell's budget. The delay cell keeps its own count in test_delay_run_count_within_budget. The two functions, the first test and the second's reading of every characterised cell land with the split cell's Liberty in the issue "Liberty, Verilog and block lanes of wikeep_dmux16_split2_1", which stands until then as pending row ``wikeep:liberty:wikeep_dmux16_split2_1/*``. The two-core estimate is in "CI budget", section "Last measured run".
+     - characterize.planned_runs(cell, own_tables) counts a corner's runs from the cell's end legs, its dynamic nodes and the middle pins that get their own tables, and run_budget(cell, own_tables) adds the slack. test_planned_runs_follow_the_end_legs in tests/test_characterize.py checks the count for a conventional and a split cell, and test_run_count_within_budget in tests/test_characterize_sim.py reads the summary of every multiplexer in wikeep.cells.CHARACTERISED at every corner and checks its runs against that cell's budget. The delay cell keeps its own count in test_delay_run_count_within_budget. The count is 281 runs for the conventional cell and 425 for the split cell, and ``make lib`` at the commit that adds the split cell's Liberty ran 543, 466 and 431 runs at tt, ss and ff against budgets of 563, 468 and 468 (the Liberty views, section "Cells with two dynamic nodes"). The two-core estimate is in "CI budget", section "Last measured run".
 
 The keeper-gate fault
 ---------------------

@@ -158,7 +158,7 @@ The same holds for leakage. The held state leaks 2.8 times more with every D hig
 Those items stand in signoff/pending as 'tool:' rows.
 
 signoff's ``vectors`` key replaces its walk with ours, in both the logic and the arcs check.
-``python -m wikeep.vectors`` (in wikeep/vectors.py) writes the walk of each multiplexer.
+wikeep/vectors.py builds the walk of each multiplexer, and ``python -m wikeep.config`` writes it into a copy of signoff's configuration.
 It runs every listed side state through a whole clock cycle, the one with the most inputs high first, then raises every RS and D while CLK is high with the other D of the cell all low and all high, and ends in 320 random steps from seed 16, more than the 300 steps of signoff's own logic sample.
 Inputs change only while CLK is low or rise while it is high, at most one RS is high, and every step is judged.
 On that walk (``make walk``, 589 steps, on the work tree of the change that adds it) the logic check passed at tt, ss, fs and ff, and the arcs check judged all 507 items and passed them all, with no item left out.
@@ -191,6 +191,32 @@ The end leg's search gives the slope of that margin against time, so the margin 
 A pin whose delay or setup differs from the table it takes by more than 2 % or 1 ps, in either direction, gets full tables of its own.
 In the test with a netlist copy in which RS7's device is narrowed to 0.6 um and D9's widened to 1.5 um, the pins RS7, D7, RS9 and D9 get their own tables.
 Both pins of a leg move, because the leg's two devices are in series.
+
+Cells with two dynamic nodes
+----------------------------
+
+wikeep_dmux16_split2_1 has legs 0 to 7 on DYN0 and legs 8 to 15 on DYN1, and a leg's node decides which NAND2 input it drives.
+Its end legs are therefore taken per node, so RS0, D0, RS7, D7, RS8, D8, RS15 and D15 get full tables.
+The side-state list holds each of those legs selected with every other input low and with every unselected D high.
+In the second kind of state the other node's inner nodes are charged too, although with a foot for each node they no longer load the selected leg's footer.
+A middle pin takes the end leg of its own node with the same parity, as on the conventional cell, and is confirmed in the same way.
+At tt the odd pins of both nodes match their odd end leg within 0.2 ps of setup (RS1 -28.30 against RS7's -28.24 ps), while the worse of both ends would have sent all six odd RS pins to tables of their own.
+The first RS of DYN1 starts its setup search from RS0's values with the neighbour window (80 ps either side), and D8 from RS8's, because the two nodes' setups differ by 8 to 26 ps, more than the 10 ps window of the other end pins.
+
+The evaluation is slowest in leg0_d1 at every corner (200.7 ps at tt at the grid's centre, against 196.1 ps in leg8_d1).
+The precharge is slowest in leg0_d1 at tt and ss and in leg8_d1 at ff, where the two differ by 0.6 ps.
+
+The setup of a falling RS on DYN1 is poorly conditioned.
+When CLK rises, DYN1 dips to within 1 mV of the 90 % limit, whatever the input does in the first 20 ps after the edge, because CLK couples 0.50 fF onto DYN0 but only 0.11 fF onto DYN1 in the extracted netlist and lifts DYN0 about 35 mV above it.
+A probe at tt with sharp edges, at steps of 10, 5, 2 and 1 ps, gave DYN1's least level at 1.0798 to 1.0807 V for RS8 falling 20 to 10 ps after CLK and 1.0787 to 1.0796 V for RS10, against the limit of 1.080 V, while DYN0 stays at 1.115 V.
+The bisection then ends on either side of that plateau, so RS10, RS12 and RS14 get tables of their own at tt (-6.8 ps against RS8's -18.9 ps at the first point).
+The difference is 1 mV of DYN1, and both values keep DYN1 at 90 % of VDD within that.
+At ss and ff no pin gets its own tables, and at ff RS8 and RS10 read -5.5 ps.
+
+The run budget of a corner is counted from the cell's end legs and dynamic nodes (``planned_runs`` in wikeep/characterize.py), plus 29 runs for each pin that gets its own tables, with 10 % over that for widened setup windows.
+It is 281 runs for a conventional cell and 425 for the split cell, and ``make lib`` at the commit that adds the split cell's Liberty ran 543, 466 and 431 runs at tt, ss and ff (157, 145 and 134 CPU s), against budgets of 563, 468 and 468.
+test_run_count_within_budget reads the summary of every characterised multiplexer.
+test_split_middle_pin_table_against_dense_run checks RS9's late-arrival table, which comes from RS15, against a deck of its own on a 0.5 ps step.
 
 Setup
 -----

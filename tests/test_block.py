@@ -12,7 +12,9 @@ CASES = Path(__file__).resolve().parent / "cases"
 BLOCK_CASES = CASES / "block"
 CELL = "wikeep_dmux16_conv_1"
 CONDITIONAL = "wikeep_dmux16_cond_1"
+SPLIT = "wikeep_dmux16_split2_1"
 LIST = [CELL, CONDITIONAL, block.DELAY_CELL]
+LANDED = [CELL, CONDITIONAL, SPLIT, block.DELAY_CELL]
 INSTANCE = re.compile(r"^\s*(\w+) (\w+) \((.*?)\);", re.S | re.M)
 CONNECTION = re.compile(r"\.(\w+)\(([^()]*)\)")
 
@@ -82,10 +84,8 @@ def test_each_cell_of_the_list_gets_lanes(second_cell):
 def test_committed_config_lists_the_netlist_cells():
     listed = block.read_cells(ROOT / block.CONFIG)
     names, others = block.planned(listed)
-    assert names == LIST
-
-    # the split cell's Liberty and lanes are the next part of the plan
-    assert others == ["wikeep_dmux16_split2_1"]
+    assert names == LANDED
+    assert others == []
 
 
 def test_conditional_lanes_take_clkd_n_from_their_delay_cell():
@@ -118,7 +118,7 @@ def test_delay_cell_position_in_the_list_does_not_change_the_netlist():
 
 
 def test_committed_netlist_is_the_generated_one():
-    assert (ROOT / block.COMMITTED).read_text() == block.verilog(LIST)
+    assert (ROOT / block.COMMITTED).read_text() == block.verilog(LANDED)
 
 
 def test_conditional_cell_without_a_delay_cell_fails():
@@ -340,7 +340,7 @@ SPEF_HEADER = (BLOCK_CASES / "clock_tree.spef").read_text().split("*NAME_MAP")[0
 def block_spef(wire=0.040):
     """CLKD_N nets of the committed plan, each with `wire` pF on the driver's node."""
     lines = [SPEF_HEADER]
-    for group, lanes in enumerate(block.delay_groups(block.deal(LIST))):
+    for group, lanes in enumerate(block.delay_groups(block.deal(LANDED))):
         driver = f"kdly_{group}:CLKD_N"
         lines += [f"*D_NET clkd_n_{group} {wire}", "*CONN", f"*I {driver} O *D wikeep_kdly_1"]
         lines += [f"*I lane_{lane}:CLKD_N I *D wikeep_dmux16_cond_1" for lane in lanes]
@@ -415,7 +415,8 @@ def test_report_passes_the_generated_netlist(tmp_path, capsys):
 
 
 def test_report_fails_on_a_clkd_n_net_over_max_capacitance(tmp_path, capsys):
-    flow_folder(tmp_path, (ROOT / block.COMMITTED).read_text(), block_spef(wire=0.060))
+    # clkd_n_1 has three lanes of 1.2 fF, so 62 fF of wire takes both nets past 65 fF
+    flow_folder(tmp_path, (ROOT / block.COMMITTED).read_text(), block_spef(wire=0.062))
     assert block.report(tmp_path) == 1
     assert "failed: clkd_n_0, clkd_n_1" in capsys.readouterr().out
 
@@ -471,9 +472,9 @@ def test_typ_liberty_gives_the_delay_cell_max_capacitance():
 def test_report_fails_on_a_lane_without_clock(tmp_path, capsys):
     """A lane whose CLK is tied off has no checks on its inputs, and no rise path either."""
     text = (ROOT / block.COMMITTED).read_text()
-    lane = "wikeep_dmux16_conv_1 lane_4 (\n    .CLK(CLK),"
+    lane = "wikeep_dmux16_conv_1 lane_3 (\n    .CLK(CLK),"
     assert text.count(lane) == 1
-    flow_folder(tmp_path, text.replace(lane, "wikeep_dmux16_conv_1 lane_4 (\n    .CLK(1'b0),"))
+    flow_folder(tmp_path, text.replace(lane, "wikeep_dmux16_conv_1 lane_3 (\n    .CLK(1'b0),"))
     assert block.report(tmp_path) == 1
     assert "992 setup and 992 hold of 1024; reached from a CLK rise: 0" in capsys.readouterr().out
 
@@ -715,8 +716,7 @@ def test_clock_arrivals_read_the_spef(tmp_path):
     assert 0.02 < light[0] < heavy[0] < 0.5
 
 
-def test_cells_without_a_liberty_stay_out():
-    split = "wikeep_dmux16_split2_1"
-    assert split not in cells.CHARACTERISED
-    assert block.planned([CELL, split]) == ([CELL], [split])
-    assert block.planned([split, CELL, CONDITIONAL, block.DELAY_CELL]) == ([CELL, CONDITIONAL, block.DELAY_CELL], [split])
+def test_cells_without_a_liberty_stay_out(monkeypatch):
+    monkeypatch.setattr(cells, "CHARACTERISED", [name for name in cells.CHARACTERISED if name != SPLIT])
+    assert block.planned([CELL, SPLIT]) == ([CELL], [SPLIT])
+    assert block.planned([SPLIT, CELL, CONDITIONAL, block.DELAY_CELL]) == ([CELL, CONDITIONAL, block.DELAY_CELL], [SPLIT])

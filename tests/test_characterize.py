@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from wikeep import bench, build, cells
+from wikeep import bench, cells, config
 from wikeep import characterize as ch
 from wikeep.cells.dmux import at_most_one
 from wikeep.characterize import CONFIRM_PCT, CONFIRM_PS, CharacterisationError
@@ -172,6 +172,77 @@ def test_references_five_legs(kind):
     cell = dmux(5)
     for leg in (1, 2, 3):
         assert ch.references(cell, f"{kind}{leg}") == [f"{kind}0", f"{kind}4"], leg
+
+
+def split(legs=16):
+    return ch.Cell(f"wikeep_dmux{legs}_split2_1", legs, 10.0, "CLK & (RS0&D0)", nodes=("dyn0", "dyn1"))
+
+
+def test_end_pins_of_each_node():
+    assert ch.end_pins(dmux(16)) == ["RS0", "D0", "RS15", "D15"]
+    assert ch.end_pins(split()) == ["RS0", "D0", "RS7", "D7", "RS8", "D8", "RS15", "D15"]
+    assert ch.first_pins(split()) == ["RS0", "D0", "RS8", "D8"]
+
+
+@pytest.mark.parametrize("kind", ["RS", "D"])
+def test_references_of_a_split_cell_stay_on_their_node(kind):
+    cell = split()
+    for leg in range(1, 7):
+        assert ch.references(cell, f"{kind}{leg}") == [f"{kind}0" if leg % 2 == 0 else f"{kind}7"], leg
+    for leg in range(9, 15):
+        assert ch.references(cell, f"{kind}{leg}") == [f"{kind}8" if leg % 2 == 0 else f"{kind}15"], leg
+
+
+@pytest.mark.parametrize("kind", ["RS", "D"])
+def test_references_of_a_node_of_odd_legs_take_the_worse(kind):
+    cell = ch.Cell("wikeep_dmux10_split2_1", 10, 10.0, "CLK & (RS0&D0)", nodes=("dyn0", "dyn1"))
+    assert ch.references(cell, f"{kind}2") == [f"{kind}0", f"{kind}4"]
+    assert ch.references(cell, f"{kind}6") == [f"{kind}5", f"{kind}9"]
+
+
+def test_legs_that_do_not_split_over_the_nodes_fail():
+    with pytest.raises(bench.MeasurementError):
+        ch.end_pins(split(15))
+
+
+def test_least_of_nests_min():
+    assert ch.least_of(["a"]) == "a"
+    assert ch.least_of(["a", "b", "c"]) == "min(min(a, b), c)"
+    with pytest.raises(CharacterisationError):
+        ch.least_of([])
+
+
+class NodeRunner(ch.Characteriser):
+    def __init__(self, cell):
+        self.cell = cell
+
+
+@pytest.mark.parametrize("first, second", [(1.10, 1.15), (1.15, 1.10)])
+def test_least_node_takes_the_lower_node_in_both_orders(first, second):
+    runner = NodeRunner(split())
+    assert runner.least_node({"zmax": 0.0, "dmin_dyn0": first, "dmin_dyn1": second}) == 1.10
+
+
+@pytest.mark.parametrize("values", [{"zmax": 0.0, "dmin_dyn0": 1.1}, {"zmax": 0.0, "dmin_dyn0": 1.1, "dmin_dyn1": math.nan}])
+def test_least_node_fails_on_a_missing_or_garbled_node(values):
+    with pytest.raises(CharacterisationError):
+        NodeRunner(split()).least_node(values)
+
+
+def test_planned_runs_follow_the_end_legs():
+    # 281 is what the landed conventional cell ran at tt and ff
+    assert ch.planned_runs(dmux(16)) == 281
+    # two more end legs at 62 runs each less their confirmations, a second node's state picks, and
+    # its first RS and D from the first node's (8 and 6 steps an entry, against 5 for other pins)
+    assert ch.planned_runs(split()) == 281 + 2 * (4 + 18 + 2 * 4 * 5 + 4 - 4) + 4 + 4 * (8 + 6 - 2 * 5) == 425
+    assert ch.run_budget(split()) == pytest.approx(1.1 * ch.planned_runs(split()))
+    # a middle pin with its own tables takes a late-arrival grid and a setup table of 4 x 5 runs
+    assert ch.planned_runs(split(), own_tables=3) == 425 + 3 * 29
+
+
+def test_a_cell_with_no_bench_fails():
+    with pytest.raises(bench.MeasurementError):
+        bench.dmux_bench("nocell")
 
 
 def late_grid(centre_rise):
@@ -459,39 +530,39 @@ def test_cell_legal_is_one_hot():
 # generated [[cell]] block of the signoff configuration
 
 def test_committed_entries_current():
-    text = (ROOT / build.CONFIG).read_text()
-    start = text.index(build.BEGIN)
-    stop = text.index(build.END) + len(build.END) + 1
-    assert text[start:stop] == build.cell_entries(sorted(cells.CELLS))
-    assert build.with_entries(text, build.cell_entries(sorted(cells.CELLS))) == text
+    text = (ROOT / config.CONFIG).read_text()
+    start = text.index(config.BEGIN)
+    stop = text.index(config.END) + len(config.END) + 1
+    assert text[start:stop] == config.cell_entries(sorted(cells.CELLS))
+    assert config.with_entries(text, config.cell_entries(sorted(cells.CELLS))) == text
 
 
 def test_cell_entries():
-    entries = build.cell_entries(["wikeep_dmux16_conv_1"])
+    entries = config.cell_entries(["wikeep_dmux16_conv_1"])
     lines = entries.splitlines()
-    assert lines[0] == build.BEGIN
-    assert lines[-1] == build.END
+    assert lines[0] == config.BEGIN
+    assert lines[-1] == config.END
     assert lines[1:4] == ["[[cell]]", 'name = "wikeep_dmux16_conv_1"',
                           f'legal = "{at_most_one([f"RS{k}" for k in range(16)])}"']
 
 
 def test_with_entries_replaces_block():
-    text = f"a = 1\n{build.BEGIN}\nold = 2\n{build.END}\nb = 3\n"
-    entries = f"{build.BEGIN}\nnew = 4\n{build.END}\n"
-    assert build.with_entries(text, entries) == f"a = 1\n{entries}b = 3\n"
+    text = f"a = 1\n{config.BEGIN}\nold = 2\n{config.END}\nb = 3\n"
+    entries = f"{config.BEGIN}\nnew = 4\n{config.END}\n"
+    assert config.with_entries(text, entries) == f"a = 1\n{entries}b = 3\n"
 
 
 @pytest.mark.parametrize("text", [
     "a = 1\n",
-    f"a = 1\n{build.BEGIN}\nb = 2\n",
-    f"a = 1\n{build.END}\nb = 2\n",
-    f"{build.BEGIN}\n{build.END}\n{build.BEGIN}\n{build.END}\n",
-    f"{build.BEGIN}\n{build.BEGIN}\n{build.END}\n",
-    f"{build.END}\na = 1\n{build.BEGIN}\n",
+    f"a = 1\n{config.BEGIN}\nb = 2\n",
+    f"a = 1\n{config.END}\nb = 2\n",
+    f"{config.BEGIN}\n{config.END}\n{config.BEGIN}\n{config.END}\n",
+    f"{config.BEGIN}\n{config.BEGIN}\n{config.END}\n",
+    f"{config.END}\na = 1\n{config.BEGIN}\n",
 ])
 def test_with_entries_bad_block(text):
     with pytest.raises(ValueError, match="needs one block"):
-        build.with_entries(text, build.cell_entries(sorted(cells.CELLS)))
+        config.with_entries(text, config.cell_entries(sorted(cells.CELLS)))
 
 
 # the pass limit of a setup run
@@ -605,13 +676,13 @@ def test_cell_view_of_the_delay_cell():
 
 
 def test_conditional_cell_without_a_bench_fails(monkeypatch):
-    monkeypatch.setattr(bench, "BENCHES", {"dmux16_conv": bench.CONVENTIONAL})
+    monkeypatch.setattr(bench, "BENCHES", {"dmux16_conv": bench.CONVENTIONAL, "dmux16_cond": bench.Dmux(COND, 16)})
     with pytest.raises(bench.MeasurementError, match="no bench of it names its delay cell"):
         ch.cell_view(COND, ROOT / "views" / "lef")
 
 
 def test_committed_entries_give_the_fixture():
-    entries = build.cell_entries([COND]).splitlines()
+    entries = config.cell_entries([COND]).splitlines()
     assert 'bias = {CLKD_N = "open"}' in entries
     start = entries.index('fixture = """')
     fixture = entries[start + 1:entries.index('"""', start + 1)]
@@ -622,9 +693,9 @@ def test_committed_entries_give_the_fixture():
 
 
 def test_fixture_of_a_cell_without_delay_bench_fails(monkeypatch):
-    monkeypatch.setattr(bench, "BENCHES", {"dmux16_conv": bench.CONVENTIONAL})
+    monkeypatch.setattr(bench, "BENCHES", {"dmux16_conv": bench.CONVENTIONAL, "dmux16_cond": bench.Dmux(COND, 16)})
     with pytest.raises(bench.MeasurementError, match="no bench of it names its delay cell"):
-        build.cell_entries([COND])
+        config.cell_entries([COND])
 
 
 # the delay cell

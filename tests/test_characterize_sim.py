@@ -6,6 +6,7 @@ from pathlib import Path
 
 import pytest
 
+from wikeep import cells
 from wikeep import characterize as ch
 from wikeep import liberty
 from wikeep.spice import wave
@@ -221,13 +222,13 @@ def test_planted_middle_pins_get_their_own_tables(tmp_path):
 
 # run count
 
-@pytest.mark.parametrize("name", [NAME, "wikeep_dmux16_cond_1"])
+@pytest.mark.parametrize("name", [name for name in cells.CHARACTERISED if cells.cell(name).plan != "delay"])
 @pytest.mark.parametrize("corner", ch.CORNERS)
 def test_run_count_within_budget(name, corner):
     path = CHARACTERISED / name / corner / "summary.json"
     assert path.is_file(), f"{path} is missing; CI's liberty stage (make char) writes it"
     summary = json.loads(path.read_text())
-    budget = ch.RUN_BUDGET[summary["legs"]] * (1 + ch.RUN_BUDGET_SLACK)
+    budget = ch.run_budget(ch.cell_view(name, ROOT / "views" / "lef"), len(summary["own_tables"]))
     assert 0 < summary["runs"] <= budget, f"{summary['runs']} runs at {corner}, budget {budget:.0f}"
 
 
@@ -393,3 +394,52 @@ def test_delay_run_count_within_budget(corner):
     assert path.is_file(), f"{path} is missing; CI's liberty stage (make char) writes it"
     runs = json.loads(path.read_text())["runs"]
     assert 0 < runs <= ch.DELAY_RUN_BUDGET, f"{runs} runs at {corner}, budget {ch.DELAY_RUN_BUDGET}"
+
+
+# the split cell: tables picked per dynamic node
+
+SPLIT = "wikeep_dmux16_split2_1"
+
+
+def split_runner(folder, corner="tt"):
+    assert (EXTRACTED / f"{SPLIT}.spice").is_file(), "the cell is not extracted; make test runs signoff extract first"
+    target = ch.cell_view(SPLIT, ROOT / "views" / "lef")
+    ctx, _ = ch.corner_context(target, corner, folder, EXTRACTED)
+    return ch.Characteriser(ctx, target, corner)
+
+
+def test_split_middle_pin_table_against_dense_run(tmp_path):
+    """RS9 takes RS15's late-arrival table (its own node, same parity); a deck written here, on a 0.5 ps step."""
+    runner = split_runner(tmp_path)
+    slew, load = 0.174, 0.039
+    pin = "RS9"
+    taken = cell_table("tt", SPLIT, "Z", pin, "cell_rise", slew, load)
+    assert taken == cell_table("tt", SPLIT, "Z", "RS15", "cell_rise", slew, load)
+    assert taken != cell_table("tt", SPLIT, "Z", "RS0", "cell_rise", slew, load)
+
+    # the characteriser takes the slower of the unselected D all low and all high
+    delays = []
+    for unselected_d in (False, True):
+        point = runner.late_point("w", pin, runner.late_state(pin, unselected_d), slew, load)
+        body = runner.sources(point.waves)
+        body[-1] = f"cload z 0 {load * 1e-12:.6g}"
+        table = runner.ctx.transient(f"dense_late_d{int(unselected_d)}", "dense waveform of a late RS9", body,
+                                     f"tran 0.5p {ch.LATE_STOP:.6g}", ["v(rs9)", "v(z)"])
+        t, vdd = table["time"], runner.ctx.vdd
+        start = ch.LATE_EDGE - ch.ramp_length(slew)
+        edge = wave.crossing(t, table["v(rs9)"], vdd / 2, "rise", start, ch.LATE_STOP)
+        delays.append(wave.crossing(t, table["v(z)"], vdd / 2, "rise", start, ch.LATE_STOP) - edge)
+    assert ch.within(taken, max(delays), 2.0, 1.0), f"table {taken * 1e12:.1f} ps, dense runs {[d * 1e12 for d in delays]} ps"
+
+
+@pytest.mark.parametrize("corner", ch.CORNERS)
+def test_split_side_states_with_every_d_high_are_slowest(corner):
+    """signoff's own draws never hold every unselected D high, the state of the split cell's tables."""
+    summary = json.loads((CHARACTERISED / SPLIT / corner / "summary.json").read_text())
+    centre = summary["side_state_centre_ps"]
+    assert set(centre) == {f"leg{leg}{d}" for leg in (0, 7, 8, 15) for d in ("", "_d1")}
+    for leg in (0, 7, 8, 15):
+        for edge in ("rise", "fall"):
+            assert centre[f"leg{leg}_d1"][edge] > 1.03 * centre[f"leg{leg}"][edge], (leg, edge)
+    for edge in ("rise", "fall"):
+        assert summary["side_states"][edge] == max(centre, key=lambda name: centre[name][edge])

@@ -2,7 +2,7 @@ import re
 
 import pytest
 
-from wikeep import bench, build, vectors
+from wikeep import bench, config, vectors
 from wikeep.vectors import VectorError
 
 LEGS = 16
@@ -163,7 +163,7 @@ def test_late_state_of_an_unknown_pin(pin):
 
 
 def test_study_configuration_holds_the_walk():
-    text = vectors.study_text((build.ROOT / build.CONFIG).read_text())
+    text = config.walk_text((config.ROOT / config.CONFIG).read_text())
     lines = text.splitlines()
     assert 'name = "wikeep-walk"' in lines and 'name = "wikeep"' not in lines
     start = lines.index("vectors = [")
@@ -174,16 +174,41 @@ def test_study_configuration_holds_the_walk():
 
 
 def test_library_configuration_has_no_walk():
-    assert "vectors" not in build.cell_entries(["wikeep_dmux16_conv_1"])
+    assert "vectors" not in config.cell_entries(["wikeep_dmux16_conv_1"])
 
 
 @pytest.mark.parametrize("text", ["a = 1\n", 'name = "wikeep"\nname = "wikeep"\n'])
 def test_study_text_needs_one_library_name(text):
     with pytest.raises(VectorError, match="exactly once"):
-        vectors.study_text(text)
+        config.walk_text(text)
 
 
 def test_walk_starts_in_the_state_with_most_inputs_high(steps):
     first = replay(steps)[0][2]
     assert first["RS0"] == 1 and all(first[f"D{leg}"] for leg in range(LEGS))
     assert steps[1] == "CLK=1"
+
+
+def walk_library(text):
+    line = next(line for line in text.splitlines() if line.startswith("cells = ["))
+    return re.findall(r'"([^"]+)"', line)
+
+
+def test_walk_of_one_cell_lists_it_and_its_delay_cell():
+    text = (config.ROOT / config.CONFIG).read_text()
+    assert walk_library(config.walk_text(text, ["wikeep_dmux16_split2_1"])) == ["wikeep_dmux16_split2_1"]
+    assert walk_library(config.walk_text(text, ["wikeep_dmux16_cond_1"])) == ["wikeep_dmux16_cond_1", "wikeep_kdly_1"]
+
+
+def test_walk_of_an_unknown_cell_fails():
+    with pytest.raises(VectorError, match="nocell"):
+        config.walk_text((config.ROOT / config.CONFIG).read_text(), ["nocell"])
+
+
+def test_split_walk_visits_each_end_of_each_node():
+    text = config.walk_text((config.ROOT / config.CONFIG).read_text(), ["wikeep_dmux16_split2_1"])
+    lines = text.splitlines()
+    start = lines.index("vectors = [")
+    written = [line.strip().rstrip(",").strip('"') for line in lines[start + 1:lines.index("]", start)]]
+    assert written == vectors.sequence(16, bench.SPLIT2.side_states())
+    assert written != vectors.sequence(16, bench.CONVENTIONAL.side_states())

@@ -12,6 +12,7 @@ from wikeep.cells import cell
 from wikeep.verilog import described, verilog, write
 
 NAME = "wikeep_dmux16_conv_1"
+SPLIT = "wikeep_dmux16_split2_1"
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -212,24 +213,29 @@ STARTS = [(), ("+verilator+rand+reset+1",), ("+verilator+rand+reset+2", "+verila
 ILLEGAL = "inputs outside the legal set while CLK is high"
 
 
-@pytest.fixture(scope="module")
-def committed_model():
-    return ROOT / "views" / "verilog" / f"{NAME}.v"
+@pytest.fixture(scope="module", params=[NAME, SPLIT])
+def misuse(request, tmp_path_factory):
+    """The misuse testbench on the committed model of each multiplexer with one dynamic node or two."""
+    folder = tmp_path_factory.mktemp(request.param)
+    testbench = folder / MISUSE.name
+    testbench.write_text(MISUSE.read_text().replace(NAME, request.param))
+    return folder, testbench, ROOT / "views" / "verilog" / f"{request.param}.v"
 
 
 @pytest.fixture(scope="module")
-def verilated(tmp_path_factory, committed_model):
-    folder = tmp_path_factory.mktemp("verilator")
-    subprocess.run([tool("verilator"), "--binary", "--timing", "--top-module", "misuse_tb", "-Mdir", str(folder),
-                    "-o", "misuse", str(MISUSE), str(committed_model)],
+def verilated(misuse):
+    folder, testbench, model = misuse
+    subprocess.run([tool("verilator"), "--binary", "--timing", "--top-module", "misuse_tb", "-Mdir", str(folder / "obj"),
+                    "-o", "misuse", str(testbench), str(model)],
                    check=True, capture_output=True, text=True)
-    return folder / "misuse"
+    return folder / "obj" / "misuse"
 
 
 @pytest.fixture(scope="module")
-def icarus(tmp_path_factory, committed_model):
-    simulation = tmp_path_factory.mktemp("icarus") / "misuse.vvp"
-    subprocess.run([tool("iverilog"), "-g2012", "-o", simulation, MISUSE, committed_model],
+def icarus(misuse):
+    folder, testbench, model = misuse
+    simulation = folder / "misuse.vvp"
+    subprocess.run([tool("iverilog"), "-g2012", "-o", simulation, testbench, model],
                    check=True, capture_output=True, text=True)
     return simulation
 
@@ -342,10 +348,11 @@ def test_garbled_liberty_fails(tmp_path, cut):
         build.timing(NAME, liberty_copy(tmp_path, garble))
 
 
-def test_committed_specify_lies_in_the_tables():
+@pytest.mark.parametrize("name", [NAME, SPLIT])
+def test_committed_specify_lies_in_the_tables(name):
     """Each committed delay and limit is its table's value at the stated point, inside the table's range."""
     library = liberty.read(ROOT / "views" / "lib" / liberty.file_name("tt"))
-    found = liberty.find_cell(library, NAME)
+    found = liberty.find_cell(library, name)
     ranges = {}
     for pin in found.get_groups("pin"):
         for arc in pin.get_groups("timing"):
@@ -355,8 +362,8 @@ def test_committed_specify_lies_in_the_tables():
                        liberty.unquote(arc["timing_type"]), group.group_name)
                 ranges[key] = (min(values), max(values))
 
-    model = (ROOT / "views" / "verilog" / f"{NAME}.v").read_text()
-    assert model == verilog(cell(NAME), build.timing(NAME))
+    model = (ROOT / "views" / "verilog" / f"{name}.v").read_text()
+    assert model == verilog(cell(name), build.timing(name))
     lines = specify_of(model)
     checked = 0
     for line in lines:
@@ -491,16 +498,16 @@ def test_cond_function_with_clkd_n_fails():
         verilog(dataclasses.replace(cell(COND), function={"Z": "CLK & RS0 & D0 & CLKD_N"}))
 
 
-@pytest.mark.parametrize("name", [NAME, COND, LINE])
+@pytest.mark.parametrize("name", [NAME, COND, SPLIT, LINE])
 def test_verilator_lint(tmp_path, name):
-    model = write(cell(name), tmp_path, LINE_TIMING if name == LINE else build.timing(NAME))
+    model = write(cell(name), tmp_path, LINE_TIMING if name == LINE else build.timing(SPLIT if name == SPLIT else NAME))
     result = subprocess.run([tool("verilator"), "--lint-only", "--timing", str(model)], capture_output=True, text=True)
     assert result.returncode == 0 and "%Warning" not in result.stderr, result.stderr
 
 
-@pytest.mark.parametrize("name", [COND, LINE])
+@pytest.mark.parametrize("name", [COND, SPLIT, LINE])
 def test_yosys_reads_new_models(tmp_path, name):
-    model = write(cell(name), tmp_path, LINE_TIMING if name == LINE else build.timing(NAME))
+    model = write(cell(name), tmp_path, LINE_TIMING if name == LINE else build.timing(SPLIT if name == SPLIT else NAME))
     script = f"read_verilog {model}; hierarchy -check -top {name}; proc; check -assert"
     subprocess.run([tool("yosys"), "-q", "-p", script], check=True, capture_output=True, text=True)
 

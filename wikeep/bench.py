@@ -164,6 +164,14 @@ BENCHES = {
 }
 
 
+def dmux_bench(cell):
+    """The bench of a multiplexer; fails without exactly one."""
+    found = [entry for entry in BENCHES.values() if isinstance(entry, Dmux) and entry.cell == cell]
+    if len(found) != 1:
+        raise MeasurementError(f"{cell}: {len(found)} benches of it, not one")
+    return found[0]
+
+
 def delay_bench(cell):
     """The bench of a cell that takes CLKD_N, which names its delay cell; fails without exactly one."""
     found = [entry for entry in BENCHES.values() if isinstance(entry, Dmux) and entry.cell == cell and entry.delay]

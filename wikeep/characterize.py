@@ -155,6 +155,7 @@ class Cell:
     function: str
     delay: str | None = None           # the delay cell that drives CLKD_N
     held: tuple = ()                   # keeper nets while DYN is held high, as (net, level)
+    nodes: tuple = ("dyn",)            # the dynamic nodes, each with an equal run of legs in order
 
     @property
     def inputs(self):
@@ -162,6 +163,14 @@ class Cell:
 
     def data_pins(self):
         return [f"{kind}{leg}" for leg in range(self.legs) for kind in ("RS", "D")]
+
+    def layout(self):
+        """Legs and dynamic nodes as the benches see them."""
+        return bench.Dmux(self.name, self.legs, nodes=self.nodes)
+
+    def half(self, leg):
+        """The legs on the same dynamic node as leg."""
+        return next(legs for legs in self.layout().halves() if leg in legs)
 
     def state(self, leg, unselected_d, rs_on=True, d_on=True):
         """Input levels (0 or 1) with leg selected: its RS and D as given, every other RS 0."""
@@ -273,7 +282,7 @@ class Characteriser:
 
     def clock_states(self):
         """The benches' fixed side-state list, as levels of 0 and 1."""
-        listed = bench.Dmux(self.cell.name, self.cell.legs).side_states()
+        listed = self.cell.layout().side_states()
         return {name: {pin: int(value == "vdd") for pin, value in levels.items()} for name, levels in listed}
 
     def pick_clock_states(self):
@@ -401,7 +410,9 @@ class Characteriser:
             "  alter cload c = 1e-15",
             f"  tran {STEP:.6g} {SETUP_STOP:.6g}",
             f"  meas tran zmax max v(z) from={start:.9g} to={SETUP_STOP:.9g}",
-            f"  meas tran dmin min v(xdut.dyn) from={start:.9g} to={SETUP_STOP:.9g}",
+            *(f"  meas tran dmin{index} min v(xdut.{node}) from={start:.9g} to={SETUP_STOP:.9g}"
+              for index, node in enumerate(self.cell.nodes)),
+            f"  let dmin = {least_of([f'dmin{index}' for index in range(len(self.cell.nodes))])}",
             f"  let margin = min({Z_LOW * vdd:.6g} - zmax, dmin - {DYN_HIGH * vdd:.6g})",
             "  set marginv = \"$&margin\"",
             "  setplot const",
@@ -465,17 +476,23 @@ class Characteriser:
         """One setup run: the pin falls `setup` before CLK rises, at the searches' own step."""
         waves, length = self.setup_deck(pin, input_slew, clock_slew)
         waves[pin] = edge(self.ctx.vdd, 0.0, SETUP_CLOCK - setup, length)
-        measures = {
-            "zmax": f"max v(z) from={SETUP_CLOCK:.9g} to={SETUP_STOP:.9g}",
-            "dmin": f"min v(xdut.dyn) from={SETUP_CLOCK:.9g} to={SETUP_STOP:.9g}",
-        }
+        measures = {"zmax": f"max v(z) from={SETUP_CLOCK:.9g} to={SETUP_STOP:.9g}"}
+        for node in self.cell.nodes:
+            measures[f"dmin_{node}"] = f"min v(xdut.{node}) from={SETUP_CLOCK:.9g} to={SETUP_STOP:.9g}"
         return Point(name, waves, 1e-15, SETUP_STOP, measures, step=STEP)
+
+    def least_node(self, values):
+        """The least of a setup run's dynamic nodes (V); fails when one is missing."""
+        missing = [node for node in self.cell.nodes if f"dmin_{node}" not in values]
+        if missing:
+            raise CharacterisationError(f"no least level of {' '.join(missing)} in {sorted(values)}")
+        return min(finite(values[f"dmin_{node}"], f"least {node}") for node in self.cell.nodes)
 
     def setup_margin(self, pin, input_slew, clock_slew, setup, label):
         """One run: the margin (V) with the pin falling `setup` before CLK rises."""
         point = self.setup_point("p", pin, input_slew, clock_slew, setup)
         values = self.sweep(label, f"falling {pin} at a setup of {setup * 1e12:.1f} ps", [point])["p"]
-        return margin(values["zmax"], values["dmin"], self.ctx.vdd)
+        return margin(values["zmax"], self.least_node(values), self.ctx.vdd)
 
     def setup_tables(self, pin, starts=None, window=SETUP_WINDOW, steps=SETUP_STEPS):
         """The 2 by 2 setup table of a pin: from its own neighbours, or from starts[(i, j)] +- window."""
@@ -576,8 +593,8 @@ class Characteriser:
             body += bench.delay_instance(self.ctx, self.cell.delay, "kd", "clk", "clkd_n")[0]
         # a held state has two settled solutions; a leg that is on leaves only DYN low
         held = "".join(f" v(xdut.{net})={vdd * level:.6g}" for net, level in self.cell.held)
-        body += [self.ctx.instance("dut", self.cell.name, nodes), "cload z 0 1f",
-                 f".nodeset v(xdut.dyn)={vdd:.6g} v(z)=0{held}"]
+        dyns = " ".join(f"v(xdut.{node})={vdd:.6g}" for node in self.cell.nodes)
+        body += [self.ctx.instance("dut", self.cell.name, nodes), "cload z 0 1f", f".nodeset {dyns} v(z)=0{held}"]
         control, names = [], []
         for group, states in groups.items():
             for index, (clock, state) in enumerate(states):
@@ -588,14 +605,19 @@ class Characteriser:
                 control.append("op")
                 power = " + ".join(f"(-v({p.lower()}) * i(v{p.lower()}))" for p in self.cell.inputs)
                 control += [f"let power = -v(vdd) * i(vvdd) + {power}", f"echo wikeep {name}.power = $&power",
-                            f"echo wikeep {name}.dyn = $&v(xdut.dyn)", f"echo wikeep {name}.z = $&v(z)"]
+                            *(f"echo wikeep {name}.{node} = $&v(xdut.{node})" for node in self.cell.nodes),
+                            f"echo wikeep {name}.z = $&v(z)"]
                 control.append("destroy all")
         with self.lock:
             self.analyses += len(names)
         run = self.ctx.run("leakage", f"{self.cell.name} leakage in each listed state", body, control)
+        # ngspice only warns about a nodeset on a net it does not know, and would then solve the wrong state
+        if "nodeset on non-existent node" in run.log.lower():
+            raise CharacterisationError(f"{run.folder}: a nodeset names a net that {self.cell.name} does not have")
         result = {}
         for group, name in names:
-            dyn, z = run.value(f"{name}.dyn"), run.value(f"{name}.z")
+            # precharged: every node high; evaluated: the selected leg's node low
+            dyn, z = min(run.value(f"{name}.{node}") for node in self.cell.nodes), run.value(f"{name}.z")
             high = group in ("precharge", "held")
             if high and not (dyn > DYN_HIGH * vdd and z < Z_LOW * vdd):
                 raise CharacterisationError(f"leakage state {name}: DYN {dyn:.3f} V, Z {z:.3f} V, not precharged")
@@ -616,6 +638,16 @@ def margin(z_peak, dyn_least, vdd):
     return min(Z_LOW * vdd - z_peak, dyn_least - DYN_HIGH * vdd)
 
 
+def least_of(names):
+    """An ngspice expression for the least of the named scalars."""
+    if not names:
+        raise CharacterisationError("no value to take the least of")
+    text = names[0]
+    for name in names[1:]:
+        text = f"min({text}, {name})"
+    return text
+
+
 def slowest(times):
     """(name, value) of the greatest entry of a mapping; unequal values pick the greater in any order."""
     if not times:
@@ -630,8 +662,13 @@ def slowest(times):
 # tables of a whole cell
 
 def end_pins(cell):
-    last = cell.legs - 1
-    return ["RS0", "D0", f"RS{last}", f"D{last}"]
+    """RS and D of the legs at each end of each dynamic node's run, in leg order."""
+    return [f"{kind}{leg}" for leg in cell.layout().end_legs() for kind in ("RS", "D")]
+
+
+def first_pins(cell):
+    """RS and D of the first leg on each dynamic node."""
+    return [f"{kind}{legs[0]}" for legs in cell.layout().halves() for kind in ("RS", "D")]
 
 
 def kind(pin):
@@ -659,12 +696,14 @@ def centre_index(slews, loads):
 
 
 def references(cell, pin):
-    """The end pins whose tables a middle pin takes.
+    """The end pins whose tables a middle pin takes, from the end legs of its own dynamic node.
 
-    Neighbouring legs are drawn mirrored, so a leg is like the end leg whose number has the same
-    parity. Where no end leg shares the pin's parity, or both do, the pin takes the worse of the two.
+    Neighbouring legs are drawn mirrored, so a leg is like the end leg of its node whose number has
+    the same parity. Where no end leg shares the pin's parity, or both do, the pin takes the worse
+    of the two.
     """
-    ends = [end for end in end_pins(cell) if kind(end) == kind(pin)]
+    own = cell.half(leg_of(pin))
+    ends = [end for end in end_pins(cell) if kind(end) == kind(pin) and leg_of(end) in own]
     alike = [end for end in ends if leg_of(end) % 2 == leg_of(pin) % 2]
     return alike if len(alike) == 1 else ends
 
@@ -727,25 +766,39 @@ def characterise(ch, pool):
                      fall[0]: ch.clock_tables(fall[0], states[fall[0]], f"clock_{fall[0]}", ("fall",))}
         return {"rise": rise[0], "fall": fall[0]}, grids, values
 
-    # late arrival of the end pins, each in the side state picked for the first leg's pin of its kind
+    # late arrival of the end pins, each in the side state picked for the pin of its kind on the
+    # first leg of its dynamic node
     def late_part():
-        picked, _ = ch.pick_late_states(ends[:2])
-        for pin in ends[2:]:
-            picked[pin] = picked[ends[0] if kind(pin) == "RS" else ends[1]]
+        firsts = first_pins(cell)
+        picked, _ = ch.pick_late_states(firsts)
+        for pin in ends:
+            if pin not in picked:
+                picked[pin] = picked[f"{kind(pin)}{cell.half(leg_of(pin))[0]}"]
         tables = {pin: inner.submit(ch.late_tables, pin, picked[pin]) for pin in ends}
         return picked, {pin: job.result() for pin, job in tables.items()}
 
-    # setup of the end pins: the first leg's RS from scratch, its D from the RS's values, and the
-    # last leg's pins from the first leg's pin of their kind
+    # setup of the end pins: the first leg's RS from scratch and its D from the RS's values; the
+    # first RS of every other node from the first RS in a wider window, and its D from that RS;
+    # every other end pin from the first leg's pin of its kind on its own node
     def setup_part():
-        first_rs, first_d, last_rs, last_d = ends
-        tables = {first_rs: ch.setup_tables(first_rs)}
-        starts = {index: entry["setup"] for index, entry in tables[first_rs].items()}
-        tables[first_d] = ch.setup_tables(first_d, starts, SETUP_KIND_WINDOW, SETUP_KIND_STEPS)
+        firsts = first_pins(cell)
+        tables = {}
+
+        def node_first(rs, d, starts, window, steps):
+            tables[rs] = ch.setup_tables(rs, starts, window, steps)
+            tables[d] = ch.setup_tables(d, setup_starts(tables[rs]), SETUP_KIND_WINDOW, SETUP_KIND_STEPS)
+
+        node_first(firsts[0], firsts[1], None, SETUP_WINDOW, SETUP_STEPS)
+        starts = setup_starts(tables[firsts[0]])
+        nodes = [inner.submit(node_first, rs, d, starts, SETUP_NEIGHBOUR, SETUP_NEIGHBOUR_STEPS)
+                 for rs, d in zip(firsts[2::2], firsts[3::2])]
+        for job in nodes:
+            job.result()
         jobs = {}
-        for pin, like in ((last_rs, first_rs), (last_d, first_d)):
-            starts = {index: entry["setup"] for index, entry in tables[like].items()}
-            jobs[pin] = inner.submit(ch.setup_tables, pin, starts)
+        for pin in ends:
+            if pin not in tables:
+                like = f"{kind(pin)}{cell.half(leg_of(pin))[0]}"
+                jobs[pin] = inner.submit(ch.setup_tables, pin, setup_starts(tables[like]))
         return {**tables, **{pin: job.result() for pin, job in jobs.items()}}
 
     clock_job = pool.submit(clock_part)
@@ -793,13 +846,17 @@ def confirm(ch, pins, taken, late_state, setup):
         delay, table_delay = delays[pin.lower()]["rise"], table.rise[centre]
         source = setup[table.setup_source][0, 0]
         measured = margins[pin.lower()]
-        left = margin(measured["zmax"], measured["dmin"], vdd)
+        left = margin(measured["zmax"], ch.least_node(measured), vdd)
         table_setup = table.setup[0, 0]
         estimate = setup_estimate(table_setup, source["slope"], left, source["margin"])
         record[pin] = (delay, table_delay, estimate, table_setup)
         if not within(delay, table_delay, CONFIRM_PCT, CONFIRM_PS) or not within(estimate, table_setup, CONFIRM_PCT, CONFIRM_PS):
             own.append(pin)
     return own, record
+
+
+def setup_starts(table):
+    return {index: entry["setup"] for index, entry in table.items()}
 
 
 def setup_estimate(table_setup, slope, margin, reference):
@@ -1106,13 +1163,16 @@ def cell_view(name, lef_folder):
     legs = sum(1 for pin in circuit.inputs if pin.startswith("RS"))
     if legs < 2:
         raise CharacterisationError(f"{name} has {legs} RS inputs; the characteriser takes multiplexers of two legs or more")
+    entry = bench.dmux_bench(name)
+    if entry.legs != legs:
+        raise CharacterisationError(f"{name} has {legs} RS inputs, and its bench {entry.legs} legs")
     if DELAY_OUTPUT not in circuit.inputs:
-        return Cell(name, legs, area, circuit.function["Z"])
+        return Cell(name, legs, area, circuit.function["Z"], nodes=entry.nodes)
 
     # CLKD_N comes from the delay cell of the cell's bench
     entry = bench.delay_bench(name)
     held = tuple((net, 1 if level == "vdd" else float(level)) for net, level in entry.held_levels)
-    return Cell(name, legs, area, circuit.function["Z"], delay=entry.delay, held=held)
+    return Cell(name, legs, area, circuit.function["Z"], delay=entry.delay, held=held, nodes=entry.nodes)
 
 
 def corner_context(cell, corner, out, extracted):
@@ -1136,10 +1196,40 @@ def corner_context(cell, corner, out, extracted):
     return bench.Context(header, netlist, folder / "runs", float(entry["vdd"])), entry
 
 
-# the architecture's figure for a 16-input cell and corner is about 240 runs
-# the plan's 240 runs, and the 29 evaluation runs from a settled precharge (2.8 ns each)
-RUN_BUDGET = {16: 270}
 RUN_BUDGET_SLACK = 0.10
+
+
+def planned_runs(cell, own_tables=0):
+    """Runs of one corner when no setup search widens and the given number of middle pins get
+    their own tables.
+
+    A conventional cell of 16 legs comes to 281 (the architecture's figure is about 240, before the
+    evaluation runs from a settled precharge). Each end leg adds its side states, two grids of late
+    arrival, two setup tables and two pin capacitances.
+    """
+    end_legs = len(cell.layout().end_legs())
+    nodes = len(cell.nodes)
+    middle = 2 * (cell.legs - end_legs)
+    grid = len(LATE_SLEWS) * len(LATE_LOADS)
+    entries = len(SETUP_SLEWS) ** 2
+    first_rs = SETUP_FIRST_STEPS + (entries - 1) * SETUP_NEIGHBOUR_STEPS
+    first_d = entries * SETUP_KIND_STEPS
+    clock = 2 * len(CLOCK_SLEWS) * len(LOADS)
+    return (4 * end_legs                                   # each side state at the centre, both edges
+            + clock                                        # the CLK grids
+            + 4 * nodes                                    # late-arrival state picks
+            + 2 * end_legs * grid                          # late-arrival grids
+            + first_rs + nodes * first_d                   # setup of each node's first leg
+            + (nodes - 1) * entries * SETUP_NEIGHBOUR_STEPS
+            + (2 * end_legs - 2 * nodes) * entries * SETUP_STEPS
+            + 2 * (1 + 2 * end_legs + (1 if cell.delay else 0))   # pin capacitance
+            + 9 + grid                                     # leakage states and energy grid
+            + 2 * middle                                   # confirmation of each middle pin
+            + own_tables * (grid + entries * SETUP_STEPS))
+
+
+def run_budget(cell, own_tables=0):
+    return planned_runs(cell, own_tables) * (1 + RUN_BUDGET_SLACK)
 # a delay cell: the 25 grid runs, CLK capacitance and two leakage states
 DELAY_RUN_BUDGET = 28
 
@@ -1148,7 +1238,7 @@ def summary(ch, result, cpu):
     """What a corner's characterisation did, for CI and the run-count test."""
     return {
         "cell": ch.cell.name, "legs": ch.cell.legs, "corner": ch.corner,
-        "runs": ch.analyses, "processes": ch.ctx.runs, "cpu_s": round(cpu, 1),
+        "runs": ch.analyses, "planned_runs": planned_runs(ch.cell), "processes": ch.ctx.runs, "cpu_s": round(cpu, 1),
         "side_states": result.clock_state,
         "side_state_centre_ps": {name: {key: round(value * 1e12, 2) for key, value in values.items() if key in ("rise", "fall")}
                                  for name, values in result.clock_side.items()},

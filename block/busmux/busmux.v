@@ -34,9 +34,9 @@ module busmux (
   sg13g2_dllrq_1 sel_latch_15 (.D(SEL[15]), .GATE_N(CLK), .RESET_B(1'b1), .Q(sel_q[15]));
 
   // keeper-time delay cells
-  // lanes 1, 3, 5, 7, 9, 11, 13, 15
+  // lanes 1, 4, 7, 10, 13, 16, 19, 22
   wikeep_kdly_1 kdly_0 (.CLK(CLK), .CLKD_N(clkd_n_0));
-  // lanes 17, 19, 21, 23, 25, 27, 29, 31
+  // lanes 25, 28, 31
   wikeep_kdly_1 kdly_1 (.CLK(CLK), .CLKD_N(clkd_n_1));
 
   // lane 0
@@ -167,7 +167,7 @@ module busmux (
   sg13g2_dllrq_1 din_latch_45 (.D(DIN[45]), .GATE_N(CLK), .RESET_B(1'b1), .Q(din_q[45]));
   sg13g2_dllrq_1 din_latch_46 (.D(DIN[46]), .GATE_N(CLK), .RESET_B(1'b1), .Q(din_q[46]));
   sg13g2_dllrq_1 din_latch_47 (.D(DIN[47]), .GATE_N(CLK), .RESET_B(1'b1), .Q(din_q[47]));
-  wikeep_dmux16_conv_1 lane_2 (
+  wikeep_dmux16_split2_1 lane_2 (
     .CLK(CLK),
     .RS0(sel_q[0]),
     .RS1(sel_q[1]),
@@ -222,9 +222,8 @@ module busmux (
   sg13g2_dllrq_1 din_latch_61 (.D(DIN[61]), .GATE_N(CLK), .RESET_B(1'b1), .Q(din_q[61]));
   sg13g2_dllrq_1 din_latch_62 (.D(DIN[62]), .GATE_N(CLK), .RESET_B(1'b1), .Q(din_q[62]));
   sg13g2_dllrq_1 din_latch_63 (.D(DIN[63]), .GATE_N(CLK), .RESET_B(1'b1), .Q(din_q[63]));
-  wikeep_dmux16_cond_1 lane_3 (
+  wikeep_dmux16_conv_1 lane_3 (
     .CLK(CLK),
-    .CLKD_N(clkd_n_0),
     .RS0(sel_q[0]),
     .RS1(sel_q[1]),
     .RS2(sel_q[2]),
@@ -278,8 +277,9 @@ module busmux (
   sg13g2_dllrq_1 din_latch_77 (.D(DIN[77]), .GATE_N(CLK), .RESET_B(1'b1), .Q(din_q[77]));
   sg13g2_dllrq_1 din_latch_78 (.D(DIN[78]), .GATE_N(CLK), .RESET_B(1'b1), .Q(din_q[78]));
   sg13g2_dllrq_1 din_latch_79 (.D(DIN[79]), .GATE_N(CLK), .RESET_B(1'b1), .Q(din_q[79]));
-  wikeep_dmux16_conv_1 lane_4 (
+  wikeep_dmux16_cond_1 lane_4 (
     .CLK(CLK),
+    .CLKD_N(clkd_n_0),
     .RS0(sel_q[0]),
     .RS1(sel_q[1]),
     .RS2(sel_q[2]),
@@ -333,9 +333,8 @@ module busmux (
   sg13g2_dllrq_1 din_latch_93 (.D(DIN[93]), .GATE_N(CLK), .RESET_B(1'b1), .Q(din_q[93]));
   sg13g2_dllrq_1 din_latch_94 (.D(DIN[94]), .GATE_N(CLK), .RESET_B(1'b1), .Q(din_q[94]));
   sg13g2_dllrq_1 din_latch_95 (.D(DIN[95]), .GATE_N(CLK), .RESET_B(1'b1), .Q(din_q[95]));
-  wikeep_dmux16_cond_1 lane_5 (
+  wikeep_dmux16_split2_1 lane_5 (
     .CLK(CLK),
-    .CLKD_N(clkd_n_0),
     .RS0(sel_q[0]),
     .RS1(sel_q[1]),
     .RS2(sel_q[2]),
@@ -500,7 +499,7 @@ module busmux (
   sg13g2_dllrq_1 din_latch_141 (.D(DIN[141]), .GATE_N(CLK), .RESET_B(1'b1), .Q(din_q[141]));
   sg13g2_dllrq_1 din_latch_142 (.D(DIN[142]), .GATE_N(CLK), .RESET_B(1'b1), .Q(din_q[142]));
   sg13g2_dllrq_1 din_latch_143 (.D(DIN[143]), .GATE_N(CLK), .RESET_B(1'b1), .Q(din_q[143]));
-  wikeep_dmux16_conv_1 lane_8 (
+  wikeep_dmux16_split2_1 lane_8 (
     .CLK(CLK),
     .RS0(sel_q[0]),
     .RS1(sel_q[1]),
@@ -555,9 +554,8 @@ module busmux (
   sg13g2_dllrq_1 din_latch_157 (.D(DIN[157]), .GATE_N(CLK), .RESET_B(1'b1), .Q(din_q[157]));
   sg13g2_dllrq_1 din_latch_158 (.D(DIN[158]), .GATE_N(CLK), .RESET_B(1'b1), .Q(din_q[158]));
   sg13g2_dllrq_1 din_latch_159 (.D(DIN[159]), .GATE_N(CLK), .RESET_B(1'b1), .Q(din_q[159]));
-  wikeep_dmux16_cond_1 lane_9 (
+  wikeep_dmux16_conv_1 lane_9 (
     .CLK(CLK),
-    .CLKD_N(clkd_n_0),
     .RS0(sel_q[0]),
     .RS1(sel_q[1]),
     .RS2(sel_q[2]),
@@ -611,8 +609,9 @@ module busmux (
   sg13g2_dllrq_1 din_latch_173 (.D(DIN[173]), .GATE_N(CLK), .RESET_B(1'b1), .Q(din_q[173]));
   sg13g2_dllrq_1 din_latch_174 (.D(DIN[174]), .GATE_N(CLK), .RESET_B(1'b1), .Q(din_q[174]));
   sg13g2_dllrq_1 din_latch_175 (.D(DIN[175]), .GATE_N(CLK), .RESET_B(1'b1), .Q(din_q[175]));
-  wikeep_dmux16_conv_1 lane_10 (
+  wikeep_dmux16_cond_1 lane_10 (
     .CLK(CLK),
+    .CLKD_N(clkd_n_0),
     .RS0(sel_q[0]),
     .RS1(sel_q[1]),
     .RS2(sel_q[2]),
@@ -666,9 +665,8 @@ module busmux (
   sg13g2_dllrq_1 din_latch_189 (.D(DIN[189]), .GATE_N(CLK), .RESET_B(1'b1), .Q(din_q[189]));
   sg13g2_dllrq_1 din_latch_190 (.D(DIN[190]), .GATE_N(CLK), .RESET_B(1'b1), .Q(din_q[190]));
   sg13g2_dllrq_1 din_latch_191 (.D(DIN[191]), .GATE_N(CLK), .RESET_B(1'b1), .Q(din_q[191]));
-  wikeep_dmux16_cond_1 lane_11 (
+  wikeep_dmux16_split2_1 lane_11 (
     .CLK(CLK),
-    .CLKD_N(clkd_n_0),
     .RS0(sel_q[0]),
     .RS1(sel_q[1]),
     .RS2(sel_q[2]),
@@ -833,7 +831,7 @@ module busmux (
   sg13g2_dllrq_1 din_latch_237 (.D(DIN[237]), .GATE_N(CLK), .RESET_B(1'b1), .Q(din_q[237]));
   sg13g2_dllrq_1 din_latch_238 (.D(DIN[238]), .GATE_N(CLK), .RESET_B(1'b1), .Q(din_q[238]));
   sg13g2_dllrq_1 din_latch_239 (.D(DIN[239]), .GATE_N(CLK), .RESET_B(1'b1), .Q(din_q[239]));
-  wikeep_dmux16_conv_1 lane_14 (
+  wikeep_dmux16_split2_1 lane_14 (
     .CLK(CLK),
     .RS0(sel_q[0]),
     .RS1(sel_q[1]),
@@ -888,9 +886,8 @@ module busmux (
   sg13g2_dllrq_1 din_latch_253 (.D(DIN[253]), .GATE_N(CLK), .RESET_B(1'b1), .Q(din_q[253]));
   sg13g2_dllrq_1 din_latch_254 (.D(DIN[254]), .GATE_N(CLK), .RESET_B(1'b1), .Q(din_q[254]));
   sg13g2_dllrq_1 din_latch_255 (.D(DIN[255]), .GATE_N(CLK), .RESET_B(1'b1), .Q(din_q[255]));
-  wikeep_dmux16_cond_1 lane_15 (
+  wikeep_dmux16_conv_1 lane_15 (
     .CLK(CLK),
-    .CLKD_N(clkd_n_0),
     .RS0(sel_q[0]),
     .RS1(sel_q[1]),
     .RS2(sel_q[2]),
@@ -944,8 +941,9 @@ module busmux (
   sg13g2_dllrq_1 din_latch_269 (.D(DIN[269]), .GATE_N(CLK), .RESET_B(1'b1), .Q(din_q[269]));
   sg13g2_dllrq_1 din_latch_270 (.D(DIN[270]), .GATE_N(CLK), .RESET_B(1'b1), .Q(din_q[270]));
   sg13g2_dllrq_1 din_latch_271 (.D(DIN[271]), .GATE_N(CLK), .RESET_B(1'b1), .Q(din_q[271]));
-  wikeep_dmux16_conv_1 lane_16 (
+  wikeep_dmux16_cond_1 lane_16 (
     .CLK(CLK),
+    .CLKD_N(clkd_n_0),
     .RS0(sel_q[0]),
     .RS1(sel_q[1]),
     .RS2(sel_q[2]),
@@ -999,9 +997,8 @@ module busmux (
   sg13g2_dllrq_1 din_latch_285 (.D(DIN[285]), .GATE_N(CLK), .RESET_B(1'b1), .Q(din_q[285]));
   sg13g2_dllrq_1 din_latch_286 (.D(DIN[286]), .GATE_N(CLK), .RESET_B(1'b1), .Q(din_q[286]));
   sg13g2_dllrq_1 din_latch_287 (.D(DIN[287]), .GATE_N(CLK), .RESET_B(1'b1), .Q(din_q[287]));
-  wikeep_dmux16_cond_1 lane_17 (
+  wikeep_dmux16_split2_1 lane_17 (
     .CLK(CLK),
-    .CLKD_N(clkd_n_1),
     .RS0(sel_q[0]),
     .RS1(sel_q[1]),
     .RS2(sel_q[2]),
@@ -1112,7 +1109,7 @@ module busmux (
   sg13g2_dllrq_1 din_latch_319 (.D(DIN[319]), .GATE_N(CLK), .RESET_B(1'b1), .Q(din_q[319]));
   wikeep_dmux16_cond_1 lane_19 (
     .CLK(CLK),
-    .CLKD_N(clkd_n_1),
+    .CLKD_N(clkd_n_0),
     .RS0(sel_q[0]),
     .RS1(sel_q[1]),
     .RS2(sel_q[2]),
@@ -1166,7 +1163,7 @@ module busmux (
   sg13g2_dllrq_1 din_latch_333 (.D(DIN[333]), .GATE_N(CLK), .RESET_B(1'b1), .Q(din_q[333]));
   sg13g2_dllrq_1 din_latch_334 (.D(DIN[334]), .GATE_N(CLK), .RESET_B(1'b1), .Q(din_q[334]));
   sg13g2_dllrq_1 din_latch_335 (.D(DIN[335]), .GATE_N(CLK), .RESET_B(1'b1), .Q(din_q[335]));
-  wikeep_dmux16_conv_1 lane_20 (
+  wikeep_dmux16_split2_1 lane_20 (
     .CLK(CLK),
     .RS0(sel_q[0]),
     .RS1(sel_q[1]),
@@ -1221,9 +1218,8 @@ module busmux (
   sg13g2_dllrq_1 din_latch_349 (.D(DIN[349]), .GATE_N(CLK), .RESET_B(1'b1), .Q(din_q[349]));
   sg13g2_dllrq_1 din_latch_350 (.D(DIN[350]), .GATE_N(CLK), .RESET_B(1'b1), .Q(din_q[350]));
   sg13g2_dllrq_1 din_latch_351 (.D(DIN[351]), .GATE_N(CLK), .RESET_B(1'b1), .Q(din_q[351]));
-  wikeep_dmux16_cond_1 lane_21 (
+  wikeep_dmux16_conv_1 lane_21 (
     .CLK(CLK),
-    .CLKD_N(clkd_n_1),
     .RS0(sel_q[0]),
     .RS1(sel_q[1]),
     .RS2(sel_q[2]),
@@ -1277,8 +1273,9 @@ module busmux (
   sg13g2_dllrq_1 din_latch_365 (.D(DIN[365]), .GATE_N(CLK), .RESET_B(1'b1), .Q(din_q[365]));
   sg13g2_dllrq_1 din_latch_366 (.D(DIN[366]), .GATE_N(CLK), .RESET_B(1'b1), .Q(din_q[366]));
   sg13g2_dllrq_1 din_latch_367 (.D(DIN[367]), .GATE_N(CLK), .RESET_B(1'b1), .Q(din_q[367]));
-  wikeep_dmux16_conv_1 lane_22 (
+  wikeep_dmux16_cond_1 lane_22 (
     .CLK(CLK),
+    .CLKD_N(clkd_n_0),
     .RS0(sel_q[0]),
     .RS1(sel_q[1]),
     .RS2(sel_q[2]),
@@ -1332,9 +1329,8 @@ module busmux (
   sg13g2_dllrq_1 din_latch_381 (.D(DIN[381]), .GATE_N(CLK), .RESET_B(1'b1), .Q(din_q[381]));
   sg13g2_dllrq_1 din_latch_382 (.D(DIN[382]), .GATE_N(CLK), .RESET_B(1'b1), .Q(din_q[382]));
   sg13g2_dllrq_1 din_latch_383 (.D(DIN[383]), .GATE_N(CLK), .RESET_B(1'b1), .Q(din_q[383]));
-  wikeep_dmux16_cond_1 lane_23 (
+  wikeep_dmux16_split2_1 lane_23 (
     .CLK(CLK),
-    .CLKD_N(clkd_n_1),
     .RS0(sel_q[0]),
     .RS1(sel_q[1]),
     .RS2(sel_q[2]),
@@ -1499,7 +1495,7 @@ module busmux (
   sg13g2_dllrq_1 din_latch_429 (.D(DIN[429]), .GATE_N(CLK), .RESET_B(1'b1), .Q(din_q[429]));
   sg13g2_dllrq_1 din_latch_430 (.D(DIN[430]), .GATE_N(CLK), .RESET_B(1'b1), .Q(din_q[430]));
   sg13g2_dllrq_1 din_latch_431 (.D(DIN[431]), .GATE_N(CLK), .RESET_B(1'b1), .Q(din_q[431]));
-  wikeep_dmux16_conv_1 lane_26 (
+  wikeep_dmux16_split2_1 lane_26 (
     .CLK(CLK),
     .RS0(sel_q[0]),
     .RS1(sel_q[1]),
@@ -1554,9 +1550,8 @@ module busmux (
   sg13g2_dllrq_1 din_latch_445 (.D(DIN[445]), .GATE_N(CLK), .RESET_B(1'b1), .Q(din_q[445]));
   sg13g2_dllrq_1 din_latch_446 (.D(DIN[446]), .GATE_N(CLK), .RESET_B(1'b1), .Q(din_q[446]));
   sg13g2_dllrq_1 din_latch_447 (.D(DIN[447]), .GATE_N(CLK), .RESET_B(1'b1), .Q(din_q[447]));
-  wikeep_dmux16_cond_1 lane_27 (
+  wikeep_dmux16_conv_1 lane_27 (
     .CLK(CLK),
-    .CLKD_N(clkd_n_1),
     .RS0(sel_q[0]),
     .RS1(sel_q[1]),
     .RS2(sel_q[2]),
@@ -1610,8 +1605,9 @@ module busmux (
   sg13g2_dllrq_1 din_latch_461 (.D(DIN[461]), .GATE_N(CLK), .RESET_B(1'b1), .Q(din_q[461]));
   sg13g2_dllrq_1 din_latch_462 (.D(DIN[462]), .GATE_N(CLK), .RESET_B(1'b1), .Q(din_q[462]));
   sg13g2_dllrq_1 din_latch_463 (.D(DIN[463]), .GATE_N(CLK), .RESET_B(1'b1), .Q(din_q[463]));
-  wikeep_dmux16_conv_1 lane_28 (
+  wikeep_dmux16_cond_1 lane_28 (
     .CLK(CLK),
+    .CLKD_N(clkd_n_1),
     .RS0(sel_q[0]),
     .RS1(sel_q[1]),
     .RS2(sel_q[2]),
@@ -1665,9 +1661,8 @@ module busmux (
   sg13g2_dllrq_1 din_latch_477 (.D(DIN[477]), .GATE_N(CLK), .RESET_B(1'b1), .Q(din_q[477]));
   sg13g2_dllrq_1 din_latch_478 (.D(DIN[478]), .GATE_N(CLK), .RESET_B(1'b1), .Q(din_q[478]));
   sg13g2_dllrq_1 din_latch_479 (.D(DIN[479]), .GATE_N(CLK), .RESET_B(1'b1), .Q(din_q[479]));
-  wikeep_dmux16_cond_1 lane_29 (
+  wikeep_dmux16_split2_1 lane_29 (
     .CLK(CLK),
-    .CLKD_N(clkd_n_1),
     .RS0(sel_q[0]),
     .RS1(sel_q[1]),
     .RS2(sel_q[2]),

@@ -62,5 +62,108 @@ module wikeep_dmux16_split2_1 (CLK, RS0, RS1, RS2, RS3, RS4, RS5, RS6, RS7, RS8,
     if (CLK === 1'b1 && legal === 1'b0)
       $error("%m: inputs outside the legal set while CLK is high (more than one RS)");
 `endif
+
+  // Path delays and limits from wikeep_typ_1p20V_25C.lib at an input slew of 0.174 ns and a load of 0.039 pF
+  // verilator lint_off SPECIFYIGN
+  specify
+    (CLK => Z) = (0.201, 0.498);
+    (RS0 => Z) = 0.208;
+    (RS1 => Z) = 0.207;
+    (RS2 => Z) = 0.208;
+    (RS3 => Z) = 0.207;
+    (RS4 => Z) = 0.208;
+    (RS5 => Z) = 0.207;
+    (RS6 => Z) = 0.208;
+    (RS7 => Z) = 0.207;
+    (RS8 => Z) = 0.205;
+    (RS9 => Z) = 0.204;
+    (RS10 => Z) = 0.205;
+    (RS11 => Z) = 0.204;
+    (RS12 => Z) = 0.205;
+    (RS13 => Z) = 0.204;
+    (RS14 => Z) = 0.205;
+    (RS15 => Z) = 0.204;
+    (D0 => Z) = 0.206;
+    (D1 => Z) = 0.206;
+    (D2 => Z) = 0.206;
+    (D3 => Z) = 0.206;
+    (D4 => Z) = 0.206;
+    (D5 => Z) = 0.206;
+    (D6 => Z) = 0.206;
+    (D7 => Z) = 0.206;
+    (D8 => Z) = 0.202;
+    (D9 => Z) = 0.203;
+    (D10 => Z) = 0.202;
+    (D11 => Z) = 0.203;
+    (D12 => Z) = 0.202;
+    (D13 => Z) = 0.203;
+    (D14 => Z) = 0.202;
+    (D15 => Z) = 0.203;
+    $setup(negedge RS0, posedge CLK, -0.049);
+    $setup(negedge RS1, posedge CLK, -0.053);
+    $setup(negedge RS2, posedge CLK, -0.049);
+    $setup(negedge RS3, posedge CLK, -0.053);
+    $setup(negedge RS4, posedge CLK, -0.049);
+    $setup(negedge RS5, posedge CLK, -0.053);
+    $setup(negedge RS6, posedge CLK, -0.049);
+    $setup(negedge RS7, posedge CLK, -0.053);
+    $setup(negedge RS8, posedge CLK, -0.034);
+    $setup(negedge RS9, posedge CLK, -0.044);
+    $setup(negedge RS10, posedge CLK, -0.030);
+    $setup(negedge RS11, posedge CLK, -0.044);
+    $setup(negedge RS12, posedge CLK, -0.030);
+    $setup(negedge RS13, posedge CLK, -0.044);
+    $setup(negedge RS14, posedge CLK, -0.029);
+    $setup(negedge RS15, posedge CLK, -0.044);
+    $setup(negedge D0, posedge CLK, -0.057);
+    $setup(negedge D1, posedge CLK, -0.056);
+    $setup(negedge D2, posedge CLK, -0.057);
+    $setup(negedge D3, posedge CLK, -0.056);
+    $setup(negedge D4, posedge CLK, -0.057);
+    $setup(negedge D5, posedge CLK, -0.056);
+    $setup(negedge D6, posedge CLK, -0.057);
+    $setup(negedge D7, posedge CLK, -0.056);
+    $setup(negedge D8, posedge CLK, -0.050);
+    $setup(negedge D9, posedge CLK, -0.049);
+    $setup(negedge D10, posedge CLK, -0.050);
+    $setup(negedge D11, posedge CLK, -0.049);
+    $setup(negedge D12, posedge CLK, -0.050);
+    $setup(negedge D13, posedge CLK, -0.049);
+    $setup(negedge D14, posedge CLK, -0.050);
+    $setup(negedge D15, posedge CLK, -0.049);
+    $hold(negedge CLK, negedge RS0, 0.000);
+    $hold(negedge CLK, negedge RS1, 0.000);
+    $hold(negedge CLK, negedge RS2, 0.000);
+    $hold(negedge CLK, negedge RS3, 0.000);
+    $hold(negedge CLK, negedge RS4, 0.000);
+    $hold(negedge CLK, negedge RS5, 0.000);
+    $hold(negedge CLK, negedge RS6, 0.000);
+    $hold(negedge CLK, negedge RS7, 0.000);
+    $hold(negedge CLK, negedge RS8, 0.000);
+    $hold(negedge CLK, negedge RS9, 0.000);
+    $hold(negedge CLK, negedge RS10, 0.000);
+    $hold(negedge CLK, negedge RS11, 0.000);
+    $hold(negedge CLK, negedge RS12, 0.000);
+    $hold(negedge CLK, negedge RS13, 0.000);
+    $hold(negedge CLK, negedge RS14, 0.000);
+    $hold(negedge CLK, negedge RS15, 0.000);
+    $hold(negedge CLK, negedge D0, 0.000);
+    $hold(negedge CLK, negedge D1, 0.000);
+    $hold(negedge CLK, negedge D2, 0.000);
+    $hold(negedge CLK, negedge D3, 0.000);
+    $hold(negedge CLK, negedge D4, 0.000);
+    $hold(negedge CLK, negedge D5, 0.000);
+    $hold(negedge CLK, negedge D6, 0.000);
+    $hold(negedge CLK, negedge D7, 0.000);
+    $hold(negedge CLK, negedge D8, 0.000);
+    $hold(negedge CLK, negedge D9, 0.000);
+    $hold(negedge CLK, negedge D10, 0.000);
+    $hold(negedge CLK, negedge D11, 0.000);
+    $hold(negedge CLK, negedge D12, 0.000);
+    $hold(negedge CLK, negedge D13, 0.000);
+    $hold(negedge CLK, negedge D14, 0.000);
+    $hold(negedge CLK, negedge D15, 0.000);
+  endspecify
+  // verilator lint_on SPECIFYIGN
 endmodule
 `endcelldefine

@@ -9,7 +9,7 @@ CELLS = {
 }
 
 # cells that the characteriser takes; the block takes those of signoff's list that it also has a lane plan for
-CHARACTERISED = ["wikeep_dmux16_conv_1", "wikeep_dmux16_cond_1", "wikeep_kdly_1"]
+CHARACTERISED = ["wikeep_dmux16_conv_1", "wikeep_dmux16_cond_1", "wikeep_dmux16_split2_1", "wikeep_kdly_1"]
 
 
 def cell(name):

@@ -2,7 +2,7 @@
 
 wikeep is a library of footed domino cells for IHP SG13G2. Its main cells are 16-input multiplexers (Z = RS0&D0 | ... | RS15&D15 while CLK is high, Z = 0 in precharge) built in the keeper styles of "A Survey on Leakage Control Techniques in Wide-OR Domino Circuits": conventional keeper, conditional keeper, split domino and variable-threshold keeper. Every cell sits in the kit's 3.78 um row, abuts sg13g2_stdcell, and comes with a schematic, layout, LEF, Liberty, Verilog model and datasheet.
 
-The first cell is wikeep_dmux16_conv_1, the conventional keeper. Its bench measures noise margin, clock rate, delay, energy and leakage after extraction against a tree of five sg13g2_mux4_1 (doc/bench.rst), and its Liberty at tt, ss and ff is characterised from the same extracted netlist (doc/liberty.rst). wikeep_dmux16_cond_1, the conditional keeper, and wikeep_kdly_1, the keeper-time delay that drives its CLKD_N, follow the same path: bench and keeper split on their extracted netlists (doc/study.rst, "Keeper split of the conditional cell"), Liberty with CLKD_N driven by the delay cell, Verilog models and lanes in the routed block. wikeep_dmux16_split2_1, the split domino, has two dynamic nodes of eight legs and a NAND2 into Z; it is drawn, extracted, benched and sized (doc/study.rst, "Split domino"), and its Liberty and block lanes come next. The cells and views still to be built are listed in signoff/pending.
+The first cell is wikeep_dmux16_conv_1, the conventional keeper. Its bench measures noise margin, clock rate, delay, energy and leakage after extraction against a tree of five sg13g2_mux4_1 (Benches), and its Liberty at tt, ss and ff is characterised from the same extracted netlist (Liberty). wikeep_dmux16_cond_1, the conditional keeper, and wikeep_kdly_1, the keeper-time delay that drives its CLKD_N, follow the same path: bench and keeper split on their extracted netlists (Sizing study of the conventional stage, section "Keeper split of the conditional cell"), Liberty with CLKD_N driven by the delay cell, Verilog models and lanes in the routed block. wikeep_dmux16_split2_1, the split domino, has two dynamic nodes of eight legs and a NAND2 into Z. It is drawn, extracted, benched and sized (Sizing study of the conventional stage, section "Split domino"), and its Liberty takes the end legs of each node (Liberty, section "Cells with two dynamic nodes"), so all three central multiplexers have Verilog models and lanes in the routed block. The cells and views still to be built are listed in signoff/pending.
 
 ## Tools
 
@@ -43,7 +43,7 @@ make test
 | study | `python -m wikeep.study`, the sizing study of wikeep_dmux16_conv_1 on extracted netlists, which rewrites doc/study_conv16.rst (doc/study.rst) |
 | split | `python -m wikeep.split`, the keeper split study of wikeep_dmux16_cond_1 and the T_keeper of wikeep_kdly_1 on extracted netlists, which rewrites doc/study_cond16.rst |
 | study_split2 | `python -m wikeep.study_split2`, the sizing study of wikeep_dmux16_split2_1 on extracted netlists, which rewrites doc/study_split2.rst; `--bounds` times the cell of make extract with its feet joined or its keepers taken out |
-| walk | `python -m wikeep.vectors`, which writes build/walk/wikeep_walk.toml (the library's configuration with each multiplexer's input walk), then `signoff run` of its logic and arcs checks; about 3 CPU hours, so CI leaves it out (doc/liberty.rst) |
+| walk | `python -m wikeep.config`, which writes build/walk/wikeep_walk.toml (the library's configuration with each multiplexer's input walk), then `signoff run` of its logic and arcs checks; about 3 CPU hours, so CI leaves it out (Liberty, section "signoff's draws and the walk"). `make walk WALK_CELLS=name` walks one cell and its delay cell |
 | signoff | `signoff run signoff/wikeep.toml`, which fails when signoff fails |
 | test | extract, then `pytest -q tests` (the bench and characteriser tests simulate the extracted netlists, and the run-count test reads the summaries of `make char`) |
 | clean | removes build/ |
@@ -56,7 +56,7 @@ A library state is signed off only when `signoff run signoff/wikeep.toml` ends w
 
 | Path | Contents |
 |------|----------|
-| wikeep/ | the Python package: row template, circuits (cells/), layout (the domino stage generator in layout/dmux.py, the split stage in layout/split.py, the delay line in layout/kdly.py), ngspice runs and waveforms (spice/), benches (bench.py), the sizing study (study.py), the keeper split study of the conditional cell (split.py), the sizing study of the split domino (study_split2.py), the characteriser (characterize.py), the input walk for signoff (vectors.py), the Liberty writer (liberty.py, with its jinja2 template in templates/) and view writers |
+| wikeep/ | the Python package: row template, circuits (cells/), layout (the domino stage generator in layout/dmux.py, the split stage in layout/split.py, the delay line in layout/kdly.py), ngspice runs and waveforms (spice/), benches (bench.py), the sizing study (study.py), the keeper split study of the conditional cell (split.py), the sizing study of the split domino (study_split2.py), the characteriser (characterize.py), the input walk for signoff (vectors.py) and signoff's generated configuration entries (config.py), the Liberty writer (liberty.py, with its jinja2 template in templates/) and view writers |
 | views/ | committed generated views (spice/, lef/, lib/, verilog/) |
 | signoff/ | wikeep.toml, the locked wikeep.limits.toml and pending |
 | block/busmux/ | the routed test block: its generated netlist, SDC and flow configuration |
