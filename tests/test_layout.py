@@ -8,11 +8,14 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
+from test_stage import four_nodes
 from test_template import full_width_boxes, nm, template
 from wikeep import build, cells, tech, verilog
 from wikeep import layout as plans
 from wikeep.layout import dmux, lef, magic
 from wikeep.layout import split as split_plan
+from wikeep.layout import split4
+from wikeep.lefread import read_lef, unreachable_phases
 from wikeep.cells.dmux import dmux_conv
 from wikeep.layout.sticks import Diffusion, Gate, Layout, Rect, Strip
 
@@ -398,3 +401,58 @@ def test_split_halves_must_match(name):
     cell.device(name).width += 0.05
     with pytest.raises(ValueError, match=f"{name} must mirror"):
         split_plan.draw(cell)
+
+
+# the four-node split stage, not a library cell yet
+
+@pytest.fixture(scope="module")
+def four():
+    return plans.draw(four_nodes())
+
+
+@pytest.mark.parametrize("layer, rule", [("m1", "M1.b"), ("poly", "Gat.b")])
+def test_split4_spacing_of_nets(four, layer, rule):
+    limit = nm(tech.rule(rule))
+    close = [f"{a.net} {a.box} and {b.net} {b.box}" for a, b in combinations(four.of(layer), 2)
+             if a.net != b.net and spacing(a.box, b.box) < limit]
+    assert not close, f"{rule} broken between " + "; ".join(close)
+
+
+def test_split4_halves_mirror(four):
+    pins = {pin.name: pin.rect for pin in four.pins if pin.name not in ("VDD", "VSS", "CLK", "Z")}
+    for leg in range(8):
+        mirror = 12 + leg if leg < 4 else leg + 4
+        for kind in ("RS", "D"):
+            left, right = pins[f"{kind}{leg}"], pins[f"{kind}{mirror}"]
+            assert (right.x1, right.x2) == (round(four.width - left.x2, 3), round(four.width - left.x1, 3)), kind + str(leg)
+            assert (right.y1, right.y2) == (left.y1, left.y2), kind + str(leg)
+
+
+def test_split4_pin_access(four, tmp_path):
+    path = tmp_path / "split4.lef"
+    path.write_text(lef.lef(four))
+    macro = read_lef(path)[four.name]
+    blocked = {pin.name: unreachable_phases(pin) for pin in macro.pins.values() if pin.use not in ("POWER", "GROUND")}
+    assert not {name: phases for name, phases in blocked.items() if phases}
+    assert {rect[0] for pin in macro.pins.values() for rect in pin.rects} == {"Metal1"}
+
+
+@pytest.mark.parametrize("width, legal", [(0.85, True), (0.855, False)])
+def test_split4_pmos_under_the_clock_band(width, legal):
+    cell = four_nodes()
+    for device in cell.devices:
+        if device.name.startswith("PZ"):
+            device.width = width
+    if legal:
+        split4.draw(cell)
+    else:
+        with pytest.raises(ValueError, match="that the CLK band leaves"):
+            split4.draw(cell)
+
+
+@pytest.mark.parametrize("name", ["PK2", "NZ3", "PZ1_1", "NFOOT3_2", "ND12"])
+def test_split4_devices_drawn_alike(name):
+    cell = four_nodes()
+    cell.device(name).width -= 0.05
+    with pytest.raises(ValueError, match="must share one size"):
+        split4.draw(cell)

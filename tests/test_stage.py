@@ -1,18 +1,26 @@
 """Domino stages drawn through Magic and extracted by it: every described device must be found."""
 
+import dataclasses
 from pathlib import Path
 
 import pytest
 
 from wikeep import build, cells
 from wikeep import layout as plans
-from wikeep.cells.dmux import Halves, dmux_split
-from wikeep.layout import extract, magic
+from wikeep.cells.dmux import SPLIT16, Halves, dmux_split
+from wikeep.layout import extract, magic, split
 
 CASES = Path(__file__).resolve().parent / "cases" / "extracted"
 
+
+def four_nodes():
+    """SPLIT16 with fewer footer and NAND4 PMOS fingers, as each node drives a quarter of the legs."""
+    return dmux_split(16, dataclasses.replace(SPLIT16, footer_fingers=3, pmos_fingers=2), nodes=4)
+
+
 STAGES = {
     "split2": lambda: cells.cell("wikeep_dmux16_split2_1"),
+    "split4": four_nodes,
     "cond": lambda: cells.cell("wikeep_dmux16_cond_1"),
 }
 
@@ -112,7 +120,7 @@ def test_missing_layout_fails(tmp_path):
         extract.run("wikeep_dmux16_split2_1", tmp_path)
 
 
-# four dynamic nodes: the circuit is described, the split plan has no drawing for it yet
+# four dynamic nodes: a plan of their own, and no library cell yet
 
 def test_four_nodes_described():
     cell = dmux_split(16, Halves(footer_fingers=3, pmos_fingers=2), nodes=4)
@@ -126,9 +134,14 @@ def test_four_nodes_described():
     assert "wikeep_dmux16_split4_1" not in cells.CELLS
 
 
-def test_four_nodes_refused_by_the_split_plan():
-    cell = dmux_split(16, Halves(footer_fingers=3, pmos_fingers=2), nodes=4)
+def test_four_nodes_refused_by_the_two_node_plan():
     with pytest.raises(ValueError, match="draws the two dynamic nodes DYN0 and DYN1 about a NAND2, not DYN0, DYN1, DYN2, DYN3"):
+        split.draw(four_nodes())
+
+
+def test_three_nodes_not_drawn():
+    cell = dmux_split(12, nodes=3)
+    with pytest.raises(ValueError, match="drawn with 2 or 4 dynamic nodes, not 3"):
         plans.draw(cell)
 
 
