@@ -388,3 +388,27 @@ The sized cell takes 142.8 ps at tt in the delay vector against 180.7 ps for the
 The survey's split cell reached 0.73 of its conventional cell.
 Its energy a cycle is 125.9 fJ against 127.7 fJ, 0.99 of the conventional cell's where the survey found 0.47. The half that evaluates switches less, but ten footer fingers, two precharge devices and the CLK poly raise the clock's share from 15.9 to 25.1 fJ, and the eight NAND2 PMOS load the node that falls.
 Its drawn width is 28.32 um against 22.08 um, 1.28 of the area where the survey's split cell took 1.105.
+
+Four dynamic nodes
+------------------
+
+``dmux_split(16, sizes, nodes=4)`` describes the same stage with four legs on each of DYN0 to DYN3 and a NAND4 into Z, whose NMOS stack runs VSS, DYN0, DYN1, DYN2, DYN3, Z.
+It is not a library cell yet. Its layout has a generator of its own (wikeep/layout/split4.py), picked by the number of precharge devices, so split.py and the two-node cell's rectangles stay as they are.
+Two two-node halves side by side would not wire up, because the middle of each pair is closed in Metal1 and the poly line over it carries CLK.
+
+Each half again mirrors the other about the axis. From the cell edge inwards it holds the outer node's footer and legs, the inner node's footer and legs, and one PMOS strip with both precharge devices, both keepers and the NAND4 PMOS of the two nodes up to the axis.
+The footers sit at the outer ends of their legs, and the NAND4 stack lies under the PMOS fingers next to the axis, each stack gate sharing its line with one finger.
+The leg pins are 0.71 um bars on tracks 1 and 3, which leaves track 0 free over the legs, and the outer node's DYN runs there over the inner node to its precharge drain.
+A 0.71 um bar takes a whole Via1 at all seven Metal2 track phases wherever it lies, while a bar of PIN_MIN_LENGTH (0.65 um) would have to sit on the 0.06 um phase grid.
+We do not use track 2, because the landings of two gates 0.40 um apart on adjacent tracks come closer than Gat.b at their corners.
+
+CLK runs in a poly band just above the landings on track 3, over the whole cell, and every footer gate and precharge gate goes up into it.
+The CLK pin is a bar on track 0 over the left footer.
+The inner node's DYN rises through track 0 to its precharge drain, so the outer node's Metal1 has to end before it.
+The outer node therefore reaches its NAND4 gates in poly. A landing just past the inner legs drops to a bus between the substrate tie and the NMOS, the bus runs under the inner node's wiring to the stack gate of the outer node's last finger, and a bridge under the PMOS joins that finger to the node's other fingers.
+The keeper gates drop to Z landings on the middle contact row, above the bus. Z runs on that row from the outer keeper on one side to the outer keeper on the other, and rises at the axis to the strap over the NAND4 drains as in the two-node cell.
+Everything is drawn in Metal1 and below.
+
+With SPLIT16's leg, precharge and keeper sizes, three footer fingers and two NAND4 PMOS fingers a node, the stage is 36.00 um wide.
+Magic reports no DRC error, and every one of its 64 devices is found in Magic's extracted netlist (tests/test_stage.py).
+The CLK band and the outer nodes' poly bus add resistance that this extraction does not include, so they must be extracted with resistance and simulated before the stage is sized or joins the library.

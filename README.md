@@ -56,7 +56,7 @@ A library state is signed off only when `signoff run signoff/wikeep.toml` ends w
 
 | Path | Contents |
 |------|----------|
-| wikeep/ | the Python package: row template, circuits (cells/), layout (the domino stage generator in layout/dmux.py, the split stage in layout/split.py, the delay line in layout/kdly.py), ngspice runs and waveforms (spice/), benches (bench.py), the sizing study (study.py), the keeper split study of the conditional cell (split.py), the sizing study of the split domino (study_split2.py), the characteriser (characterize.py), the input walk for signoff (vectors.py) and signoff's generated configuration entries (config.py), the Liberty writer (liberty.py, with its jinja2 template in templates/) and view writers |
+| wikeep/ | the Python package: row template, circuits (cells/), layout (the domino stage generator in layout/dmux.py, the split stage in layout/split.py and its four-node form in layout/split4.py, the delay line in layout/kdly.py), ngspice runs and waveforms (spice/), benches (bench.py), the sizing study (study.py), the keeper split study of the conditional cell (split.py), the sizing study of the split domino (study_split2.py), the characteriser (characterize.py), the input walk for signoff (vectors.py) and signoff's generated configuration entries (config.py), the Liberty writer (liberty.py, with its jinja2 template in templates/) and view writers |
 | views/ | committed generated views (spice/, lef/, lib/, verilog/) |
 | signoff/ | wikeep.toml, the locked wikeep.limits.toml and pending |
 | block/busmux/ | the routed test block: its generated netlist, SDC and flow configuration |
