@@ -14,7 +14,7 @@ CASES = Path(__file__).resolve().parent / "cases" / "extracted"
 
 
 def four_nodes():
-    """SPLIT16 with fewer footer and NAND4 PMOS fingers, as each node drives a quarter of the legs."""
+    """SPLIT16's devices with three footer fingers and two NAND4 PMOS fingers a node."""
     return dmux_split(16, dataclasses.replace(SPLIT16, footer_fingers=3, pmos_fingers=2), nodes=4)
 
 
