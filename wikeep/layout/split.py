@@ -47,16 +47,7 @@ def sizes_of(cell):
     for left, right in pairs:
         if right not in size or (size[left].width, size[left].length) != (size[right].width, size[right].length):
             raise ValueError(f"{cell.name}: {right} must mirror {left}, as the two halves are drawn alike")
-    for device in cell.devices:
-        if device.name.startswith("PK"):
-            continue
-        if abs(device.length - rule("Gat.a")) > 1e-9:
-            raise ValueError(f"{cell.name}/{device.name}: the generator draws L = {rule('Gat.a')} only, except for the keepers")
-        if device.kind == "pmos" and not device.name.startswith("PPRE") and device.width > P_CAP_MAX + 1e-9:
-            raise ValueError(f"{cell.name}/{device.name}: {device.width} um is over the {P_CAP_MAX} um that the CLK poly over the middle leaves")
-        limit = (N_TOP - N_BOTTOM) if device.kind == "nmos" else (P_TOP - P_BOTTOM)
-        if device.width > limit + 1e-9:
-            raise ValueError(f"{cell.name}/{device.name}: {device.width} um is over the {limit:.2f} um a finger can take in the row")
+    check_fingers(cell, P_CAP_MAX, "the CLK poly over the middle")
     if size["PPRE0"].width > CLK_TOP - rule("Gat.d") - P_BOTTOM + 1e-9:
         raise ValueError(f"{cell.name}/PPRE0: too wide to meet the CLK poly above it")
     least = Z_STRAP_TOP + rule("M1.b") + COVER + rule("Cnt.c") + HALF_CONT - P_BOTTOM
@@ -65,6 +56,21 @@ def sizes_of(cell):
     if size["PK0"].width > 0.30 + 1e-9:
         raise ValueError(f"{cell.name}/PK0: a keeper over 0.30 um would meet the Z strap")
     return size, half, len(fingers), len(pmos)
+
+
+def check_fingers(cell, pmos_limit, under):
+    """Every device but the keepers at the least length, each finger within the row, and every
+    PMOS but the precharge devices under the CLK poly that crosses them."""
+    for device in cell.devices:
+        if device.name.startswith("PK"):
+            continue
+        if abs(device.length - rule("Gat.a")) > 1e-9:
+            raise ValueError(f"{cell.name}/{device.name}: the generator draws L = {rule('Gat.a')} only, except for the keepers")
+        if device.kind == "pmos" and not device.name.startswith("PPRE") and device.width > pmos_limit + 1e-9:
+            raise ValueError(f"{cell.name}/{device.name}: {device.width} um is over the {pmos_limit:g} um that {under} leaves")
+        limit = (N_TOP - N_BOTTOM) if device.kind == "nmos" else (P_TOP - P_BOTTOM)
+        if device.width > limit + 1e-9:
+            raise ValueError(f"{cell.name}/{device.name}: {device.width} um is over the {limit:.2f} um a finger can take in the row")
 
 
 def plan(cell):

@@ -12,7 +12,7 @@ from ..tech import rule, snap
 from .dmux import (BREAK, CONT_TO_GATE, COVER, DYN_WIRE, HALF_CONT, HALF_GATE, HALF_PAD, HALF_PIN, HALF_WIRE,
                    LEFT_COLUMN, LOW, MID, N_BOTTOM, N_TOP, P_BOTTOM, P_TOP, PIN_LENGTH, PIN_TRACKS, cover, footer_plan,
                    landing, leg_plan, narrow, stub)
-from .split import CLK_TOP_HEIGHT, GAP, P_CONTACT, mirrored
+from .split import CLK_TOP_HEIGHT, GAP, P_CONTACT, check_fingers, mirrored
 from .sticks import Diffusion, Gate, Layout, Pin, Strip, row
 
 NODES = 4
@@ -73,16 +73,7 @@ def sizes_of(cell):
             raise ValueError(f"{cell.name}: {', '.join(sorted(group))} must share one size, as they are drawn alike")
 
     band_gap = CLK_BAND[0] - rule("Gat.c") - rule("Gat.b") - P_BOTTOM
-    for device in cell.devices:
-        if device.name.startswith("PK"):
-            continue
-        if abs(device.length - rule("Gat.a")) > 1e-9:
-            raise ValueError(f"{cell.name}/{device.name}: the generator draws L = {rule('Gat.a')} only, except for the keepers")
-        if device.kind == "pmos" and not device.name.startswith("PPRE") and device.width > band_gap + 1e-9:
-            raise ValueError(f"{cell.name}/{device.name}: {device.width} um is over the {band_gap:.2f} um that the CLK band leaves")
-        limit = (N_TOP - N_BOTTOM) if device.kind == "nmos" else (P_TOP - P_BOTTOM)
-        if device.width > limit + 1e-9:
-            raise ValueError(f"{cell.name}/{device.name}: {device.width} um is over the {limit:.2f} um a finger can take in the row")
+    check_fingers(cell, round(band_gap, 6), "the CLK band")
     if size["PPRE0"].width > CLK_BAND[0] - rule("Gat.d") - P_BOTTOM + 1e-9:
         raise ValueError(f"{cell.name}/PPRE0: too wide to meet the CLK band above it")
     if size["NRS0"].width < MID + HALF_CONT + rule("Cnt.c") - N_BOTTOM - 1e-9:
