@@ -74,41 +74,55 @@ The report runs OpenSTA on a netlist that the final report writes with the anten
 Results
 -------
 
-The figures below were read by ``python -m wikeep.block --report`` in the block stage of ``bash .ci/run`` on a fresh clone of commit fdb6dd2, where the flow used the 8 threads of the development machine (shared with a signoff run of the walk).
+The figures below were read by ``python -m wikeep.block --report`` in the block stage of ``bash .ci/run`` on a fresh clone of commit 03d5144, where the flow used the 8 threads of the development machine. The last column gives the block before the split lanes, from the same stage at fdb6dd2 (16 conventional and 16 conditional lanes).
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - Value
+     - At fdb6dd2
    * - instances (fill cells left out)
+     - 1,820
      - 1,825
    * - instance area
-     - 29,872 um2, and 4,264 fill cells take the other 14,535 um2 of the core
+     - 30,085 um2, and 4,216 fill cells take the other 14,323 um2 of the core
+     - 29,872 um2
    * - utilisation of the core
+     - 0.677
      - 0.673
    * - worst setup slack at typ
      - 0.00 ns (the output latches borrow time)
+     - 0.00 ns
    * - worst hold slack at typ
+     - 0.158 ns
      - 0.158 ns
    * - antenna violations after routing
      - 0
+     - 0
    * - domino inputs timed from the CLK fall
      - 1,024, and none from a CLK rise
+     - the same
    * - detailed-route violations after each pass
+     - 1,134, 461, 485, 46 and 0
      - 1,127, 525, 550, 63 and 0
-   * - clkd_n_0 (lanes 1 to 15, odd)
-     - 173.5 um routed, 34.2 fF (24.5 fF wire and 9.8 fF pins) of 65 fF
-   * - clkd_n_1 (lanes 17 to 31, odd)
-     - 296.5 um routed, 49.1 fF (39.4 fF wire and 9.8 fF pins) of 65 fF
+   * - clkd_n_0 (lanes 1 to 22, every third)
+     - 196.2 um routed, 41.7 fF (31.9 fF wire and 9.8 fF pins) of 65 fF
+     - 173.5 um, 34.2 fF (eight odd lanes)
+   * - clkd_n_1 (lanes 25, 28 and 31)
+     - 39.9 um routed, 8.2 fF (4.5 fF wire and 3.7 fF pins) of 65 fF
+     - 296.5 um, 49.1 fF (eight odd lanes)
    * - delay cell CLK against its lanes' CLK
-     - at most 31.6 ps (kdly_0) and 20.4 ps (kdly_1) of 107.1 ps
+     - at most 21.7 ps (kdly_0) and 17.7 ps (kdly_1) of 107.1 ps
+     - 31.6 and 20.4 ps
    * - flow CPU
-     - 440 s, of which 225 s detailed routing, 66 s global routing and 115 s global placement
+     - 699 s, of which 458 s detailed routing and 178 s global routing
+     - 440 s
 
 Both delay cells' CLK arrive with their lanes' (about 0.3 ns after the clock port), so the clock tree took them as sinks.
-The placer alone kept both CLKD_N nets within max_capacitance, and the SPEF shows each net with exactly its delay cell and eight lanes, so nothing was buffered.
-signoff's routed check passed on this layout (DRC, LVS, and every row cell used) in 75.8 s of the same run.
+The placer alone kept both CLKD_N nets within max_capacitance, and the SPEF shows each net with exactly its delay cell and its lanes (eight and three), so nothing was buffered.
+The flow's CPU time rose from 440 to 699 s although the router met fewer violations, and global routing alone went from 66 to 178 s. The same netlist of 16 and 16 lanes took from 396 to 787 CPU s for the whole block stage in CI runs on different days, so the machine's speed moves this figure more than the split lanes do.
+signoff's routed check passed on this layout (DRC, LVS, and every row cell used, the split cell included) in 151.7 s of the same run.
 The block's timing, antennas and density are left to its own sign-off, which is not written yet.
 
 The core was 180 um square for the first block, which took 0.936 of it (the flow's instance area leaves fill out; the report once took the fill away a second time and printed 0.87).

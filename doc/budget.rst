@@ -6,9 +6,9 @@ We budget CPU time, because it does not depend on how many cores the CI machine 
 Last measured run
 -----------------
 
-The figures below come from ``bash .ci/run`` on a fresh clone of main with HOME empty, on the 8-core development machine, at commit 0189046.
+The figures below come from ``bash .ci/run`` on a fresh clone of main with HOME empty, on the 8-core development machine, at commit 03d5144.
 Four cells are built: wikeep_dmux16_conv_1, wikeep_dmux16_cond_1, wikeep_dmux16_split2_1 and wikeep_kdly_1.
-The split cell has no Liberty yet, so the characteriser and the block take the other three, and the block holds 16 lanes of each characterised multiplexer and two delay cells.
+All four are characterised, and the block holds 11 lanes of the conventional cell, 11 of the conditional cell, 10 of the split cell and two delay cells.
 The benches dmux16_conv, dmux16_cond, dmux16_split2 and kdly run at tt, ss and fs.
 
 .. list-table::
@@ -20,43 +20,50 @@ The benches dmux16_conv, dmux16_cond, dmux16_split2 and kdly run at tt, ss and f
      - Wall (s)
    * - install and ``make test``
      - 5
-     - 285.4
-     - 212.5
+     - 360.5
+     - 273.6
    * - layout and extraction (``make extract``, four cells)
      - 2
-     - 7.4
-     - 4.1
-   * - Liberty (``make char``, three cells at three corners)
+     - 9.4
+     - 6.1
+   * - Liberty (``make char``, four cells at three corners)
      - 22
-     - 552.9
-     - 265.1
+     - 1276.7
+     - 515.3
    * - routed block (``make block``)
      - 8
-     - 621.2
-     - 204.8
+     - 730.9
+     - 241.0
    * - ``signoff run`` (drawn checks, logic, liberty, arcs, four benches at three corners, six faults, the routed block)
      - 42
-     - 1913.1
-     - 301.8
+     - 2504.9
+     - 429.6
    * - total
      - 90
-     - 3380.0
-     - 988.3
+     - 4882.4
+     - 1465.6
 
 The apt step is not timed. The block's own sign-off (10 CPU minutes) has no stage yet.
-The whole of CI comes to 56.3 CPU minutes.
-The block stage is over its line, and the install and test stage is near it.
-The same block netlist took 395.8 CPU s at 37f480a and 787.4 s at 99bce61, and the Liberty of the same three cells 395.1 s at 37f480a against 552.9 s here, so this machine ran more slowly than on the day of 37f480a. The row library:budget:block_stage of signoff/pending holds the block stage until a run on an idle machine brings it back under 480 s.
+The whole of CI comes to 81.4 CPU minutes.
+The block stage and the install and test stage are over their lines, and Liberty and signoff are within 45 and 15 CPU s of theirs.
+The test stage ran 1,082 tests in 242 s of wall time.
+signoff's report.json gives the wall seconds of each check: arcs 338.3, logic 293.1, liberty 184.2, routed 151.7, faults 89.7, spec 88.2, abutment 73.8, rebuilt 8.1, drc 6.5, pex 1.9, lvs 1.0, original 0.7, lef 0.5.
 
-The test stage ran 998 tests in 188 s of wall time.
-signoff's report.json gives the wall seconds of each check: arcs 228.9, logic 217.4, routed 126.1, liberty 91.4, spec 75.9, faults 71.6, abutment 70.2, drc 5.7, rebuilt 1.2, lvs 0.9, pex 0.8, original 0.5, lef 0.2.
-Against the run at 99bce61 on the same machine, the split cell added its bench (about 120 CPU s at three corners in ``make bench``), a sixth fault that runs that bench again, 7 s of wall time in logic and 43 s in abutment, whose pairs grow with the square of the cell count.
+The split cell's Liberty took 227.0, 171.8 and 152.1 CPU s at tt, ss and ff in this run (543, 466 and 431 runs), against 92.5, 102.3 and 88.8 s for the conventional cell, because its end legs are taken per node and three middle pins got their own tables at tt (Liberty, section "Cells with two dynamic nodes").
+The same four cells' Liberty took 1,017 CPU s in a ``make lib`` on the idle machine the same day, so this run's per-run cost was about a quarter higher, as before on days when every core was busy.
 
-At the measured 0.59 wall minutes per CPU minute on two cores (b5e1ae9), this run would take about 33 minutes on two cores.
-Two multiplexers now set the scale for the other seven cells.
-Against the run at e6697b0, the conditional cell's Liberty added about 155 CPU s and its views about 140 CPU s of signoff, on top of its bench (about 130 CPU s at three corners).
-Scaled that way, with the split cells' Liberty in proportion to their end legs (about 1.6 and 2.7 times) and the narrower cells at about half, the nine cells come to about 75 to 90 CPU minutes with the block's own sign-off, or 45 to 55 minutes of wall time on two cores.
-That is near the limit, as the architecture's section "Budgets" expected, and it informs the next cut rather than gating anything.
+At the measured 0.59 wall minutes per CPU minute on two cores (b5e1ae9), this run would take about 48 minutes on two cores.
+
+Projection to nine cells
+------------------------
+
+The remaining five cells are projected from what each built cell added here.
+A 16-input cell costs about 0.4 CPU s a Liberty run, so wikeep_dmux16_split4_1, whose four nodes come to 713 planned runs a corner, takes about 800 CPU s of Liberty, and wikeep_dmux16_vt_1, with a delay cell in every deck like the conditional cell, about 430 s.
+The narrow cells plan 249 (eight legs) and 233 (four legs) runs a corner, about 200 CPU s each.
+Each multiplexer also adds about 300 CPU s of signoff for its views, 130 s for its bench and 40 s for a fault, half of that for the narrow cells.
+That is about 58 CPU minutes more, so the nine cells would come to about 140 CPU minutes, and about 150 with the block's own sign-off, or 88 minutes of wall time on two cores at the same ratio.
+That is past both the 90-minute budget and the 60-minute CI limit, and past the 120-minute limit of the CI service itself.
+The next cut must therefore come before the split4 cell lands, and the candidates are the Liberty of the split cells (own tables and widened setup searches took 118 of the split cell's 543 runs at tt) and signoff's arcs and logic on every multiplexer at three corners.
 
 The walk for signoff's ``vectors`` key
 --------------------------------------
@@ -84,6 +91,7 @@ signoff's logic and arcs checks were run alone (``signoff run --only logic,arcs`
 
 For each state it draws, the arcs check simulates our walk from its first step, so its work grows with the square of the walk's length, and a walk of 120 steps already took 1,966 CPU s.
 With 10,848 CPU s the walk alone is twice the CI budget of 90 CPU minutes, so CI keeps signoff's own walk, and ``make walk`` stays outside CI, like the sizing study.
+The split cell's walk alone (``make walk WALK_CELLS=wikeep_dmux16_split2_1``, 601 steps, at aa56f9b) took about 16,400 CPU s and 3,495 s of wall time for arcs, on 8 cores shared with a CI run.
 
 The Liberty stage took 252, 259 and 252 ngspice runs at tt, ss and ff, with 75.0, 81.2 and 81.6 s of ngspice CPU time, so one 16-input cell uses about a sixth of the stage's 22 minutes, which are planned for nine cells of which five have 16 inputs.
 The sizing study (``make study``) is not part of CI. A run of the same stages at commit 6177ad8 took 22.5 CPU minutes (3.2 minutes of wall time on 8 cores).

@@ -173,6 +173,9 @@ The conditional cell has the same side states and the same walk, and on signoff'
 The walk was run on it once, in a copy of the walk's configuration cut to the conditional cell and its delay cell, with the delay cell as its fixture.
 The logic check passed, and the arcs check judged 726 items and passed them all, in 2,524 s of wall time on 8 cores shared with a CI run.
 Its slowest draws match the tables within 1.2 ps (294.4 against 294.7 ps for the evaluation at tt, 174 ps and 64.8 fF, and 378.6 against 377.4 ps for the precharge at 18.6 ps and 23.4 fF).
+The split cell's walk visits each end leg of both nodes (601 steps), and ``make walk WALK_CELLS=wikeep_dmux16_split2_1`` ran it once at aa56f9b.
+The logic check passed, and the arcs check judged 508 items and passed them all, in 3,495 s of wall time on 8 cores shared with a CI run.
+Its slowest draws match the tables within 2 ps (227.4 against 227.6 ps for the evaluation at tt, 174 ps and 64.8 fF, and 1163 against 1161 ps for the precharge at ss, 96.6 ps and 108 fF), where signoff's own draws read 6.2 % and 5.4 % fast.
 The tests in tests/test_vectors.py check the walk itself: one RS at most, no input falling while CLK is high, every listed state evaluated and precharged, every pin's late arrival in both states of the other D, every pin up and down, the seed, and garbled side-state lists.
 
 End legs and the other pins
