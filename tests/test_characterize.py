@@ -340,8 +340,8 @@ def test_clock_tables_unknown_arcs(tmp_path, arcs):
 
 # a characteriser on a fake netlist
 
-def make_characteriser(tmp_path):
-    cell = dmux(2)
+def make_characteriser(tmp_path, cell=None):
+    cell = cell or dmux(2)
     header = tmp_path / "header.spice"
     header.write_text("* header\n.param vdd=1.2\n")
     netlist = tmp_path / "cells.spice"
@@ -651,6 +651,49 @@ def test_leakage_sets_the_held_keeper_nets(tmp_path, monkeypatch):
     (_, body, _), = decks
     assert f"xkd kd_clk clkd_n kd_vdd 0 {KDLY}" in body
     assert body[-1] == ".nodeset v(xdut.dyn)=1.2 v(z)=0 v(xdut.kb)=0 v(xdut.kx)=1.2"
+
+
+def leakage_values(nodes, low_node=None):
+    """Settled levels of every leakage state: precharged, or the selected leg's node low when evaluated."""
+    values = {}
+    for group, count in (("precharge", 3), ("held", 3), ("evaluated", 3)):
+        for index in range(count):
+            name = f"{group}{index}"
+            values[f"{name}.power"] = 1e-9
+            values[f"{name}.z"] = VDD if group == "evaluated" else 0.0
+            for node in nodes:
+                values[f"{name}.{node}"] = 0.0 if group == "evaluated" and node == (low_node or node) else VDD
+    return values
+
+
+def test_leakage_of_a_split_cell_sets_and_reads_both_nodes(tmp_path, monkeypatch):
+    runner = make_characteriser(tmp_path, split())
+    decks = fake_run(monkeypatch, runner, leakage_values(("dyn0", "dyn1"), low_node="dyn0"))
+    result = runner.leakage()
+    assert set(result) == {"precharge", "held", "evaluated"}
+    (_, body, control), = decks
+    assert body[-1] == ".nodeset v(xdut.dyn0)=1.2 v(xdut.dyn1)=1.2 v(z)=0"
+    assert "echo wikeep held1.dyn1 = $&v(xdut.dyn1)" in control
+
+
+def test_leakage_with_one_node_low_while_held_fails(tmp_path, monkeypatch):
+    runner = make_characteriser(tmp_path, split())
+    values = leakage_values(("dyn0", "dyn1"), low_node="dyn0")
+    values["held1.dyn1"] = 0.5
+    fake_run(monkeypatch, runner, values)
+    with pytest.raises(CharacterisationError, match="held1"):
+        runner.leakage()
+
+
+def test_leakage_with_a_nodeset_on_an_unknown_net_fails(tmp_path, monkeypatch):
+    runner = make_characteriser(tmp_path, split())
+
+    def run(label, title, body, control):
+        return spice.Run(Path("runs") / label, "Warning: Nodeset on non-existent node - dyn1", leakage_values(("dyn0", "dyn1")))
+
+    monkeypatch.setattr(runner.ctx, "run", run)
+    with pytest.raises(CharacterisationError, match="nodeset names a net"):
+        runner.leakage()
 
 
 def test_sweep_waveform_without_a_source_fails(tmp_path, monkeypatch):

@@ -559,8 +559,7 @@ def leakage(ctx, bench):
                *(f"echo wikeep {node} = $&{node}" for node in bench.nodes)]
     run = ctx.run("leakage", f"{bench.cell} leakage, DYN held high", body, control)
 
-    # ngspice only warns about a nodeset on a net it does not know, and would then solve the wrong state
-    if "nodeset on non-existent node" in run.log.lower():
+    if run.nodeset_missed:
         raise MeasurementError(f"{run.folder}: a nodeset names a net that {bench.cell} does not have")
     dyn = min(run.value(node) for node in bench.nodes)
     hold = dyn / ctx.vdd

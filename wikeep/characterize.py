@@ -611,8 +611,7 @@ class Characteriser:
         with self.lock:
             self.analyses += len(names)
         run = self.ctx.run("leakage", f"{self.cell.name} leakage in each listed state", body, control)
-        # ngspice only warns about a nodeset on a net it does not know, and would then solve the wrong state
-        if "nodeset on non-existent node" in run.log.lower():
+        if run.nodeset_missed:
             raise CharacterisationError(f"{run.folder}: a nodeset names a net that {self.cell.name} does not have")
         result = {}
         for group, name in names:
@@ -1230,6 +1229,8 @@ def planned_runs(cell, own_tables=0):
 
 def run_budget(cell, own_tables=0):
     return planned_runs(cell, own_tables) * (1 + RUN_BUDGET_SLACK)
+
+
 # a delay cell: the 25 grid runs, CLK capacitance and two leakage states
 DELAY_RUN_BUDGET = 28
 

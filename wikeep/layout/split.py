@@ -58,6 +58,18 @@ def sizes_of(cell):
     return size, half, len(fingers), len(pmos)
 
 
+def footer_strap(shapes, footer, foot):
+    """The FOOT strap over a footer's drain columns, and its source columns down to VSS."""
+    columns = [column for net, column in footer if net == "FOOT"]
+    shapes.metal(columns[0] - COVER, MID - HALF_CONT, columns[-1] + COVER, MID + HALF_CONT, foot)
+    for column in columns:
+        cover(shapes, column, LOW, foot)
+        stub(shapes, column, LOW, MID, foot)
+    for net, column in footer:
+        if net == "VSS":
+            stub(shapes, column, -tech.RAIL_HALF, LOW + HALF_CONT, "VSS", wide=True)
+
+
 def check_fingers(cell, pmos_limit, under):
     """Every device but the keepers at the least length, each finger within the row, and every
     PMOS but the precharge devices under the CLK poly that crosses them."""
@@ -154,14 +166,7 @@ def half(shapes, cell, size, half_legs, x, node, first_leg, pin_clk):
     for column in foot_columns:
         stub(shapes, column, LOW, MID, foot)
         cover(shapes, column, MID, foot)
-    foot_nets = [column for net, column in x["footer"] if net == "FOOT"]
-    shapes.metal(foot_nets[0] - COVER, MID - HALF_CONT, foot_nets[-1] + COVER, MID + HALF_CONT, foot)
-    for column in foot_nets:
-        cover(shapes, column, LOW, foot)
-        stub(shapes, column, LOW, MID, foot)
-    for net, column in x["footer"]:
-        if net == "VSS":
-            stub(shapes, column, -tech.RAIL_HALF, LOW + HALF_CONT, "VSS", wide=True)
+    footer_strap(shapes, x["footer"], foot)
 
     # DYN trunk above it, on over the footer to the precharge column, then up and along the first track
     dyn_b = x["dyn_b"]

@@ -12,7 +12,7 @@ from ..tech import rule, snap
 from .dmux import (BREAK, CONT_TO_GATE, COVER, DYN_WIRE, HALF_CONT, HALF_GATE, HALF_PAD, HALF_PIN, HALF_WIRE,
                    LEFT_COLUMN, LOW, MID, N_BOTTOM, N_TOP, P_BOTTOM, P_TOP, PIN_LENGTH, PIN_TRACKS, cover, footer_plan,
                    landing, leg_plan, narrow, stub)
-from .split import CLK_TOP_HEIGHT, GAP, P_CONTACT, check_fingers, mirrored
+from .split import CLK_TOP_HEIGHT, GAP, P_CONTACT, check_fingers, footer_strap, mirrored
 from .sticks import Diffusion, Gate, Layout, Pin, Strip, row
 
 NODES = 4
@@ -157,14 +157,7 @@ def footer(shapes, size, part, node, clock_pin):
 
     for gate in part["footer_gates"]:
         shapes.gate(gate, N_BOTTOM - rule("Gat.c"), CLK_BAND[1], "CLK")
-    foot_columns = [column for net, column in part["footer"] if net == "FOOT"]
-    shapes.metal(foot_columns[0] - COVER, MID - HALF_CONT, foot_columns[-1] + COVER, MID + HALF_CONT, foot)
-    for column in foot_columns:
-        cover(shapes, column, LOW, foot)
-        stub(shapes, column, LOW, MID, foot)
-    for net, column in part["footer"]:
-        if net == "VSS":
-            stub(shapes, column, -tech.RAIL_HALF, LOW + HALF_CONT, "VSS", wide=True)
+    footer_strap(shapes, part["footer"], foot)
 
     if clock_pin:
         gates = part["footer_gates"]

@@ -62,6 +62,11 @@ class Run:
     def table(self, name):
         return read_table(self.folder / name)
 
+    @property
+    def nodeset_missed(self):
+        """ngspice only warns about a nodeset on a net it does not know, and then solves the wrong state."""
+        return "nodeset on non-existent node" in self.log.lower()
+
     def value(self, name):
         if name not in self.values:
             raise SimulationError(f"{self.folder}: the deck printed no value {name}")
