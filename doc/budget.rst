@@ -54,6 +54,9 @@ The same four cells' Liberty took 1,017 CPU s in a ``make lib`` on the idle mach
 
 At the measured 0.59 wall minutes per CPU minute on two cores (b5e1ae9), this run would take about 48 minutes on two cores.
 
+The same code took 4,050.1 CPU s at e0a6b96 and 6,105.4 s at a293f00 on the same machine the same day, with no other work running during either.
+At a293f00 Liberty (1,433.3 s), signoff (3,203.8 s) and the whole (101.8 CPU minutes, about 60 minutes on two cores) were over their lines, and signoff/pending holds each of them.
+
 Projection to nine cells
 ------------------------
 
